@@ -14,6 +14,15 @@ def snap(value_dbu):
     return int(round(value_dbu / step)) * step
 
 
+def down(value_dbu):
+    step = pdk.to_dbu(pdk.GRID_UM)
+    return int(value_dbu) // step * step
+
+
+def up(value_dbu):
+    return -down(-value_dbu)
+
+
 class Canvas:
     def __init__(self, name):
         self.layout = kdb.Layout()

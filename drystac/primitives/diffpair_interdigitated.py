@@ -1,0 +1,70 @@
+from drystac import devices as dv
+from drystac import pdk
+from drystac.primitives import Cell, ParameterError, check_pitch, number
+from drystac.primitives.pair import (BOTTOM, TOP, RowPlan, build_pair, continuous_nets, label_pins,
+                                     pair_record, pair_spice, separate_islands)
+
+PRIMITIVE = "diffpair_interdigitated"
+PATTERNS = ("ABBA", "ABAB")
+
+
+def cell_name(device, w, l, fingers, pattern="ABBA", dummies=1, pitch=0.5):
+    name = f"{PRIMITIVE}_{pattern.lower()}_{device}_w{number(w)}_l{number(l)}_f{fingers}"
+    if dummies != 1:
+        name += f"_d{dummies}"
+    if pitch != 0.5:
+        name += f"_p{number(pitch)}"
+    return name
+
+
+def sequence(pattern, fingers):
+    if pattern == "ABBA":
+        return ("ABBA" * fingers)[: 2 * fingers]
+    return "AB" * fingers
+
+
+def check(device, w, l, fingers, pattern, dummies, pitch, kit):
+    pdk.check_kit(kit)
+    dv.check_size(device, w, l)
+    if pattern not in PATTERNS:
+        raise ParameterError(f"unknown pattern '{pattern}': choose ABBA or ABAB")
+    dv.check_count("fingers per side", fingers, even=pattern == "ABBA", why="an ABBA row")
+    dv.check_count("dummies per end", dummies)
+    check_pitch(pitch)
+
+
+def build(device, w, l, fingers, pattern="ABBA", dummies=1, pitch=0.5, kit=pdk.KIT):
+    check(device, w, l, fingers, pattern, dummies, pitch, kit)
+    name = cell_name(device, w, l, fingers, pattern, dummies, pitch)
+    width = pdk.to_dbu(w)
+    order = sequence(pattern, fingers)
+    if pattern == "ABBA":
+        islands = [(continuous_nets(order), list(order))]
+    else:
+        islands = separate_islands(order)
+
+    # rails above and below the gate bars
+    top = width + dv.BAR_GAP + dv.BAR // 2
+    bottom = -dv.BAR_GAP - dv.BAR // 2
+    half = dv.RAIL // 2
+    step = dv.RAIL + dv.RAIL_GAP
+    rails = {
+        "da": ("DA", top - half, top + half),
+        "s_top": ("S", top - half + step, top + half + step),
+        "db": ("DB", bottom - half, bottom + half),
+        "s_bottom": ("S", bottom - half - step, bottom + half - step),
+    }
+    plan = RowPlan(0, islands, {"A": TOP, "B": BOTTOM, "left": BOTTOM, "right": TOP},
+                   {"DA": ["da"], "DB": ["db"], "S": ["s_top", "s_bottom"]})
+
+    def straps(drawing, boxes):
+        ga = drawing.strap_gate("A", dv.down(drawing.island_x("left")))
+        gb = drawing.strap_gate("B", dv.down(drawing.island_x("right")))
+        return {"DA": boxes["da"], "DB": boxes["db"], "S": boxes["s_top"], "GA": ga[0], "GB": gb[0]}
+
+    drawing, pins, ring = build_pair(name, device, w, l, dummies, pitch, [plan], rails, straps)
+    label_pins(drawing, pins)
+    params = {"device": device, "w_um": w, "l_um": l, "fingers": fingers, "pattern": pattern,
+              "dummies": dummies, "contact_pitch_um": pitch}
+    return Cell(name, drawing.canvas, pair_spice(name, device, w, l, fingers),
+                pair_record(drawing, name, PRIMITIVE, params, pattern, pins))
