@@ -1,0 +1,5 @@
+import sys
+
+from drystac.cli import main
+
+sys.exit(main())

@@ -1,0 +1,131 @@
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from drystac import pdk
+from drystac.devices import ParameterError
+from drystac.layout import DrawError
+from drystac.primitives import diffpair_centroid, diffpair_interdigitated, guard_ring, parse_number
+from drystac.record import RecordError
+
+NAME_PATTERNS = (
+    (diffpair_interdigitated, re.compile(
+        r"diffpair_interdigitated_(?P<pattern>abba|abab)_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)"
+        r"_f(?P<fingers>\d+)(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
+    (diffpair_centroid, re.compile(
+        r"diffpair_centroid_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)"
+        r"_f(?P<fingers>\d+)(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
+    (guard_ring, re.compile(
+        r"guard_ring_(?P<kind>[a-z]+)_w(?P<w>[0-9p]+)_h(?P<h>[0-9p]+)(?:_p(?P<pitch>[0-9p]+))?")),
+)
+
+
+def size(text):
+    value = parse_number(text)
+    return int(value) if value == int(value) else value
+
+
+def from_name(name, kit=pdk.KIT):
+    """Build the cell a name describes; the name must be the one the cell's parameters give."""
+    for module, pattern in NAME_PATTERNS:
+        match = pattern.fullmatch(name)
+        if not match:
+            continue
+        fields = {key: value for key, value in match.groupdict().items() if value is not None}
+        kwargs = {"kit": kit}
+        for key, value in fields.items():
+            if key in ("w", "l", "h", "pitch"):
+                kwargs[key] = size(value)
+            elif key in ("fingers", "dummies"):
+                kwargs[key] = int(value)
+            elif key == "pattern":
+                kwargs[key] = value.upper()
+            else:
+                kwargs[key] = value
+        cell = module.build(**kwargs)
+        if cell.name != name:
+            raise ParameterError(f"'{name}' is not a canonical cell name; its parameters name it '{cell.name}'")
+        return cell
+    raise ParameterError(f"'{name}' names no primitive: a cell name begins with diffpair_interdigitated_, "
+                         "diffpair_centroid_ or guard_ring_")
+
+
+def from_arguments(args):
+    if args.primitive == "diffpair_interdigitated":
+        return diffpair_interdigitated.build(args.device, args.w, args.l, args.fingers, args.pattern,
+                                             args.dummies, args.pitch, args.kit)
+    if args.primitive == "diffpair_centroid":
+        return diffpair_centroid.build(args.device, args.w, args.l, args.fingers, args.dummies, args.pitch, args.kit)
+    if args.primitive == "guard_ring":
+        return guard_ring.build(args.kind, args.w, args.h, args.pitch, args.kit)
+    raise ParameterError(f"unknown primitive '{args.primitive}'")
+
+
+def config_cells(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such configuration")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ParameterError(f"{path}: not TOML ({error})") from error
+    cells = config.get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells:
+        raise ParameterError(f"{path}: [library] lists no cells")
+    return cells
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a number") from None
+    return int(value) if value == int(value) else value
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="python -m drystac")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="write build/gds, build/spice and build/records for cells")
+    build.add_argument("names", nargs="*", help="cell names such as diffpair_centroid_nfet_w4_l1_f4")
+    build.add_argument("--config", help="build every cell that this sign-off configuration lists")
+    build.add_argument("--primitive", choices=["diffpair_interdigitated", "diffpair_centroid", "guard_ring"])
+    build.add_argument("--device", default="nfet", help="nfet or pfet")
+    build.add_argument("--w", type=number, help="finger width, or the ring's inner width, in um")
+    build.add_argument("--l", type=number, help="finger length in um")
+    build.add_argument("--h", type=number, help="the ring's inner height in um")
+    build.add_argument("--fingers", type=int, help="fingers per device")
+    build.add_argument("--pattern", default="ABBA", help="ABBA or ABAB")
+    build.add_argument("--dummies", type=int, default=1, help="dummy fingers at each row end")
+    build.add_argument("--kind", default="sub", help="ring kind, sub or nwell")
+    build.add_argument("--pitch", type=number, default=0.5, help="ring contact pitch in um")
+    build.add_argument("--kit", default=pdk.KIT)
+    build.add_argument("--build", default="build", help="output folder")
+    return top
+
+
+def run(argv):
+    args = parser().parse_args(argv)
+    cells = []
+    if args.config:
+        cells += [from_name(name, args.kit) for name in config_cells(args.config)]
+    cells += [from_name(name, args.kit) for name in args.names]
+    if args.primitive:
+        cells.append(from_arguments(args))
+    if not cells:
+        raise ParameterError("name a cell, a --config or a --primitive to build")
+    for cell in cells:
+        for path in cell.write(args.build):
+            print(path)
+    return 0
+
+
+def main(argv=None):
+    try:
+        return run(sys.argv[1:] if argv is None else argv)
+    except (ParameterError, DrawError, RecordError, pdk.KitError) as error:
+        print(f"drystac: error: {error}", file=sys.stderr)
+        return 2

@@ -1,0 +1,74 @@
+import json
+
+import pytest
+
+from drystac import record
+from drystac.primitives import diffpair_centroid
+
+
+def finger(role, x1, x2, y1=0.0, y2=1.0):
+    return {"role": role, "box": [x1, y1, x2, y2]}
+
+
+# CENTROIDS
+def test_centroid_with_more_a_than_b():
+    fingers = [finger("A", 0, 1), finger("A", 2, 3), finger("A", 4, 5, 2, 3), finger("B", 10, 11)]
+    assert record.centroid(fingers, "A") == [2.5, 1.166667]
+    assert record.centroid(fingers, "B") == [10.5, 0.5]
+
+
+def test_centroid_with_more_b_than_a():
+    fingers = [finger("B", 0, 1), finger("B", 2, 3), finger("B", 4, 5, 2, 3), finger("A", 10, 11)]
+    assert record.centroid(fingers, "B") == [2.5, 1.166667]
+    assert record.centroid(fingers, "A") == [10.5, 0.5]
+
+
+def test_centroid_of_a_missing_group_fails():
+    with pytest.raises(record.RecordError):
+        record.centroid([finger("A", 0, 1)], "B")
+
+
+# LOADING
+@pytest.fixture()
+def saved(tmp_path):
+    cell = diffpair_centroid.build("nfet", 0.42, 0.15, 2)
+    path = tmp_path / "cell.json"
+    record.save(path, cell.record)
+    return path
+
+
+def test_saved_record_loads(saved):
+    assert record.load(saved)["pattern"] == "ABBA/BAAB"
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(record.RecordError, match="no such record"):
+        record.load(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("text", ["", "{", "[]", "null", '{"cell": "x"}', "\x00\xff"])
+def test_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "garbled.json"
+    path.write_text(text)
+    with pytest.raises(record.RecordError):
+        record.load(path)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda data: data.pop("rings"),
+    lambda data: data["fingers"][0].update(role="C"),
+    lambda data: data["fingers"][0].update(orientation="sideways"),
+    lambda data: data["fingers"][0].update(box=[1, 1, 0, 2]),
+    lambda data: data["fingers"][0].pop("drain"),
+    lambda data: data["rings"][0].update(kind="ptap"),
+    lambda data: data["rings"][0].update(outer=[0, 0, 1]),
+    lambda data: data["pins"].update(GA={"box": [0, 0, 1, 1]}),
+    lambda data: data.update(fingers={}),
+    lambda data: data.update(pair_to_ring_um="0.54"),
+])
+def test_damaged_record_fails(saved, damage):
+    data = json.loads(saved.read_text())
+    damage(data)
+    saved.write_text(json.dumps(data))
+    with pytest.raises(record.RecordError):
+        record.load(saved)
