@@ -7,7 +7,7 @@ from pathlib import Path
 from drystac import pdk
 from drystac.devices import ParameterError
 from drystac.layout import DrawError
-from drystac.primitives import diffpair_centroid, diffpair_interdigitated, guard_ring, parse_number
+from drystac.primitives import diffpair_centroid, diffpair_interdigitated, guard_ring, mos, parse_number
 from drystac.record import RecordError
 
 NAME_PATTERNS = (
@@ -17,6 +17,8 @@ NAME_PATTERNS = (
     (diffpair_centroid, re.compile(
         r"diffpair_centroid_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)"
         r"_f(?P<fingers>\d+)(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
+    (mos, re.compile(
+        r"mos_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)_f(?P<fingers>\d+)(?:_p(?P<pitch>[0-9p]+))?")),
     (guard_ring, re.compile(
         r"guard_ring_(?P<kind>[a-z]+)_w(?P<w>[0-9p]+)_h(?P<h>[0-9p]+)(?:_p(?P<pitch>[0-9p]+))?")),
 )
@@ -49,7 +51,7 @@ def from_name(name, kit=pdk.KIT):
             raise ParameterError(f"'{name}' is not a canonical cell name; its parameters name it '{cell.name}'")
         return cell
     raise ParameterError(f"'{name}' names no primitive: a cell name begins with diffpair_interdigitated_, "
-                         "diffpair_centroid_ or guard_ring_")
+                         "diffpair_centroid_, guard_ring_ or mos_")
 
 
 def from_arguments(args):
@@ -58,6 +60,8 @@ def from_arguments(args):
                                              args.dummies, args.pitch, args.kit)
     if args.primitive == "diffpair_centroid":
         return diffpair_centroid.build(args.device, args.w, args.l, args.fingers, args.dummies, args.pitch, args.kit)
+    if args.primitive == "mos":
+        return mos.build(args.device, args.w, args.l, args.fingers, args.pitch, args.kit)
     if args.primitive == "guard_ring":
         return guard_ring.build(args.kind, args.w, args.h, args.pitch, args.kit)
     raise ParameterError(f"unknown primitive '{args.primitive}'")
@@ -92,7 +96,7 @@ def parser():
     build = commands.add_parser("build", help="write build/gds, build/spice and build/records for cells")
     build.add_argument("names", nargs="*", help="cell names such as diffpair_centroid_nfet_w4_l1_f4")
     build.add_argument("--config", help="build every cell that this sign-off configuration lists")
-    build.add_argument("--primitive", choices=["diffpair_interdigitated", "diffpair_centroid", "guard_ring"])
+    build.add_argument("--primitive", choices=["diffpair_interdigitated", "diffpair_centroid", "guard_ring", "mos"])
     build.add_argument("--device", default="nfet", help="nfet or pfet")
     build.add_argument("--w", type=number, help="finger width, or the ring's inner width, in um")
     build.add_argument("--l", type=number, help="finger length in um")

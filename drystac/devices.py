@@ -302,3 +302,52 @@ def body_net(device):
 
 def ring_kind(device):
     return "substrate" if device == "nfet" else "nwell"
+
+
+# ONE TRANSISTOR
+@dataclass
+class Mos:
+    island: Island
+    pins: dict  # net -> met2 box
+    ring: Ring
+
+
+def draw_mos(canvas, device, w_um, l_um, fingers, pitch):
+    """One device of alternating drain and source contacts, its gate bar above, rails and a body tap ring."""
+    check_size(device, w_um, l_um)
+    check_count("fingers", fingers)
+    width, length = pdk.to_dbu(w_um), pdk.to_dbu(l_um)
+    nets = ["D" if index % 2 == 0 else "S" for index in range(fingers + 1)]
+    island = draw_island(canvas, 0, 0, width, length, nets, ["A"] * fingers, 0)
+
+    # gate
+    bar_y = width + BAR_GAP
+    for gate in island.gates:
+        canvas.box("poly", gate.x1, -POLY_END, gate.x2, bar_y + BAR)
+    lx1, lx2, ly1, ly2 = gate_bar(canvas, island.gates[0].x1, island.gates[-1].x2, bar_y)
+    first = island.columns[0].x
+    landing_x = first - RAIL // 2 - RAIL_GAP - PAD // 2
+    canvas.box("li1", landing_x - LICON // 2, ly1, lx2 + LI_END, ly2)
+    pins = {"G": landing(canvas, landing_x, (ly1 + ly2) // 2)}
+
+    # rails: drain above, source below
+    half = RAIL // 2
+    top = bar_y + BAR // 2
+    rails = {"D": (top - half, top + half), "S": (-top - half, -top + half)}
+    for net, (y1, y2) in rails.items():
+        xs = [column.x for column in island.columns if column.net == net]
+        if not xs:
+            continue
+        for column in island.columns:
+            if column.net != net:
+                continue
+            m1 = column.m1_span
+            canvas.box("met1", column.x - M1_STRIP // 2, min(m1[0], y1), column.x + M1_STRIP // 2, max(m1[1], y2))
+            via_at(canvas, column.x, (y1 + y2) // 2)
+        pins[net] = (min(xs) - half, y1, max(xs) + half, y2)
+        canvas.box("met2", *pins[net])
+
+    implant_over(canvas, device, (island.x1, island.y1, island.x2, island.y2))
+    inner = ring_inner(canvas, nm("diff_space"))
+    ring = tap_ring(canvas, ring_kind(device), inner, pdk.to_dbu(pitch), body_net(device))
+    return Mos(island, pins, ring)

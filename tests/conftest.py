@@ -20,6 +20,10 @@ def pair_cells():
     return [name for name in listed_cells() if name.startswith("diffpair_")]
 
 
+def device_cells():
+    return [name for name in listed_cells() if name.startswith(("diffpair_", "mos_"))]
+
+
 def ring_cells():
     return [name for name in listed_cells() if name.startswith("guard_ring_")]
 

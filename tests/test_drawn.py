@@ -3,7 +3,7 @@ import re
 import klayout.db as kdb
 import pytest
 
-from conftest import BUILD, pair_cells
+from conftest import BUILD, device_cells, pair_cells
 from drystac import pdk, record
 
 EXTRACTED = BUILD / "signoff" / "drystac" / "netlists"
@@ -35,20 +35,20 @@ def matched(name):
 
 
 # DRAWN FINGERS
-@pytest.mark.parametrize("name", pair_cells())
+@pytest.mark.parametrize("name", device_cells())
 def test_record_centroids_come_from_the_drawn_channels(built, name):
     data, drawn = matched(name)
     fingers = [{"role": f["role"], "box": box} for f, box, _ in drawn]
-    for role in ("A", "B"):
+    for role in data["centroids"]:
         assert record.centroid(fingers, role) == pytest.approx(data["centroids"][role], abs=1e-6)
 
 
-@pytest.mark.parametrize("name", pair_cells())
+@pytest.mark.parametrize("name", device_cells())
 def test_gate_area_is_w_times_l_times_fingers(built, name):
     data, drawn = matched(name)
     params = data["params"]
     expected = params["w_um"] * params["l_um"] * params["fingers"]
-    for role in ("A", "B"):
+    for role in data["centroids"]:
         area = sum(a for f, _, a in drawn if f["role"] == role)
         assert area == pytest.approx(expected, rel=1e-9), f"{name} {role}: {area} um2 drawn, {expected} um2 expected"
 
@@ -91,7 +91,7 @@ def schematic_devices(name):
     return devices
 
 
-@pytest.mark.parametrize("name", pair_cells())
+@pytest.mark.parametrize("name", device_cells())
 def test_extracted_sizes_match_the_schematic(built, name):
     schematic = schematic_devices(name)
     extracted = extracted_devices(name)

@@ -4,7 +4,7 @@ import pytest
 
 from drystac import cli, pdk
 from drystac.devices import ParameterError
-from drystac.primitives import diffpair_centroid, diffpair_interdigitated, guard_ring
+from drystac.primitives import diffpair_centroid, diffpair_interdigitated, guard_ring, mos
 
 SMALL = dict(device="nfet", w=0.42, l=0.15)
 
@@ -26,6 +26,10 @@ SMALL = dict(device="nfet", w=0.42, l=0.15)
     (diffpair_centroid.build, dict(SMALL, fingers=2), dict(SMALL, l=0.145, fingers=2)),
     (diffpair_centroid.build, dict(SMALL, fingers=2), dict(SMALL, fingers=2, kit="nokit")),
     (diffpair_centroid.build, dict(SMALL, device="pfet", fingers=2), dict(SMALL, device="pmos", fingers=2)),
+    (mos.build, dict(SMALL, fingers=1), dict(SMALL, fingers=0)),
+    (mos.build, dict(SMALL, fingers=1), dict(SMALL, w=0.415, fingers=1)),
+    (mos.build, dict(SMALL, device="pfet", fingers=1), dict(SMALL, device="pfet", l=0.145, fingers=1)),
+    (mos.build, dict(SMALL, fingers=1), dict(SMALL, fingers=1, kit="nokit")),
     (guard_ring.build, dict(kind="sub", w=1, h=1), dict(kind="sub", w=0.995, h=1)),
     (guard_ring.build, dict(kind="nwell", w=1, h=1), dict(kind="nwell", w=1, h=0.995)),
     (guard_ring.build, dict(kind="sub", w=1, h=1, pitch=0.36), dict(kind="sub", w=1, h=1, pitch=0.355)),
@@ -51,6 +55,7 @@ def test_pfet_pair_sits_in_an_nwell_ring():
     "diffpair_centroid_nfet_w4_l1_f4",
     "diffpair_interdigitated_abab_pfet_w0p42_l0p15_f1_d2",
     "guard_ring_nwell_w5_h3_p1",
+    "mos_pfet_w1_l0p5_f2",
 ])
 def test_name_builds_the_cell_it_names(name):
     assert cli.from_name(name).name == name
