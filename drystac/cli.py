@@ -122,8 +122,8 @@ def run(argv):
     if not cells:
         raise ParameterError("name a cell, a --config or a --primitive to build")
     for cell in cells:
-        for path in cell.write(args.build):
-            print(path)
+        cell.write(args.build)
+        print(f"{cell.name}: gds, spice and record in {args.build}")
     return 0
 
 

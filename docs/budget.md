@@ -1,0 +1,21 @@
+# CI budget
+
+CI must finish within 60 minutes on a 2-core machine, and the whole of it, planted faults included, is held to
+90 core-minutes. We count the runs here and record each landing's time on two cores (`taskset -c 0,1`).
+
+## Runs
+
+| Part | Count | Runs |
+|---|---|---|
+| Pair cells (3 sizes of ABBA, ABAB and centroid pairs, nfet and pfet) | 18 | KLayout DRC, Magic DRC, LVS and extraction each |
+| Single MOS cells | 3 | the same |
+| Guard ring cells | 3 | KLayout DRC, Magic DRC and extraction (LVS refuses a cell with no device) |
+| Benches times corners | 0 | no bench yet |
+| Mismatch samples | 0 | no bench yet |
+| Planted fault copies | 0 | no fault yet |
+
+## Measured
+
+| Landing | Command | Wall time | CPU time |
+|---|---|---|---|
+| First primitives | `taskset -c 0,1 make test` from an empty `build/` | 20 s | 35 s |
