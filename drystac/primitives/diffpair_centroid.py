@@ -2,7 +2,7 @@ from drystac import devices as dv
 from drystac import pdk
 from drystac.primitives import Cell, check_pitch, number
 from drystac.primitives.pair import (BOTTOM, TOP, RowPlan, build_pair, continuous_nets, label_pins,
-                                     pair_record, pair_spice)
+                                     name_suffix, pair_record, pair_spice)
 
 PRIMITIVE = "diffpair_centroid"
 ROW_GAP = 950  # room for the shared B bar and the middle DB and S rails
@@ -10,11 +10,7 @@ ROW_GAP = 950  # room for the shared B bar and the middle DB and S rails
 
 def cell_name(device, w, l, fingers, dummies=1, pitch=0.5):
     name = f"{PRIMITIVE}_{device}_w{number(w)}_l{number(l)}_f{fingers}"
-    if dummies != 1:
-        name += f"_d{dummies}"
-    if pitch != 0.5:
-        name += f"_p{number(pitch)}"
-    return name
+    return name + name_suffix(dummies, pitch)
 
 
 def rows(fingers):

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from drystac import devices as dv
 from drystac import pdk, record
 from drystac.layout import Canvas, DrawError
-from drystac.primitives import mos_line, subckt
+from drystac.primitives import mos_line, number, subckt
 
 TOP = "top"
 BOTTOM = "bottom"
@@ -17,6 +17,15 @@ class RowPlan:
     islands: list  # (nets, devices) for each matched island, left to right
     sides: dict  # A, B, left, right -> TOP or BOTTOM, where its gate bar lies
     rails: dict  # net -> list of rail keys
+
+
+def name_suffix(dummies, pitch):
+    suffix = ""
+    if dummies != 1:
+        suffix += f"_d{dummies}"
+    if pitch != 0.5:
+        suffix += f"_p{number(pitch)}"
+    return suffix
 
 
 def continuous_nets(sequence):
