@@ -26,10 +26,10 @@ two others by hand.
 
 | Case | Rule for the part | Shown by | Status |
 |---|---|---|---|
-| 1 An unstable follower loop passes every `.ac` row | a step bench at Y and at X on the extracted netlist at tt, ss and ff, with 0.5 pF and with the filter load at X, fails unless X settles | `tests/cases/review/follower_rhp.sp`: a stable and a right-half-plane pole pair at 150 MHz with Q = 1 both give beta0 = 1.000 and a -3 dB point of 190.8 MHz (hand calculation 1.272 × 150 MHz), while the step error of the unstable one grows from 5.4e3 V to 6.5e9 V between 20 ns and 60 ns | open: `drystac:spec:beta0`, `drystac:spec:bandwidth` |
+| 1 An unstable follower loop passes every `.ac` row | a step bench at Y and at X on the extracted netlist at tt, ss and ff, with 0.5 pF and with the filter load at X, fails unless X settles | `ngspice -b tests/cases/review/follower_rhp.sp`: a stable and a right-half-plane pole pair at 150 MHz with Q = 1 both give beta0 = 1.000 and a -3 dB point of 190.8 MHz (hand calculation 1.272 × 150 MHz), while the step error of the unstable one grows from 5.4e3 V to 6.5e9 V between 20 ns and 60 ns | open: `drystac:spec:beta0`, `drystac:spec:bandwidth` |
 | 2 A trim capacitor open in one bank passes the half-step rule | each bit must move f0 by 0.75 to 1.25 times its sympy step, and the open capacitor is planted once in the C1 bank and once in the C4 bank | hand calculation: with one bank stuck, a bit that scales both capacitors by r moves f0 by 1 - sqrt(r) instead of 1 - r, a fraction 1/(1 + sqrt(r)) of the step, which is below 0.75 for every r above 1/9. The top bit (r = 0.713) gives 15.5 % against 28.7 %, a fraction of 0.54 | open: `project:fault:trim_cap_open` |
 | 3 Dynamic range compares input current with output noise | the rms output fundamental at 1 % THD over the rms output noise current, both at the same output | hand calculation: with K = 0.5, 4 uA rms at the input and 4 nA rms of output noise give 60 dB by the plan's reading and 54 dB at the output | open: `project:stretch:dynamic_range` |
-| 4 Current gain is never judged over mismatch | alpha0 as mean ± 3 sigma over 40 mismatch samples at tt, ss and ff in a project check, and M6/M7 sized to it | `tests/cases/review/mirror_alpha_mc.sp`: a pfet_01v8 16/1 mirror at 20 uA, tt, seeds 1 to 40, gives a current ratio of 0.998 with a sigma of 2.0 %, so mean ± 3 sigma spans 0.938 to 1.058. The case's estimate of 1.1 % divides by the overdrive and misses the factor of two in gm/ID. Our hand calculation, gm/ID of 9.7 /V times the 2.2 mV of the plan, gives 2.1 % | open: `drystac:spec:alpha0`, `project:sizing:ccii` |
+| 4 Current gain is never judged over mismatch | alpha0 as mean ± 3 sigma over 40 mismatch samples at tt, ss and ff in a project check, and M6/M7 sized to it | `NGSPICE_INPUT_DIR=$PDK_ROOT ngspice -b tests/cases/review/mirror_alpha_mc.sp`: a pfet_01v8 16/1 mirror at 20 uA, tt, seeds 1 to 40, gives a current ratio of 0.998 with a sigma of 2.0 %, so mean ± 3 sigma spans 0.938 to 1.058. The case's estimate of 1.1 % divides by the overdrive and misses the factor of two in gm/ID. Our hand calculation, gm/ID of 9.7 /V times the 2.2 mV of the plan, gives 2.1 % | open: `drystac:spec:alpha0`, `project:sizing:ccii` |
 
 For case 4 the sizing must reach a sigma of 1 % or less. At the same gm/ID that needs four to five times the gate
 area of a 16/1 device, and halving gm/ID halves the sigma at the cost of headroom (finding R1).
