@@ -2,7 +2,7 @@ M6/M7 as a pfet_01v8 16/1 mirror, current ratio over 40 mismatch samples at tt
 * The output is held at the diode voltage so that only mismatch moves the ratio.
 * The kit is found through NGSPICE_INPUT_DIR, which must be set to PDK_ROOT.
 
-.lib sky130A/libs.tech/ngspice/sky130.lib.spice tt_mm
+.lib sky130A/libs.tech/combined/sky130.lib.spice tt_mm
 
 vdd vdd 0 1.8
 iin in 0 20u
