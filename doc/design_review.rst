@@ -1,0 +1,199 @@
+Design review
+=============
+
+We keep one row for each finding of the design review of the architecture (R1 to R9, and T1 to T4 from its
+review of the changed CCII) and one for each case of the second review (1 to 4). The failing case is stated
+with the review's own figures. The last column names the test or run here that covers the fix, or the part of
+the architecture that will, with the pending row that stays open until then.
+
+Severity takes one of three words. A ``blocking`` case keeps a binding row or sign-off from being met, an
+``escape`` lets a broken design or a planted fault pass, and a ``budget`` case costs CI time.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Read directly, the study's chapter 6 drives X from an nfet follower M5. With its source at 0.9 V, body
+       effect puts its gate at 1.57 to 1.77 V (10 to 60 uA, tt and ss), which leaves the device driving it in
+       triode. A pfet diode M6 would need 0.93 to 1.23 V, more than the 0.9 V above X.
+     - blocking
+     - The followers are dropped. An nfet pair with a pfet mirror load drives the pfet M6 at X and M7 at Z,
+       with an nfet M9 at X copied by M10 at Z. ``doc/ccii.md`` opens with a headroom table from our gm/ID
+       tables at tt, ss and ff for X from 0.7 to 1.1 V, and the sizing refuses any device whose
+       VDS - VDSAT is below 0.1 V at any corner.
+     - The headroom table and the sizing test (architecture, section The CCII), not built yet. Open as
+       ``project:sizing:gmid_tables`` and ``project:sizing:ccii``.
+   * - R2
+     - Of the single-CCII wirings that give the study's ω0 and K, only the Sallen-Key-like one gives
+       Q = 0.707 with these values, and at that Q the -3 dB point is stationary in C4. A C4 bank from 1.5 to
+       2.8 pF moves it only between 2.19 and 2.25 MHz, while the corners leave the untrimmed cutoff 23 % low
+       at ss and 35 % high at ff. An open LSB moves the -3 dB point by less than 0.1 %.
+     - blocking
+     - C1 gets a half-size bank on the same code, so C4/C1 stays 2, Q stays 0.707 and the cutoff moves as
+       1/C. The natural frequency is judged at the -90° phase crossing beside the -3 dB cutoff.
+     - The sympy derivation, the ``lpf`` bench at every corner, and the trim code table check with its
+       open-bit fault (architecture, section The filter), none built yet. Open as
+       ``project:filter:sympy``, ``project:fault:trim_cap_open``, ``project:stretch:cutoff`` and
+       ``project:stretch:natural_frequency``.
+   * - R3
+     - Sized at tt near 360 uA with a resistor-defined bias, the ff corner with low resistors raises the
+       bias by 18 % for a (VDD - VGS)/R reference and by 38 % for a beta multiplier, so the supply row fails
+       there. Rx and bandwidth are tightest at ss with high resistors.
+     - blocking
+     - The gm/ID tables are extracted at tt, ss and ff. Supply is sized at ff with low resistors, and Rx,
+       beta0 and bandwidth at ss with high resistors.
+     - The sizing report with each target at its worst corner, and the ``supply`` row at every corner, not
+       built yet. Open as ``project:sizing:ccii`` and ``drystac:spec:supply``.
+   * - R4
+     - In a fresh CI checkout, ``make`` would fit the Verilog-A model and write the datasheet from
+       ``report.json`` before sign-off has run, and ``signoff run`` empties its folder at the start.
+     - blocking
+     - ``make`` builds layouts, netlists and records, and later the LEF and symbol, from source only.
+       ``make views`` runs after sign-off, reads ``report.json`` and ``spec/values.csv``, and simulates
+       nothing.
+     - The Makefile, which has no target that reads ``report.json``. A test that ``make views`` fails on a
+       missing report comes with the views (architecture, section Views). Open as the four
+       ``project:view:`` rows.
+   * - R5
+     - 20 minutes on 8 cores is up to 160 core-minutes, or 80 minutes on 2 cores. Sign-off also simulates
+       the stretch rows, and every planted fault repeats DRC and LVS of every listed cell on a copy.
+     - budget
+     - All of CI, faults included, is held to 90 core-minutes and counted in ``doc/budget.md``. The
+       configuration lists the cells the blocks use and one sweep of three sizes per primitive. Searches run
+       in one ngspice process with ``alterparam``.
+     - ``doc/budget.md`` and the time on two cores in each landing's closing note. Met so far: the first
+       primitives took 14 s wall and 23 s CPU.
+   * - R6
+     - A ring cut down to a butted tap raises nothing in the kit's KLayout deck (diff and tap merge) or in
+       Magic (butting taps are legal), LVS sees no change, and a check that holds the ring to its recorded
+       spacing moves with the cut.
+     - escape
+     - ``PAIR_TO_RING_UM`` in ``drystac/pdk.py`` is a fixed matching rule of 0.54 um with its written
+       reason, apart from any record, and the layout rule check holds every ring to it.
+     - ``tests/test_pdk.py::test_pair_to_ring_keeps_twice_diff_space``. The layout rule check and the
+       ring-spacing fault are not built yet. Open as ``project:check:layout_rules`` and
+       ``project:fault:ring_spacing``.
+   * - R7
+     - A beta multiplier whose start-up device never fires powers up dead, while every bench starts from
+       ``.op``, which may find the live state by its own convergence path. In the dead state an ``idd_ua``
+       near zero passes the 400 uA maximum.
+     - escape
+     - The ``startup`` bench ramps VDD from 0 V in 1 us and in 1 ms with every node at 0 V, and the locked
+       ``startup`` row judges the settled supply current over its operating-point value. A planted fault
+       removes the start-up device.
+     - Not built yet. Open as ``drystac:spec:startup`` and ``project:fault:startup_removed``.
+   * - R8
+     - An ABAB row puts the centroids of A and B one finger pitch apart by construction, and odd-to-odd
+       mirror ratios (1:1 of one unit, 1:3, 3:5) have no exact common centroid in one or two rows. A
+       one-step tolerance fails these correct cells, a tolerance loosened to a pitch misses a real offset,
+       and orientation is never compared.
+     - blocking
+     - The check derives the expected offset from the pattern (zero for ABBA and common-centroid cells, one
+       pitch for ABAB) and holds the layout to it within one grid step. Finger orientation is compared. The
+       mirror generator doubles the units of an odd-to-odd ratio and records that.
+     - ``tests/test_drawn.py`` (record centroids equal those of the drawn channels) and
+       ``tests/test_record.py`` (centroids of unequal groups in both orders). The check, the off-centroid
+       fault and the mirror tests at 1:1, 1:3 and 3:5 are not built yet. Open as
+       ``project:check:layout_rules``, ``project:fault:pair_off_centroid``,
+       ``project:primitive:mirror_simple`` and ``project:primitive:mirror_cascode``.
+   * - R9
+     - A row with samples and no corners runs at tt alone, so a mean offset that drifts from 1.5 mV at tt to
+       3 mV at ff, with 3 mV at 3 sigma, passes CI while ff reaches 6 mV.
+     - escape
+     - The locked ``offset`` row runs its 40 samples at tt, ss and ff. ``make mc-full`` exits non-zero on a
+       miss.
+     - The ``offset`` row of ``signoff/drystac.limits.toml``, which names the three corners. Its bench and
+       ``make mc-full`` are not built yet. Open as ``drystac:spec:offset`` and ``project:bench:mc_full``.
+   * - T1
+     - M9 takes its current from Vx, 123 uA at 0.9 V and 15.5 uA at 0.7 V, so a 10 mV step overshoots by
+       66 % at 0.7 V (tt) and by 190 % at ss and -40 °C, while the rows stepped only at 0.9 V.
+     - escape
+     - The locked ``stability`` and ``settling`` rows step at Y = 0.7, 0.9 and 1.1 V. The X stage takes a
+       bias that does not follow Vx, and its compensation is set at the lowest-current end of the swing.
+     - Not built yet. Open as ``drystac:spec:stability``, ``drystac:spec:settling`` and
+       ``project:sizing:ccii``.
+   * - T2
+     - R5 alone gives 1.93 nA of the 2.27 nA rms output noise, so 60 dB of dynamic range needs 0.32 V peak
+       at X. The study's stage stops near 1.05 V, and its filter reaches 52.9 dB at tt.
+     - blocking
+     - The X and input stages are sized for 0.58 to 1.22 V at ss, and THD is also measured at 0.65 Vpp.
+       If the range cannot be reached, the row stays listed with its figure and this analysis.
+     - Not built yet. Open as ``project:stretch:dynamic_range`` and ``project:stretch:thd``.
+   * - T3
+     - The passives put the cutoff 22.5 % low at ss and the CCII lowers it a further 9 %, so a bank floor of
+       x0.77 reaches only -9.5 % at ss.
+     - blocking
+     - The sympy nominal includes the CCII's Cy and Rx and the banks' own parasitics, and the banks reach
+       x0.65 of nominal.
+     - Not built yet. Open as ``project:filter:sympy`` and ``project:stretch:cutoff``.
+   * - T4
+     - A resistor reference always starts, so its current ratio read 1.000 with the loop dead at
+       X = 0.06 V, and a probe of M8 would void the run after extraction.
+     - escape
+     - The locked ``startup`` row reads the supply current, and the bench fails its measure unless
+       abs(Vx - Vy) is under 5 mV at the end of each ramp. No inner device is probed.
+     - Not built yet. Open as ``drystac:spec:startup``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - An unstable follower loop passes every ``.ac`` row, because ``.ac`` cannot tell a right-half-plane
+       pole pair from a stable one.
+     - escape
+     - The ``step`` bench, judged by the locked ``stability`` (overshoot at most 25 %) and ``settling`` (at
+       most 50 ns) rows with 0.5 pF and with the filter's load at X.
+     - Run ``ngspice -b tests/cases/review/follower_rhp.sp``. A stable and a right-half-plane pole pair at
+       150 MHz with Q = 1 both give beta0 = 1.000 and a -3 dB point of 190.8 MHz (hand calculation
+       1.272 × 150 MHz), while the step error of the unstable one grows from 5.4e3 V before 30 ns to
+       6.5e9 V before 60 ns. The step bench is not built yet. Open as ``drystac:spec:stability`` and
+       ``drystac:spec:settling``.
+   * - 2
+     - A trim capacitor left open in one bank passes a rule that asks each bit for half its step.
+     - escape
+     - Each bit must move f0 by 0.75 to 1.25 times its sympy step, and the open capacitor is planted once in
+       the C1 bank and once in the C4 bank.
+     - Hand calculation. A bit that scales f0 by r with both banks scales it by sqrt(r) with one bank stuck,
+       so f0 moves by 1 - sqrt(r) instead of 1 - r, a fraction 1/(1 + sqrt(r)) of the step. That is below
+       0.75 for every r above 1/9. The top bit (r = 0.713) gives 15.5 % against 28.7 %, a fraction of
+       0.54. The check is not built yet. Open as ``project:fault:trim_cap_open``.
+   * - 3
+     - The dynamic range divided the input signal current by the output noise and read 6 dB high with
+       K = 0.5.
+     - escape
+     - Both terms at the filter output, as the locked ``dynamic_range`` row now says.
+     - Hand calculation. With K = 0.5, 4 uA rms at the input and 4 nA rms of output noise give 60 dB by the
+       input reading and 20 log10(2 uA / 4 nA) = 54 dB at the output. Open as
+       ``project:stretch:dynamic_range``.
+   * - 4
+     - The current gain is never judged over mismatch, and a pfet_01v8 16/1 mirror at 20 uA already has a
+       ratio sigma of about 2 %.
+     - escape
+     - The locked ``alpha0`` row runs 40 samples at tt, ss and ff and judges mean ± 3 sigma against 0.97 to
+       1.03. M6/M7 are sized to it.
+     - Run ``NGSPICE_INPUT_DIR=$PDK_ROOT ngspice -b tests/cases/review/mirror_alpha_mc.sp`` (combined
+       models, tt, seeds 1 to 40). The ratio is 1.004 with a sigma of 2.13 %, so mean ± 3 sigma spans
+       0.940 to 1.068. The binned models give 0.998 and 1.99 %. Hand calculation: gm/ID of 9.74 /V times
+       the 2.2 mV pair sigma of a 16/1 pfet gives 2.1 %. Open as ``drystac:spec:alpha0`` and
+       ``project:sizing:ccii``.
+
+For case 4 the sizing must reach a ratio sigma of 1 % or less. At the same gm/ID that needs four to five
+times the gate area of a 16/1 device, and halving gm/ID halves the sigma at the cost of headroom (R1).

@@ -44,6 +44,11 @@ On a fresh machine, these two commands are all a new user runs:
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`, then prints `signoff/pending`.
 
+## Design notes
+
+The review table, with each finding, its severity, its fix and the test or run that covers it, is
+`doc/design_review.rst`. The CI budget and the measured CI times are in `doc/budget.md`.
+
 ## Sign-off
 
 `signoff/drystac.toml` lists every cell and includes `signoff/drystac.limits.toml`, the locked specification
