@@ -19,3 +19,4 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Landing | Command | Wall time | CPU time |
 |---|---|---|---|
 | First primitives | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone, Python packages already installed | 14 s | 23 s |
+| Lock copy and review table | the same | 16 s | 22 s |
