@@ -56,16 +56,20 @@ def island_width(gates, length):
     return 2 * (DIFF_END + LICON // 2) + gates * finger_pitch(length)
 
 
+def check_um(name, value, least, floor):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ParameterError(f"{name} must be a number in um, not {value!r}")
+    if value < least - 1e-9:
+        raise ParameterError(f"{name} {value} um is below {floor}")
+    if not pdk.on_grid(value):
+        raise ParameterError(f"{name} {value} um is off the {pdk.GRID_UM} um grid")
+
+
 def check_size(device, w_um, l_um):
     if device not in pdk.MOS_MODELS:
         raise ParameterError(f"unknown device '{device}': choose one of {', '.join(sorted(pdk.MOS_MODELS))}")
     for name, value, least in (("width", w_um, pdk.MOS_MIN_W_UM), ("length", l_um, pdk.MOS_MIN_L_UM)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ParameterError(f"{name} must be a number in um, not {value!r}")
-        if value < least - 1e-9:
-            raise ParameterError(f"{name} {value} um is below the kit's minimum of {least} um for {pdk.MOS_MODELS[device]}")
-        if not pdk.on_grid(value):
-            raise ParameterError(f"{name} {value} um is off the {pdk.GRID_UM} um grid")
+        check_um(name, value, least, f"the kit's minimum of {least} um for {pdk.MOS_MODELS[device]}")
 
 
 def check_count(name, value, least=1, even=False, why=""):

@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from drystac import pdk, record
-from drystac.devices import MIN_RING_PITCH_UM, ParameterError
+from drystac.devices import MIN_RING_PITCH_UM, ParameterError, check_um
 
 
 @dataclass
@@ -64,9 +64,4 @@ def mos_line(instance, drain, gate, source, bulk, device, w_um, l_um, multiplier
 
 
 def check_pitch(pitch_um):
-    if not isinstance(pitch_um, (int, float)) or isinstance(pitch_um, bool):
-        raise ParameterError(f"contact pitch must be a number in um, not {pitch_um!r}")
-    if pitch_um < MIN_RING_PITCH_UM - 1e-9:
-        raise ParameterError(f"contact pitch {pitch_um} um is below {MIN_RING_PITCH_UM} um, the least that keeps mcon spacing")
-    if not pdk.on_grid(pitch_um):
-        raise ParameterError(f"contact pitch {pitch_um} um is off the {pdk.GRID_UM} um grid")
+    check_um("contact pitch", pitch_um, MIN_RING_PITCH_UM, f"{MIN_RING_PITCH_UM} um, the least that keeps mcon spacing")

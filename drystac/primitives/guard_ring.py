@@ -22,12 +22,7 @@ def check(kind, w, h, pitch, kit):
     if kind not in KINDS:
         raise ParameterError(f"unknown ring kind '{kind}': choose sub (p+ tap to VSS) or nwell (n+ tap to VDD)")
     for label, value in (("inner width", w), ("inner height", h)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise ParameterError(f"{label} must be a number in um, not {value!r}")
-        if value < MIN_INNER_UM - 1e-9:
-            raise ParameterError(f"{label} {value} um is below {MIN_INNER_UM} um")
-        if not pdk.on_grid(value):
-            raise ParameterError(f"{label} {value} um is off the {pdk.GRID_UM} um grid")
+        dv.check_um(label, value, MIN_INNER_UM, f"{MIN_INNER_UM} um")
     check_pitch(pitch)
 
 
