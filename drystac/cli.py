@@ -5,6 +5,7 @@ import tomllib
 from pathlib import Path
 
 from drystac import pdk
+from drystac.checks import layout_rules
 from drystac.devices import ParameterError
 from drystac.layout import DrawError
 from drystac.primitives import diffpair_centroid, diffpair_interdigitated, guard_ring, mos, parse_number
@@ -108,11 +109,27 @@ def parser():
     build.add_argument("--pitch", type=number, default=0.5, help="ring contact pitch in um")
     build.add_argument("--kit", default=pdk.KIT)
     build.add_argument("--build", default="build", help="output folder")
+
+    check = commands.add_parser("check", help="hold built cells to the layout rules of their records")
+    check.add_argument("names", nargs="*", help="cell names")
+    check.add_argument("--config", help="check every cell that this sign-off configuration lists")
+    check.add_argument("--build", default="build", help="folder holding gds and records")
     return top
+
+
+def check(args):
+    cells = (config_cells(args.config) if args.config else []) + args.names
+    if not cells:
+        raise ParameterError("name a cell or a --config to check")
+    failed = layout_rules.run(cells, args.build)
+    print(f"layout rules: {failed} failed lines in {len(cells)} cells")
+    return 1 if failed else 0
 
 
 def run(argv):
     args = parser().parse_args(argv)
+    if args.command == "check":
+        return check(args)
     cells = []
     if args.config:
         cells += [from_name(name, args.kit) for name in config_cells(args.config)]

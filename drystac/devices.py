@@ -352,6 +352,6 @@ def draw_mos(canvas, device, w_um, l_um, fingers, pitch):
         canvas.box("met2", *pins[net])
 
     implant_over(canvas, device, (island.x1, island.y1, island.x2, island.y2))
-    inner = ring_inner(canvas, nm("diff_space"))
+    inner = ring_inner(canvas, pdk.to_dbu(pdk.PAIR_TO_RING_UM))
     ring = tap_ring(canvas, ring_kind(device), inner, pdk.to_dbu(pitch), body_net(device))
     return Mos(island, pins, ring)

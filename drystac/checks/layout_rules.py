@@ -1,0 +1,500 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from drystac import pdk, record
+from drystac.record import RecordError
+
+GRID = pdk.to_dbu(pdk.GRID_UM)
+GROUPS = tuple(role for role in record.ROLES if role != "dummy")
+STATEMENTS = ("channels", "centroid", "orientation", "dummies", "ring", "spacing")
+CONDUCTORS = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2")
+CONNECTIONS = (("sd", "licon1"), ("tap", "licon1"), ("poly", "licon1"), ("licon1", "li1"), ("li1", "mcon"),
+               ("mcon", "met1"), ("met1", "via"), ("via", "met2"))
+LABELS = {"li1.label": "li1", "met1.label": "met1", "met2.label": "met2"}
+SHOWN = 3  # misses printed in full on one line
+
+
+class InputError(ValueError):
+    pass
+
+
+@dataclass
+class Channel:
+    box: tuple  # dbu
+    rectangular: bool
+    gate: str | None
+    sides: tuple  # nets of the diffusion on either side, left/right or bottom/top
+    vertical: bool  # True when the source and drain lie left and right of the gate
+    role: str | None = None
+    orientation: str | None = None
+
+    @property
+    def centre(self):
+        x1, y1, x2, y2 = self.box
+        return (x1 + x2) / 2, (y1 + y2) / 2
+
+
+@dataclass
+class Loop:
+    hull: tuple
+    hole: tuple | None  # None unless hull and hole are both rectangles
+    net: str | None
+    contacts: list  # centres of the licons that lie on the tap under li1
+
+
+@dataclass
+class Facts:
+    channels: list
+    loops: list
+    open_taps: list  # bounding boxes of tap shapes that close no loop
+    diffusions: list  # bounding boxes of merged diffusion shapes
+
+
+@dataclass
+class Line:
+    statement: str
+    verdict: str  # PASS, FAIL or N/A
+    text: str
+
+
+def um(value):
+    return f"{value / 1000:.3f}"
+
+
+def um_point(point):
+    return f"({um(point[0])}, {um(point[1])})"
+
+
+def um_box(box):
+    return "(" + ", ".join(um(v) for v in box) + ")"
+
+
+def shown(misses):
+    text = "; ".join(misses[:SHOWN])
+    if len(misses) > SHOWN:
+        text += f"; and {len(misses) - SHOWN} more"
+    return text
+
+
+# INPUTS
+def read_layout(path, cell):
+    path = Path(path)
+    if not path.is_file():
+        raise InputError(f"{path}: no such layout")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    names = sorted(top.name for top in layout.top_cells())
+    if names != [cell]:
+        raise InputError(f"{path}: its top cells are {names}, not the record's {cell}")
+    top = layout.top_cell()
+    known = set(pdk.LAYERS.values())
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in known and not top.begin_shapes_rec(index).at_end():
+            raise InputError(f"{path}: layer {info.layer}/{info.datatype} is not a layer Drystac draws")
+    return layout, top
+
+
+def read_record(path):
+    try:
+        return record.load(path)
+    except RecordError as error:
+        raise InputError(str(error)) from None
+
+
+def pattern_rows(pattern):
+    """'ABBA/BAAB' -> ['ABBA', 'BAAB'], top row first; each row repeats to the length of its GDS row."""
+    if pattern == "":
+        return []
+    rows = pattern.split("/")
+    if any(not row or set(row) - set(GROUPS) for row in rows):
+        raise InputError(f"pattern {pattern!r} is not rows of the letters {' '.join(GROUPS)} split by /")
+    return rows
+
+
+def group_nets(data):
+    """Gate, source and drain net of each matched group, as the record names them."""
+    found = {}
+    for finger in data["fingers"]:
+        if finger["role"] != "dummy":
+            found.setdefault(finger["role"], set()).add((finger["gate"], finger["source"], finger["drain"]))
+    for role, nets in found.items():
+        if len(nets) != 1:
+            raise InputError(f"the record gives group {role} more than one set of nets: {sorted(nets)}")
+    return {role: nets.pop() for role, nets in found.items()}
+
+
+# GDS FACTS
+def extract(layout, top):
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {key: l2n.make_layer(layout.layer(*pdk.LAYERS[key]), key) for key in CONDUCTORS}
+    layers["sd"] = layers["diff"] - layers["poly"]
+    l2n.register(layers["sd"], "sd")
+    for key in CONDUCTORS[1:] + ("sd",):
+        l2n.connect(layers[key])
+    for lower, upper in CONNECTIONS:
+        l2n.connect(layers[lower], layers[upper])
+    for text, metal in LABELS.items():
+        l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*pdk.LAYERS[text]), text))
+    l2n.extract_netlist()
+
+    def region(key):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS[key]))).merged()
+
+    def net(layer, x, y):
+        found = l2n.probe_net(layers[layer], kdb.DPoint(x * pdk.DBU_UM, y * pdk.DBU_UM))
+        return found.expanded_name() if found is not None else None
+
+    channels = []
+    for polygon in (region("poly") & region("diff")).merged().each():
+        box = polygon.bbox()
+        x1, y1, x2, y2 = box.left, box.bottom, box.right, box.top
+        xc, yc = (x1 + x2) // 2, (y1 + y2) // 2
+        sides = (net("sd", x1 - 1, yc), net("sd", x2 + 1, yc))
+        vertical = True
+        if sides == (None, None):
+            sides = (net("sd", xc, y1 - 1), net("sd", xc, y2 + 1))
+            vertical = False
+        channels.append(Channel((x1, y1, x2, y2), polygon.is_box(), net("poly", xc, yc), sides, vertical))
+
+    loops, open_taps = [], []
+    licons, li1 = region("licon1"), region("li1")
+    for polygon in region("tap").each():
+        box = polygon.bbox()
+        hull = (box.left, box.bottom, box.right, box.top)
+        if polygon.holes() != 1:
+            open_taps.append(hull)
+            continue
+        hole = None
+        if polygon.num_points_hull() == 4 and polygon.num_points_hole(0) == 4:
+            points = list(polygon.each_point_hole(0))
+            hole = (min(p.x for p in points), min(p.y for p in points),
+                    max(p.x for p in points), max(p.y for p in points))
+        probe = None
+        if hole is not None:
+            probe = net("tap", (hull[0] + hull[2]) // 2, (hull[1] + hole[1]) // 2)
+        contacts = [(c.bbox().center().x, c.bbox().center().y)
+                    for c in licons.inside(kdb.Region(polygon)).inside(li1).each()]
+        loops.append(Loop(hull, hole, probe, sorted(contacts)))
+
+    diffusions = [(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region("diff").each())]
+    return Facts(channels, loops, open_taps, diffusions)
+
+
+def classify(channels, groups):
+    """Name each channel's group and orientation from its nets: a dummy has all three on one net."""
+    for channel in channels:
+        first, second = channel.sides
+        names = ("source_left", "source_right") if channel.vertical else ("source_bottom", "source_top")
+        channel.role = channel.orientation = None
+        if channel.gate is not None and channel.gate == first == second:
+            channel.role, channel.orientation = "dummy", "shorted"
+            continue
+        for role, (gate, source, drain) in groups.items():
+            if channel.gate == gate and source != drain and {first, second} == {source, drain}:
+                channel.role = role
+                channel.orientation = names[0] if first == source else names[1]
+    return channels
+
+
+def rows_of(channels):
+    """Channels whose spans in y overlap form one row; rows top first, each sorted by x."""
+    rows = []
+    for channel in sorted(channels, key=lambda c: -c.box[3]):
+        if rows and channel.box[3] > rows[-1][0]:
+            rows[-1][1].append(channel)
+            rows[-1][0] = min(rows[-1][0], channel.box[1])
+        else:
+            rows.append([channel.box[1], [channel]])
+    return [sorted(row, key=lambda c: c.box[0]) for _, row in rows]
+
+
+# MEASURES
+def expand(row_pattern, count):
+    return (row_pattern * (count // len(row_pattern) + 1))[:count]
+
+
+def centroids(rows, patterns):
+    """rows: top first, lists of (x, y, group) of matched fingers; patterns: one string per row.
+
+    Returns {group: (actual, expected)}. Slot i of a row with N fingers is expected at
+    x_first + i (x_last - x_first) / (N - 1), and a group's expected centroid is the mean of its slots.
+    """
+    if len(rows) != len(patterns):
+        raise InputError(f"the pattern gives {len(patterns)} rows and the GDS has {len(rows)} rows of fingers")
+    actual, expected = {}, {}
+    for row, pattern in zip(rows, patterns):
+        row = sorted(row)
+        slots = expand(pattern, len(row))
+        first, last = row[0][0], row[-1][0]
+        pitch = (last - first) / (len(row) - 1) if len(row) > 1 else 0
+        y = sum(point[1] for point in row) / len(row)
+        for index, (group, point) in enumerate(zip(slots, row)):
+            expected.setdefault(group, []).append((first + index * pitch, y))
+            actual.setdefault(point[2], []).append(point[:2])
+    result = {}
+    for group in sorted(set(actual) | set(expected)):
+        if group not in actual or group not in expected or len(actual[group]) != len(expected[group]):
+            raise InputError(f"group {group} has {len(actual.get(group, []))} fingers where its pattern gives "
+                             f"{len(expected.get(group, []))}")
+        result[group] = tuple(mean(actual[group])), tuple(mean(expected[group]))
+    return result
+
+
+def mean(points):
+    return sum(p[0] for p in points) / len(points), sum(p[1] for p in points) / len(points)
+
+
+def centroid_error(actual, expected):
+    return max(abs(actual[0] - expected[0]), abs(actual[1] - expected[1]))
+
+
+def worst(errors):
+    """The key of the greatest value; the first such key on a tie."""
+    return max(errors, key=lambda key: errors[key])
+
+
+def pattern_offsets(patterns, counts):
+    """Each group's centroid in slot pitches from the centre of all slots, from the pattern alone."""
+    slots = {}
+    for pattern, count in zip(patterns, counts):
+        for index, group in enumerate(expand(pattern, count)):
+            slots.setdefault(group, []).append(index - (count - 1) / 2)
+    return {group: sum(values) / len(values) for group, values in sorted(slots.items())}
+
+
+def contact_gaps(hull, hole, contacts):
+    """Gaps between neighbouring contacts along the centre line of a rectangular ring, in dbu."""
+    x1 = (hull[0] + hole[0]) / 2
+    y1 = (hull[1] + hole[1]) / 2
+    x2 = (hull[2] + hole[2]) / 2
+    y2 = (hull[3] + hole[3]) / 2
+    width, height = x2 - x1, y2 - y1
+    perimeter = 2 * (width + height)
+    if not contacts:
+        return [perimeter]
+    places = []
+    for x, y in contacts:
+        distance = {"bottom": abs(y - y1), "right": abs(x - x2), "top": abs(y - y2), "left": abs(x - x1)}
+        side = min(distance, key=distance.get)
+        if side == "bottom":
+            places.append(min(max(x - x1, 0), width))
+        elif side == "right":
+            places.append(width + min(max(y - y1, 0), height))
+        elif side == "top":
+            places.append(width + height + min(max(x2 - x, 0), width))
+        else:
+            places.append(2 * width + height + min(max(y2 - y, 0), height))
+    places.sort()
+    gaps = [b - a for a, b in zip(places, places[1:])]
+    gaps.append(perimeter - places[-1] + places[0])
+    return gaps
+
+
+def spacings(hole, diffusions):
+    """Distance of each diffusion to the inner edge of a rectangular ring; below zero where it reaches the tap."""
+    result = []
+    for x1, y1, x2, y2 in diffusions:
+        result.append(min(x1 - hole[0], hole[2] - x2, y1 - hole[1], hole[3] - y2))
+    return result
+
+
+def inside(box, outer):
+    return outer[0] <= box[0] and outer[1] <= box[1] and box[2] <= outer[2] and box[3] <= outer[3]
+
+
+def overlaps(box, outer):
+    return box[0] <= outer[2] and outer[0] <= box[2] and box[1] <= outer[3] and outer[1] <= box[3]
+
+
+# STATEMENTS
+def check_channels(facts, data):
+    listed = {tuple(pdk.to_dbu(v) for v in finger["box"]): finger for finger in data["fingers"]}
+    found = {channel.box: channel for channel in facts.channels}
+    misses = []
+    for channel in facts.channels:
+        if not channel.rectangular:
+            misses.append(f"channel in {um_box(channel.box)} is not a rectangle")
+        if channel.box not in listed:
+            misses.append(f"channel {um_box(channel.box)} (gate {channel.gate}) is not in the record")
+        elif channel.role is None:
+            misses.append(f"channel {um_box(channel.box)} has gate {channel.gate} between {channel.sides[0]} and "
+                          f"{channel.sides[1]}, which no group of the record carries")
+        else:
+            finger = listed[channel.box]
+            if (finger["role"], finger["orientation"]) != (channel.role, channel.orientation) or \
+                    finger["gate"] != channel.gate:
+                misses.append(f"channel {um_box(channel.box)} is {channel.role} {channel.orientation} on gate "
+                              f"{channel.gate}, the record says {finger['role']} {finger['orientation']} "
+                              f"on gate {finger['gate']}")
+    for box, finger in listed.items():
+        if box not in found:
+            misses.append(f"recorded {finger['role']} finger {um_box(box)} has no channel")
+    count = f"{len(facts.channels)} channels, {len(listed)} recorded"
+    if misses:
+        return Line("channels", "FAIL", f"{count}: {shown(misses)}")
+    return Line("channels", "PASS", f"{count}, each with the record's group, nets and orientation")
+
+
+def matched(data):
+    """Pattern rows when the cell holds two or more matched groups, else None."""
+    patterns = pattern_rows(data["pattern"])
+    if len({letter for row in patterns for letter in row}) < 2:
+        return None
+    return patterns
+
+
+def check_centroid(facts, data, patterns):
+    fingers = [c for c in facts.channels if c.role in GROUPS]
+    rows = [[(*c.centre, c.role) for c in row] for row in rows_of(fingers)]
+    try:
+        found = centroids(rows, patterns)
+    except InputError as error:
+        return Line("centroid", "FAIL", str(error))
+    errors = {group: centroid_error(*pair) for group, pair in found.items()}
+    group = worst(errors)
+    offsets = pattern_offsets(patterns, [len(row) for row in rows])
+    where = ", ".join(f"{g} {offsets[g]:+.2f}" for g in offsets)
+    actual, expected = found[group]
+    text = (f"worst {group} at {um_point(actual)} um against {um_point(expected)} um, "
+            f"{um(errors[group])} um off; pattern {data['pattern']} puts {where} pitch from the centre")
+    return Line("centroid", "PASS" if errors[group] <= GRID else "FAIL", text)
+
+
+def check_orientation(facts):
+    counts = {}
+    for channel in facts.channels:
+        if channel.role in GROUPS:
+            tally = counts.setdefault(channel.role, {})
+            tally[channel.orientation] = tally.get(channel.orientation, 0) + 1
+    text = "; ".join(f"{group} " + ", ".join(f"{n} {o}" for o, n in sorted(tally.items()))
+                     for group, tally in sorted(counts.items()))
+    same = len({tuple(sorted(tally.items())) for tally in counts.values()}) == 1
+    return Line("orientation", "PASS" if same else "FAIL", text)
+
+
+def check_dummies(facts, data):
+    misses = []
+    rows = rows_of([c for c in facts.channels if c.role is not None])
+    for index, row in enumerate(rows):
+        if not any(c.role in GROUPS for c in row):
+            continue
+        for end, channel in (("left", row[0]), ("right", row[-1])):
+            if channel.role != "dummy":
+                misses.append(f"row {index} ends on the {end} in {channel.role} at {um_box(channel.box)}")
+    found = {c.box for c in facts.channels if c.role == "dummy"}
+    recorded = [tuple(pdk.to_dbu(v) for v in f["box"]) for f in data["fingers"] if f["role"] == "dummy"]
+    for box in recorded:
+        if box not in found:
+            misses.append(f"recorded dummy {um_box(box)} is not a shorted channel in the GDS")
+    nets = {c.gate for c in facts.channels if c.role == "dummy"}
+    rings = {ring["net"] for ring in data["rings"]}
+    if nets - rings:
+        misses.append(f"dummies on {', '.join(sorted(nets - rings))}, not on a ring's net")
+    text = f"{len(found)} dummies, {len(recorded)} recorded"
+    if misses:
+        return Line("dummies", "FAIL", f"{text}: {shown(misses)}")
+    return Line("dummies", "PASS", f"{text}, every row of fingers ends in one on both sides")
+
+
+def pair_rings(facts, data):
+    """Match each recorded ring with the closed tap loop nearest its recorded outer box."""
+    free = list(facts.loops)
+    pairs = []
+    for ring in data["rings"]:
+        outer = [pdk.to_dbu(v) for v in ring["outer"]]
+        loop = None
+        if free:
+            loop = min(free, key=lambda l: sum(abs(a - b) for a, b in zip(l.hull, outer)))
+            free.remove(loop)
+        pairs.append((ring, loop))
+    return pairs, free
+
+
+def check_ring(facts, data):
+    if not data["rings"] and not facts.loops and not facts.open_taps:
+        return Line("ring", "N/A", "the cell has no guard ring")
+    pairs, extra = pair_rings(facts, data)
+    misses = [f"tap {um_box(box)} is open, not a closed loop" for box in facts.open_taps]
+    misses += [f"closed tap loop {um_box(loop.hull)} is not in the record" for loop in extra]
+    largest = {}
+    for ring, loop in pairs:
+        name = f"ring on {ring['net']}"
+        if loop is None:
+            misses.append(f"{name} has no closed loop of tap")
+            continue
+        if loop.hole is None:
+            misses.append(f"{name} {um_box(loop.hull)} is not a rectangle, and gaps are measured on rectangles only")
+            continue
+        if loop.net != ring["net"]:
+            misses.append(f"{name} {um_box(loop.hull)} is on net {loop.net}")
+        pitch = pdk.to_dbu(ring["contact_pitch_um"])
+        gaps = contact_gaps(loop.hull, loop.hole, loop.contacts)
+        largest[name] = max(gaps)
+        if max(gaps) > pitch:
+            misses.append(f"{name} has a contact gap of {um(max(gaps))} um, over its pitch of {um(pitch)} um")
+        if ring["group"]:
+            for channel in facts.channels:
+                if not inside(channel.box, loop.hole):
+                    misses.append(f"{name} does not surround the channel {um_box(channel.box)}")
+    text = ", ".join(f"{name} contact gap at most {um(gap)} um" for name, gap in largest.items())
+    if misses:
+        return Line("ring", "FAIL", shown(misses))
+    return Line("ring", "PASS", f"one closed loop each on its net, {text}")
+
+
+def check_spacing(facts, data):
+    least = pdk.to_dbu(pdk.PAIR_TO_RING_UM)
+    pairs, _ = pair_rings(facts, data)
+    found = {}
+    for ring, loop in pairs:
+        if not ring["group"] or loop is None or loop.hole is None:
+            continue
+        near = [box for box in facts.diffusions if overlaps(box, loop.hull)]
+        for box, spacing in zip(near, spacings(loop.hole, near)):
+            found[box] = spacing
+    if not found:
+        return Line("spacing", "N/A", "no ring with a group around diffusion")
+    box = min(found, key=lambda key: found[key])
+    text = (f"smallest {um(found[box])} um from diffusion {um_box(box)} to its ring, "
+            f"the matching rule {pdk.PAIR_TO_RING_UM} um")
+    return Line("spacing", "PASS" if found[box] >= least else "FAIL", text)
+
+
+def check_cell(gds, record_path, cell):
+    """One line per statement; a missing or unreadable input is one failed 'input' line."""
+    try:
+        data = read_record(record_path)
+        if data["cell"] != cell:
+            raise InputError(f"{record_path}: the record is for {data['cell']}, not {cell}")
+        layout, top = read_layout(gds, cell)
+        patterns = matched(data)
+        groups = group_nets(data)
+        facts = extract(layout, top)
+    except InputError as error:
+        return [Line("input", "FAIL", str(error))]
+    classify(facts.channels, groups)
+    lines = [check_channels(facts, data)]
+    if patterns is None:
+        why = "no channel" if not facts.channels else "one device, no matched group"
+        lines += [Line(name, "N/A", why) for name in ("centroid", "orientation", "dummies")]
+    else:
+        lines += [check_centroid(facts, data, patterns), check_orientation(facts), check_dummies(facts, data)]
+    lines += [check_ring(facts, data), check_spacing(facts, data)]
+    return lines
+
+
+def run(cells, build="build"):
+    """Print one line per statement and cell; returns the number of failed lines."""
+    build = Path(build)
+    failed = 0
+    for cell in cells:
+        for line in check_cell(build / "gds" / f"{cell}.gds", build / "records" / f"{cell}.json", cell):
+            print(f"{cell} {line.statement} {line.verdict}: {line.text}")
+            failed += line.verdict == "FAIL"
+    return failed

@@ -1,0 +1,308 @@
+import json
+import shutil
+
+import klayout.db as kdb
+import pytest
+
+from conftest import BUILD, listed_cells
+from drystac.checks import layout_rules as rules
+from drystac.checks.layout_rules import Channel, Facts, Loop
+from drystac.cli import main
+
+ABAB = "diffpair_interdigitated_abab_nfet_w2_l0p5_f3"
+RING = {"net": "VSS", "kind": "substrate", "outer": [0, 0, 1.41, 1.41], "inner": [0.41, 0.41, 1.0, 1.0],
+        "width_um": 0.41, "contact_pitch_um": 0.5, "group": ""}
+
+
+def finger(x, y, role, orientation="source_left"):
+    return Channel((x - 25, y - 50, x + 25, y + 50), True, "G" + role, ("S", "D" + role), True, role, orientation)
+
+
+def verdict(line):
+    return line.verdict, line.text
+
+
+# CENTROID
+def abba(shift_b=0, lift_b=0):
+    return [finger(0, 0, "A"), finger(100 + shift_b, lift_b, "B"), finger(200, lift_b, "B"), finger(300, 0, "A")]
+
+
+def centroid_line(channels, pattern):
+    return rules.check_centroid(Facts(channels, [], [], []), {"pattern": pattern}, rules.pattern_rows(pattern))
+
+
+def test_centroid_on_its_pattern_passes():
+    assert centroid_line(abba(), "ABBA").verdict == "PASS"
+
+
+def test_centroid_one_grid_step_off_passes():
+    line = centroid_line(abba(shift_b=10), "ABBA")
+    assert line.verdict == "PASS" and "0.005 um off" in line.text
+
+
+def test_centroid_two_grid_steps_off_fails():
+    line = centroid_line(abba(shift_b=20), "ABBA")
+    assert line.verdict == "FAIL" and "worst B" in line.text and "0.010 um off" in line.text
+
+
+@pytest.mark.parametrize("lift, expected", [(10, "PASS"), (20, "FAIL")])
+def test_centroid_off_in_y_by_one_and_two_steps(lift, expected):
+    assert centroid_line(abba(lift_b=lift), "ABBA").verdict == expected
+
+
+def abab(shift_a, shift_b):
+    return [finger(0, 0, "A"), finger(100 + shift_b, 0, "B"), finger(200 + shift_a, 0, "A"), finger(300, 0, "B")]
+
+
+def test_abab_expects_one_pitch_between_the_groups():
+    line = centroid_line(abab(0, 0), "ABAB")
+    assert line.verdict == "PASS" and "A -0.50, B +0.50" in line.text
+
+
+def test_abab_judged_as_abba_fails():
+    line = centroid_line(abab(0, 0), "ABBA")
+    assert line.verdict == "FAIL" and "0.050 um off" in line.text
+
+
+@pytest.mark.parametrize("shift_a, shift_b, group", [(20, 10, "A"), (10, 20, "B")])
+def test_worst_centroid_is_the_larger_error_in_either_group(shift_a, shift_b, group):
+    line = centroid_line(abab(shift_a, shift_b), "ABAB")
+    assert line.verdict == "FAIL" and f"worst {group}" in line.text and "0.010 um off" in line.text
+
+
+def test_common_centroid_over_two_rows():
+    top = [finger(0, 1000, "A"), finger(100, 1000, "B")]
+    bottom = [finger(0, 0, "B"), finger(100, 0, "A")]
+    assert centroid_line(top + bottom, "ABBA/BAAB").verdict == "PASS"
+    bottom = [finger(0, 0, "A"), finger(100, 0, "B")]
+    assert centroid_line(top + bottom, "ABBA/BAAB").verdict == "FAIL"
+
+
+def test_rows_unlike_the_pattern_fail():
+    line = centroid_line(abba(), "ABBA/BAAB")
+    assert line.verdict == "FAIL" and "the pattern gives 2 rows" in line.text
+
+
+def test_finger_counts_unlike_the_pattern_fail():
+    channels = [finger(0, 0, "A"), finger(100, 0, "A"), finger(200, 0, "A"), finger(300, 0, "B")]
+    line = centroid_line(channels, "ABBA")
+    assert line.verdict == "FAIL" and "where its pattern gives" in line.text
+
+
+@pytest.mark.parametrize("pattern", ["AB-BA", "abba", "ABBA/", "ABCA"])
+def test_unparsed_pattern_is_refused(pattern):
+    with pytest.raises(rules.InputError):
+        rules.pattern_rows(pattern)
+
+
+def test_hand_centroid_of_an_abab_row(built):
+    # ABAB, w = 2, l = 0.5, three fingers a side: each island holds one gate, so islands step by
+    # 2 (0.06 + 0.085) + 0.5 + 2 (0.055) + 0.17 + 0.27 = 1.34 um. The first A channel starts at
+    # 1.34 + 0.06 + 0.17 + 0.055 = 1.625 um, so A sits at 1.875, 4.555 and 7.235 um (mean 4.555)
+    # and B at 3.215, 5.895 and 8.575 um (mean 5.895), every channel centred at y = 1.0 um.
+    data = rules.read_record(BUILD / "records" / f"{ABAB}.json")
+    facts = rules.extract(*rules.read_layout(BUILD / "gds" / f"{ABAB}.gds", ABAB))
+    rules.classify(facts.channels, rules.group_nets(data))
+    rows = [[(*c.centre, c.role) for c in row] for row in rules.rows_of([c for c in facts.channels if c.role in "AB"])]
+    found = rules.centroids(rows, ["ABAB"])
+    assert found["A"][0] == (4555, 1000)
+    assert found["B"][0] == (5895, 1000)
+
+
+# ORIENTATION
+def test_orientation_balanced_passes_and_a_flipped_finger_fails():
+    channels = [finger(0, 0, "A", "source_right"), finger(100, 0, "B", "source_left"),
+                finger(200, 0, "B", "source_right"), finger(300, 0, "A", "source_left")]
+    assert rules.check_orientation(Facts(channels, [], [], [])).verdict == "PASS"
+    channels[3].orientation = "source_right"
+    assert rules.check_orientation(Facts(channels, [], [], [])).verdict == "FAIL"
+
+
+# DUMMIES
+def dummy(x):
+    return Channel((x - 25, -50, x + 25, 50), True, "VSS", ("VSS", "VSS"), True, "dummy", "shorted")
+
+
+def dummy_record(xs):
+    return {"fingers": [{"role": "dummy", "box": [(x - 25) / 1000, -0.05, (x + 25) / 1000, 0.05]} for x in xs],
+            "rings": [RING]}
+
+
+def test_row_ending_in_dummies_passes():
+    channels = [dummy(-100)] + abba() + [dummy(400)]
+    assert rules.check_dummies(Facts(channels, [], [], []), dummy_record([-100, 400])).verdict == "PASS"
+
+
+@pytest.mark.parametrize("kept", [[-100], [400]])
+def test_row_missing_a_dummy_on_either_end_fails(kept):
+    channels = [dummy(x) for x in kept] + abba()
+    line = rules.check_dummies(Facts(channels, [], [], []), dummy_record([-100, 400]))
+    assert line.verdict == "FAIL" and "is not a shorted channel" in line.text
+
+
+def test_dummy_off_the_ring_net_fails():
+    channels = [dummy(-100)] + abba() + [dummy(400)]
+    channels[0].gate, channels[0].sides = "VDD", ("VDD", "VDD")
+    line = rules.check_dummies(Facts(channels, [], [], []), dummy_record([-100, 400]))
+    assert line.verdict == "FAIL" and "not on a ring's net" in line.text
+
+
+# RING
+HULL, HOLE = (0, 0, 1410, 1410), (410, 410, 1000, 1000)  # centre line 205 to 1205, 1000 nm a side
+
+
+def ring_contacts(moved=()):
+    """Contacts every 500 nm round the centre line; moved maps an index to a new (x, y)."""
+    points = [(205 + k * 500, 205) for k in range(3)] + [(1205, 705)] + \
+             [(1205 - k * 500, 1205) for k in range(3)] + [(205, 705)]
+    for index, point in dict(moved).items():
+        points[index] = point
+    return points
+
+
+def ring_line(contacts, net="VSS"):
+    return rules.check_ring(Facts([], [Loop(HULL, HOLE, net, contacts)], [], []), {"rings": [RING]})
+
+
+def test_contacts_at_the_pitch_pass():
+    assert ring_line(ring_contacts()).verdict == "PASS"
+    assert max(rules.contact_gaps(HULL, HOLE, ring_contacts())) == 500
+
+
+def test_contact_gap_one_grid_step_over_the_pitch_fails():
+    line = ring_line(ring_contacts({1: (710, 205)}))
+    assert line.verdict == "FAIL" and "contact gap of 0.505 um" in line.text
+
+
+@pytest.mark.parametrize("moved", [{1: (715, 205), 3: (1205, 710)}, {1: (710, 205), 3: (1205, 715)}])
+def test_largest_contact_gap_is_reported_from_either_side(moved):
+    assert "contact gap of 0.510 um" in ring_line(ring_contacts(moved)).text
+
+
+def test_contact_gap_across_a_corner_is_measured_round_it():
+    gaps = rules.contact_gaps(HULL, HOLE, [c for i, c in enumerate(ring_contacts()) if i != 2])
+    assert max(gaps) == 1000
+
+
+def test_ring_on_another_net_fails():
+    line = ring_line(ring_contacts(), net="VDD")
+    assert line.verdict == "FAIL" and "on net VDD" in line.text
+
+
+def test_open_ring_fails():
+    line = rules.check_ring(Facts([], [], [HULL], []), {"rings": [RING]})
+    assert line.verdict == "FAIL" and "has no closed loop of tap" in line.text
+
+
+def test_ring_around_its_group_must_hold_every_channel():
+    data = {"rings": [dict(RING, group="pair")]}
+    facts = Facts([finger(700, 700, "A")], [Loop(HULL, HOLE, "VSS", ring_contacts())], [], [])
+    assert rules.check_ring(facts, data).verdict == "PASS"
+    facts.channels = [finger(1400, 700, "A")]
+    assert "does not surround" in rules.check_ring(facts, data).text
+
+
+# SPACING
+def spacing_line(diffusions):
+    hull, hole = (-410, -410, 10410, 10410), (0, 0, 10000, 10000)
+    facts = Facts([], [Loop(hull, hole, "VSS", [])], [], diffusions)
+    return rules.check_spacing(facts, {"rings": [dict(RING, outer=[-0.41, -0.41, 10.41, 10.41], group="pair")]})
+
+
+def test_spacing_at_the_matching_rule_passes():
+    assert spacing_line([(540, 600, 9400, 9400)]).verdict == "PASS"
+
+
+def test_spacing_one_grid_step_under_the_matching_rule_fails():
+    line = spacing_line([(600, 600, 9465, 9400)])
+    assert line.verdict == "FAIL" and "smallest 0.535 um" in line.text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smallest_spacing_is_found_in_either_order(order):
+    line = spacing_line([(535, 600, 5000, 9400), (5600, 600, 9470, 9400)][::order])
+    assert "smallest 0.530 um" in line.text
+
+
+def test_butted_ring_fails():
+    assert "smallest 0.000 um" in spacing_line([(0, 600, 9400, 9400)]).text
+
+
+# INPUTS
+def copied(tmp_path, cell=ABAB):
+    for folder, suffix in (("gds", ".gds"), ("records", ".json")):
+        (tmp_path / folder).mkdir(exist_ok=True)
+        shutil.copy(BUILD / folder / f"{cell}{suffix}", tmp_path / folder / f"{cell}{suffix}")
+    return tmp_path / "gds" / f"{cell}.gds", tmp_path / "records" / f"{cell}.json"
+
+
+def input_line(gds, record_path, cell=ABAB):
+    lines = rules.check_cell(gds, record_path, cell)
+    assert len(lines) == 1 and lines[0].statement == "input" and lines[0].verdict == "FAIL"
+    return lines[0].text
+
+
+def test_missing_layout_fails(built, tmp_path):
+    gds, record_path = copied(tmp_path)
+    gds.unlink()
+    assert "no such layout" in input_line(gds, record_path)
+
+
+def test_missing_record_fails(built, tmp_path):
+    gds, record_path = copied(tmp_path)
+    record_path.unlink()
+    assert "no such record" in input_line(gds, record_path)
+
+
+def test_empty_record_fails(built, tmp_path):
+    gds, record_path = copied(tmp_path)
+    record_path.write_text("")
+    assert "not a JSON record" in input_line(gds, record_path)
+
+
+def test_record_naming_a_cell_the_layout_lacks_fails(built, tmp_path):
+    gds, record_path = copied(tmp_path)
+    other = "diffpair_interdigitated_abab_nfet_w0p42_l0p15_f1"
+    data = json.loads(record_path.read_text())
+    data["cell"] = other
+    record_path.write_text(json.dumps(data))
+    assert f"not the record's {other}" in input_line(gds, record_path, other)
+
+
+def test_garbled_layout_fails(built, tmp_path):
+    gds, record_path = copied(tmp_path)
+    gds.write_bytes(gds.read_bytes()[:200])
+    assert "not a readable GDS" in input_line(gds, record_path)
+
+
+def test_unknown_layer_fails(built, tmp_path):
+    gds, record_path = copied(tmp_path)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    layout.top_cell().shapes(layout.layer(235, 4)).insert(kdb.Box(0, 0, 100, 100))
+    layout.write(str(gds))
+    assert "layer 235/4 is not a layer Drystac draws" in input_line(gds, record_path)
+
+
+def test_unparsed_pattern_in_a_record_fails(built, tmp_path):
+    gds, record_path = copied(tmp_path)
+    data = json.loads(record_path.read_text())
+    data["pattern"] = "AB-AB"
+    record_path.write_text(json.dumps(data))
+    assert "is not rows of the letters" in input_line(gds, record_path)
+
+
+def test_command_exits_non_zero_on_a_miss(built, tmp_path, capsys):
+    gds, record_path = copied(tmp_path)
+    assert main(["check", ABAB, "--build", str(tmp_path)]) == 0
+    record_path.unlink()
+    assert main(["check", ABAB, "--build", str(tmp_path)]) == 1
+    assert f"{ABAB} input FAIL" in capsys.readouterr().out
+
+
+# LISTED CELLS
+@pytest.mark.parametrize("name", listed_cells())
+def test_listed_cell_meets_the_layout_rules(built, name):
+    lines = rules.check_cell(BUILD / "gds" / f"{name}.gds", BUILD / "records" / f"{name}.json", name)
+    assert [line for line in lines if line.verdict == "FAIL"] == []
+    assert [line.statement for line in lines] == list(rules.STATEMENTS)

@@ -1,0 +1,73 @@
+# Layout rule check
+
+DRC and LVS pass a pair whose fingers sit off their centroid, whose dummies are gone or whose ring butts the
+end dummies, because LVS drops shorted dummies and sees taps as wires, and the kit's decks merge a butted
+diffusion into the tap. `python -m drystac check CELL` covers these. It takes every fact from the GDS and
+uses the record only for what the cell is meant to be: its groups and their nets, its pattern, its fingers
+and its rings.
+
+## Facts from the GDS
+
+The layout is flattened and read with klayout.db. Any shape on a layer that Drystac does not draw fails the
+cell.
+
+- A channel is a merged shape of poly over diffusion, and must be a rectangle.
+- Nets come from KLayout's netlist extraction. Diffusion minus poly, tap and poly connect through licon1 to
+  li1, then through mcon, met1 and via to met2, and the labels on li1, met1 and met2 name the nets.
+- A channel's gate net is probed at its centre and its two diffusion nets 1 nm outside its left and right
+  edges (below and above for a gate drawn across x).
+- A channel whose gate and both sides lie on one net is a dummy. Any other channel belongs to the group whose
+  recorded gate, source and drain nets it carries, and its orientation names the side its source is on.
+- Channels whose spans in y overlap form a row. Rows are counted from the top.
+- A ring is a merged tap shape with exactly one hole. Its contacts are the licons that lie wholly on the tap
+  and under li1, and its net is probed in the tap.
+
+## Statements
+
+The centroid is judged against the pattern string alone. Rows of the pattern are split by `/`, top row
+first, and each is repeated to the length of its row in the GDS, so `ABBA` over eight fingers reads
+ABBAABBA. Slot i of a row of N matched fingers is expected at x_first + i (x_last - x_first) / (N - 1), at
+the row's mean height, and a group's expected centroid is the mean of its slots. ABBA and ABBA/BAAB then
+put both groups on the centre, and ABAB puts A half a pitch left of it and B half a pitch right. Each
+group's centroid must lie within one grid step (5 nm) of its expected place in x and in y, and each group
+must have as many fingers as its pattern gives. The end fingers of a row set the slot grid, so in a row of
+two fingers (ABAB with one finger a side) only the order is judged.
+
+Orientation is judged on counts. Every matched group must have the same number of source-left and
+source-right fingers as its partner. An ABBA row on one diffusion gives each group one of each per four
+fingers, and ABAB islands give every finger a source on the left.
+
+A row that holds matched fingers must begin and end in a dummy, every recorded dummy must be drawn, and every
+dummy must be on the net of a recorded ring.
+
+Each recorded ring is paired with the closed tap loop nearest its recorded outer box. The loop must be on the
+recorded net, hull and hole must be rectangles, and no gap between neighbouring contacts, measured along the
+loop's centre line and round its corners, may exceed the recorded contact pitch. A ring whose record names a
+group must surround every channel of the cell, because a record does not yet give each finger its own ring.
+An open tap shape or a closed loop that the record does not list fails the cell.
+
+Every diffusion that overlaps a ring with a group must keep `PAIR_TO_RING_UM` (0.54 um) from the ring's hole.
+The distance is taken from the diffusion's bounding box to the hole's edges, which is exact for the
+rectangular hole the ring statement already demands. The record's `pair_to_ring_um` is never read, so that
+a generator drawing a ring closer cannot move the limit with it. Single transistors are held to the same
+spacing.
+
+A cell with one group (a single transistor) has no matched group, and a ring cell has no channel, so their
+centroid, orientation and dummy lines are N/A.
+
+## Not covered
+
+The check does not look at implants, wells or the ring's metal beyond the li1 under each licon, which DRC
+and `tests/test_rings.py` cover. It refuses rings that are not rectangles rather than measure them.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` whose build remakes one cell, and `signoff run` passes only when the
+check fails on that cell and prints the named line.
+
+| Fault | Cell | Bug | Caught by |
+|---|---|---|---|
+| `dummy_deleted` | `diffpair_interdigitated_abba_nfet_w2_l0p5_f4` | the right dummy loses its poly finger | `dummies FAIL` |
+| `pair_off_centroid` | `diffpair_centroid_nfet_w0p42_l0p15_f2` | the bottom row repeats the top row instead of swapping A and B | `centroid FAIL` |
+| `ring_opened` | `diffpair_centroid_pfet_w2_l0p5_f4` | the ring's bottom side has a 0.3 um gap | `ring FAIL` |
+| `ring_spacing` | `diffpair_interdigitated_abba_pfet_w2_l0p5_f4` | the ring's inner edge is drawn on the diffusion's left and right edges | `spacing FAIL` |
