@@ -79,9 +79,10 @@ Findings
      - escape
      - ``PAIR_TO_RING_UM`` in ``drystac/pdk.py`` is a fixed matching rule of 0.54 um with its written
        reason, apart from any record, and the layout rule check holds every ring to it.
-     - ``tests/test_pdk.py::test_pair_to_ring_keeps_twice_diff_space``. The layout rule check and the
-       ring-spacing fault are not built yet. Open as ``project:check:layout_rules`` and
-       ``project:fault:ring_spacing``.
+     - ``tests/test_pdk.py::test_pair_to_ring_keeps_twice_diff_space``, and in
+       ``tests/test_layout_rules.py`` the spacing tests (0.535 um fails, the smallest of two found in
+       either order, a butted ring fails). The ``ring_spacing`` fault, a pair ring butted to its end
+       dummies, is caught by ``python -m drystac check`` in every ``signoff run``.
    * - R7
      - A beta multiplier whose start-up device never fires powers up dead, while every bench starts from
        ``.op``, which may find the live state by its own convergence path. In the dead state an ``idd_ua``
@@ -100,10 +101,10 @@ Findings
      - The check derives the expected offset from the pattern (zero for ABBA and common-centroid cells, one
        pitch for ABAB) and holds the layout to it within one grid step. Finger orientation is compared. The
        mirror generator doubles the units of an odd-to-odd ratio and records that.
-     - ``tests/test_drawn.py`` (record centroids equal those of the drawn channels) and
-       ``tests/test_record.py`` (centroids of unequal groups in both orders). The check, the off-centroid
-       fault and the mirror tests at 1:1, 1:3 and 3:5 are not built yet. Open as
-       ``project:check:layout_rules``, ``project:fault:pair_off_centroid``,
+     - In ``tests/test_layout_rules.py``, the centroid tests (one grid step off passes and two fail, in x
+       and in y, ABAB expects one pitch and fails when judged as ABBA, the worst group found in either
+       order, a hand centroid of an ABAB row) and the orientation test. The ``pair_off_centroid`` fault is
+       caught in every ``signoff run``. The mirror tests at 1:1, 1:3 and 3:5 are not built yet. Open as
        ``project:primitive:mirror_simple`` and ``project:primitive:mirror_cascode``.
    * - R9
      - A row with samples and no corners runs at tt alone, so a mean offset that drifts from 1.5 mV at tt to
