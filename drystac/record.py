@@ -3,6 +3,11 @@
 import json
 from pathlib import Path
 
+NUMBER = (int, float)
+FINGER_KEYS = {"row": int, "index": int, "role": str, "box": list, "gate": str, "source": str, "drain": str,
+               "orientation": str}
+RING_KEYS = {"net": str, "kind": str, "outer": list, "inner": list, "width_um": NUMBER, "contact_pitch_um": NUMBER,
+             "group": str}
 ROLES = ("A", "B", "dummy")
 ORIENTATIONS = ("source_left", "source_right", "shorted")
 RING_KINDS = ("substrate", "nwell")
@@ -17,7 +22,7 @@ TOP_KEYS = {
     "centroids": dict,
     "rings": list,
     "pins": dict,
-    "pair_to_ring_um": (int, float),
+    "pair_to_ring_um": NUMBER,
 }
 
 
@@ -57,21 +62,23 @@ def _box(value, where):
         raise RecordError(f"{where}: box {value} is empty or reversed")
 
 
+def _fields(entry, keys, where):
+    if not isinstance(entry, dict):
+        raise RecordError(f"{where} is not an object")
+    for key, kind in keys.items():
+        if key not in entry:
+            raise RecordError(f"{where}: '{key}' is missing")
+        if not isinstance(entry[key], kind) or isinstance(entry[key], bool):
+            raise RecordError(f"{where}: '{key}' has the wrong type")
+
+
 def validate(record, path="record"):
     if not isinstance(record, dict):
         raise RecordError(f"{path}: a record is a JSON object")
-    for key, kind in TOP_KEYS.items():
-        if key not in record:
-            raise RecordError(f"{path}: '{key}' is missing")
-        if not isinstance(record[key], kind) or isinstance(record[key], bool):
-            raise RecordError(f"{path}: '{key}' has the wrong type")
+    _fields(record, TOP_KEYS, path)
     for index, finger in enumerate(record["fingers"]):
         where = f"{path}: finger {index}"
-        if not isinstance(finger, dict):
-            raise RecordError(f"{where} is not an object")
-        for key in ("row", "index", "role", "box", "gate", "source", "drain", "orientation"):
-            if key not in finger:
-                raise RecordError(f"{where}: '{key}' is missing")
+        _fields(finger, FINGER_KEYS, where)
         if finger["role"] not in ROLES:
             raise RecordError(f"{where}: unknown role {finger['role']!r}")
         if finger["orientation"] not in ORIENTATIONS:
@@ -82,11 +89,9 @@ def validate(record, path="record"):
             raise RecordError(f"{path}: centroid {role!r} is not a point of a known group")
     for index, ring in enumerate(record["rings"]):
         where = f"{path}: ring {index}"
-        if not isinstance(ring, dict):
-            raise RecordError(f"{where} is not an object")
-        for key in ("net", "kind", "outer", "inner", "width_um", "contact_pitch_um", "group"):
-            if key not in ring:
-                raise RecordError(f"{where}: '{key}' is missing")
+        _fields(ring, RING_KEYS, where)
+        if ring["width_um"] <= 0 or ring["contact_pitch_um"] <= 0:
+            raise RecordError(f"{where}: width and contact pitch must be above zero")
         if ring["kind"] not in RING_KINDS:
             raise RecordError(f"{where}: unknown kind {ring['kind']!r}")
         _box(ring["outer"], where)

@@ -27,8 +27,9 @@ def abba(shift_b=0, lift_b=0):
     return [finger(0, 0, "A"), finger(100 + shift_b, lift_b, "B"), finger(200, lift_b, "B"), finger(300, 0, "A")]
 
 
-def centroid_line(channels, pattern):
-    return rules.check_centroid(Facts(channels, [], [], []), {"pattern": pattern}, rules.pattern_rows(pattern))
+def centroid_line(channels, pattern, groups="AB"):
+    nets = {group: ("G" + group, "S", "D" + group) for group in groups}
+    return rules.check_centroid(Facts(channels, [], [], []), {"pattern": pattern}, rules.pattern_rows(pattern), nets)
 
 
 def test_centroid_on_its_pattern_passes():
@@ -76,6 +77,17 @@ def test_common_centroid_over_two_rows():
     assert centroid_line(top + bottom, "ABBA/BAAB").verdict == "PASS"
     bottom = [finger(0, 0, "A"), finger(100, 0, "B")]
     assert centroid_line(top + bottom, "ABBA/BAAB").verdict == "FAIL"
+
+
+def test_drawn_order_unlike_the_pattern_fails_on_the_centre():
+    line = centroid_line(abba(), "BAAB")
+    assert line.verdict == "FAIL" and "row 0 is drawn ABBA where its pattern gives BAAB" in line.text
+
+
+@pytest.mark.parametrize("pattern", ["A", "AAAA"])
+def test_pattern_naming_fewer_groups_than_the_fingers_fails(pattern):
+    line = centroid_line(abba(), pattern)
+    assert line.verdict == "FAIL" and "names the groups A," in line.text
 
 
 def test_rows_unlike_the_pattern_fail():
@@ -128,23 +140,27 @@ def dummy_record(xs):
             "rings": [RING]}
 
 
+def dummies_line(channels, xs):
+    return rules.check_dummies(Facts(channels, [], [], []), dummy_record(xs), [(RING, loop())])
+
+
 def test_row_ending_in_dummies_passes():
     channels = [dummy(-100)] + abba() + [dummy(400)]
-    assert rules.check_dummies(Facts(channels, [], [], []), dummy_record([-100, 400])).verdict == "PASS"
+    assert dummies_line(channels, [-100, 400]).verdict == "PASS"
 
 
 @pytest.mark.parametrize("kept", [[-100], [400]])
 def test_row_missing_a_dummy_on_either_end_fails(kept):
     channels = [dummy(x) for x in kept] + abba()
-    line = rules.check_dummies(Facts(channels, [], [], []), dummy_record([-100, 400]))
+    line = dummies_line(channels, [-100, 400])
     assert line.verdict == "FAIL" and "is not a shorted channel" in line.text
 
 
 def test_dummy_off_the_ring_net_fails():
     channels = [dummy(-100)] + abba() + [dummy(400)]
     channels[0].gate, channels[0].sides = "VDD", ("VDD", "VDD")
-    line = rules.check_dummies(Facts(channels, [], [], []), dummy_record([-100, 400]))
-    assert line.verdict == "FAIL" and "not on a ring's net" in line.text
+    line = dummies_line(channels, [-100, 400])
+    assert line.verdict == "FAIL" and "not on the net of a ring's tap" in line.text
 
 
 # RING
@@ -160,8 +176,17 @@ def ring_contacts(moved=()):
     return points
 
 
+def loop(net="VSS", contacts=None, implant="psdm", well="none", hull=HULL, hole=HOLE):
+    return Loop(hull, hole, net, ring_contacts() if contacts is None else contacts, implant, well)
+
+
+def ring_check(facts, primitive="guard_ring", **ring):
+    data = {"primitive": primitive, "params": {}, "rings": [dict(RING, **ring)]}
+    return rules.check_ring(facts, data, *rules.pair_rings(facts, data))
+
+
 def ring_line(contacts, net="VSS"):
-    return rules.check_ring(Facts([], [Loop(HULL, HOLE, net, contacts)], [], []), {"rings": [RING]})
+    return ring_check(Facts([], [loop(net, contacts)], [], []))
 
 
 def test_contacts_at_the_pitch_pass():
@@ -190,23 +215,58 @@ def test_ring_on_another_net_fails():
 
 
 def test_open_ring_fails():
-    line = rules.check_ring(Facts([], [], [HULL], []), {"rings": [RING]})
+    line = ring_check(Facts([], [], [HULL], []))
     assert line.verdict == "FAIL" and "has no closed loop of tap" in line.text
 
 
 def test_ring_around_its_group_must_hold_every_channel():
-    data = {"rings": [dict(RING, group="pair")]}
-    facts = Facts([finger(700, 700, "A")], [Loop(HULL, HOLE, "VSS", ring_contacts())], [], [])
-    assert rules.check_ring(facts, data).verdict == "PASS"
+    facts = Facts([finger(700, 700, "A")], [loop()], [], [])
+    assert ring_check(facts, "mos", group="device").verdict == "PASS"
     facts.channels = [finger(1400, 700, "A")]
-    assert "does not surround" in rules.check_ring(facts, data).text
+    assert "does not surround" in ring_check(facts, "mos", group="device").text
+
+
+@pytest.mark.parametrize("kind, implant, well, passes", [
+    ("substrate", "psdm", "none", True),
+    ("substrate", "nsdm", "none", False),
+    ("substrate", "psdm", "part", False),
+    ("nwell", "nsdm", "whole", True),
+    ("nwell", "nsdm", "part", False),
+    ("nwell", "psdm", "whole", False),
+])
+def test_ring_implant_and_well_follow_its_kind(kind, implant, well, passes):
+    line = ring_check(Facts([], [loop(implant=implant, well=well)], [], []), kind=kind)
+    assert (line.verdict == "PASS") == passes
+
+
+def test_ring_pitch_unlike_the_cell_parameters_fails():
+    facts = Facts([], [loop()], [], [])
+    data = {"primitive": "guard_ring", "params": {"contact_pitch_um": 0.5}, "rings": [dict(RING, contact_pitch_um=2.0)]}
+    line = rules.check_ring(facts, data, *rules.pair_rings(facts, data))
+    assert line.verdict == "FAIL" and "its cell asks for 0.5 um" in line.text
+
+
+def test_ring_without_a_group_around_channels_fails():
+    line = ring_check(Facts([finger(700, 700, "A")], [loop()], [], []), "mos")
+    assert line.verdict == "FAIL" and "names no group" in line.text
+
+
+@pytest.mark.parametrize("primitive, verdict", [("guard_ring", "FAIL"), ("other", "N/A")])
+def test_cell_without_rings(primitive, verdict):
+    data = {"primitive": primitive, "params": {}, "rings": []}
+    assert rules.check_ring(Facts([], [], [], []), data, [], []).verdict == verdict
+
+
+def test_cell_with_channels_and_no_ring_fails():
+    data = {"primitive": "other", "params": {}, "rings": []}
+    assert rules.check_ring(Facts([finger(0, 0, "A")], [], [], []), data, [], []).verdict == "FAIL"
 
 
 # SPACING
 def spacing_line(diffusions):
-    hull, hole = (-410, -410, 10410, 10410), (0, 0, 10000, 10000)
-    facts = Facts([], [Loop(hull, hole, "VSS", [])], [], diffusions)
-    return rules.check_spacing(facts, {"rings": [dict(RING, outer=[-0.41, -0.41, 10.41, 10.41], group="pair")]})
+    facts = Facts([], [loop(hull=(-410, -410, 10410, 10410), hole=(0, 0, 10000, 10000))], [], diffusions)
+    data = {"rings": [dict(RING, outer=[-0.41, -0.41, 10.41, 10.41], group="pair")]}
+    return rules.check_spacing(facts, rules.pair_rings(facts, data)[0])
 
 
 def test_spacing_at_the_matching_rule_passes():
@@ -226,6 +286,44 @@ def test_smallest_spacing_is_found_in_either_order(order):
 
 def test_butted_ring_fails():
     assert "smallest 0.000 um" in spacing_line([(0, 600, 9400, 9400)]).text
+
+
+def test_spacing_of_an_open_ring_fails():
+    facts = Facts([], [], [HULL], [(600, 600, 800, 800)])
+    line = rules.check_spacing(facts, rules.pair_rings(facts, {"rings": [RING]})[0])
+    assert line.verdict == "FAIL" and "can't be measured" in line.text
+
+
+def test_spacing_holds_for_a_ring_without_a_group():
+    facts = Facts([], [loop(hull=(-410, -410, 10410, 10410), hole=(0, 0, 10000, 10000))], [], [(535, 600, 900, 900)])
+    data = {"rings": [dict(RING, outer=[-0.41, -0.41, 10.41, 10.41], group="")]}
+    assert rules.check_spacing(facts, rules.pair_rings(facts, data)[0]).verdict == "FAIL"
+
+
+# CHANNELS
+def channel_record(params, boxes):
+    fingers = [{"role": "A", "box": [v / 1000 for v in box], "gate": "GA", "orientation": "source_left"}
+               for box in boxes]
+    return {"params": params, "fingers": fingers}
+
+
+@pytest.mark.parametrize("params, passes", [
+    ({"w_um": 0.1, "l_um": 0.05}, True),
+    ({"w_um": 0.1, "l_um": 0.055}, False),
+    ({"w_um": 0.095, "l_um": 0.05}, False),
+    ({"kind": "sub"}, True),
+])
+def test_channel_size_follows_the_cell_parameters(params, passes):
+    channels = [finger(0, 0, "A")]
+    line = rules.check_channels(Facts(channels, [], [], []), channel_record(params, [channels[0].box]))
+    assert (line.verdict == "PASS") == passes
+
+
+def test_label_on_two_unconnected_nets_fails():
+    channels = [finger(0, 0, "A")]
+    facts = Facts(channels, [], [], [], {"VSS": 2})
+    line = rules.check_channels(facts, channel_record({}, [channels[0].box]))
+    assert line.verdict == "FAIL" and "label VSS names 2 unconnected nets" in line.text
 
 
 # INPUTS
@@ -282,6 +380,23 @@ def test_unknown_layer_fails(built, tmp_path):
     layout.top_cell().shapes(layout.layer(235, 4)).insert(kdb.Box(0, 0, 100, 100))
     layout.write(str(gds))
     assert "layer 235/4 is not a layer Drystac draws" in input_line(gds, record_path)
+
+
+def test_other_database_unit_fails(built, tmp_path):
+    gds, record_path = copied(tmp_path)
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    layout.dbu = 0.0005
+    layout.write(str(gds))
+    assert "database unit is 0.0005 um" in input_line(gds, record_path)
+
+
+def test_layout_without_shapes_fails(built, tmp_path):
+    gds, record_path = copied(tmp_path)
+    layout = kdb.Layout()
+    layout.create_cell(ABAB)
+    layout.write(str(gds))
+    assert "holds no shape" in input_line(gds, record_path)
 
 
 def test_unparsed_pattern_in_a_record_fails(built, tmp_path):

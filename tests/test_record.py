@@ -65,6 +65,11 @@ def test_garbled_record_fails(tmp_path, text):
     lambda data: data["pins"].update(GA={"box": [0, 0, 1, 1]}),
     lambda data: data.update(fingers={}),
     lambda data: data.update(pair_to_ring_um="0.54"),
+    lambda data: data["fingers"][0].update(gate=5),
+    lambda data: data["fingers"][0].update(row=True),
+    lambda data: data["rings"][0].update(contact_pitch_um="0.5"),
+    lambda data: data["rings"][0].update(contact_pitch_um=0),
+    lambda data: data["rings"][0].update(group=None),
 ])
 def test_damaged_record_fails(saved, damage):
     data = json.loads(saved.read_text())

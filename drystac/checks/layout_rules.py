@@ -41,7 +41,9 @@ class Loop:
     hull: tuple
     hole: tuple | None  # None unless hull and hole are both rectangles
     net: str | None
-    contacts: list  # centres of the licons that lie on the tap under li1
+    contacts: list  # centres of the licons on the tap under li1 that reaches met1
+    implant: str | None = None  # psdm or nsdm when it covers the whole tap
+    well: str = "none"  # whole, part or none of the tap inside n-well
 
 
 @dataclass
@@ -50,6 +52,7 @@ class Facts:
     loops: list
     open_taps: list  # bounding boxes of tap shapes that close no loop
     diffusions: list  # bounding boxes of merged diffusion shapes
+    split: dict = None  # label -> number of unconnected nets it names
 
 
 @dataclass
@@ -88,6 +91,8 @@ def read_layout(path, cell):
         layout.read(str(path))
     except RuntimeError as error:
         raise InputError(f"{path}: not a readable GDS ({str(error).splitlines()[0]})") from None
+    if abs(layout.dbu - pdk.DBU_UM) > 1e-12:
+        raise InputError(f"{path}: its database unit is {layout.dbu} um, and Drystac draws at {pdk.DBU_UM} um")
     names = sorted(top.name for top in layout.top_cells())
     if names != [cell]:
         raise InputError(f"{path}: its top cells are {names}, not the record's {cell}")
@@ -97,6 +102,8 @@ def read_layout(path, cell):
         info = layout.get_info(index)
         if (info.layer, info.datatype) not in known and not top.begin_shapes_rec(index).at_end():
             raise InputError(f"{path}: layer {info.layer}/{info.datatype} is not a layer Drystac draws")
+    if all(top.begin_shapes_rec(index).at_end() for index in layout.layer_indexes()):
+        raise InputError(f"{path}: the layout holds no shape")
     return layout, top
 
 
@@ -143,12 +150,22 @@ def extract(layout, top):
         l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*pdk.LAYERS[text]), text))
     l2n.extract_netlist()
 
+    # A label on two unconnected pieces names two nets, so each piece gets its own name.
+    pieces = {}
+    for found in l2n.netlist().circuit_by_name(top.name).each_net():
+        pieces.setdefault(found.expanded_name(), []).append(found.cluster_id)
+    names = {}
+    for name, clusters in pieces.items():
+        for number, cluster in enumerate(sorted(clusters), 1):
+            names[cluster] = name if len(clusters) == 1 else f"{name}#{number}"
+    split = {name: len(clusters) for name, clusters in pieces.items() if len(clusters) > 1 and name[0] != "$"}
+
     def region(key):
         return kdb.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS[key]))).merged()
 
     def net(layer, x, y):
         found = l2n.probe_net(layers[layer], kdb.DPoint(x * pdk.DBU_UM, y * pdk.DBU_UM))
-        return found.expanded_name() if found is not None else None
+        return names.get(found.cluster_id, found.expanded_name()) if found is not None else None
 
     channels = []
     for polygon in (region("poly") & region("diff")).merged().each():
@@ -163,7 +180,9 @@ def extract(layout, top):
         channels.append(Channel((x1, y1, x2, y2), polygon.is_box(), net("poly", xc, yc), sides, vertical))
 
     loops, open_taps = [], []
-    licons, li1 = region("licon1"), region("li1")
+    licons = region("licon1")
+    linked = region("li1").interacting(region("mcon").inside(region("met1")))
+    implants = {key: region(key) for key in ("psdm", "nsdm", "nwell")}
     for polygon in region("tap").each():
         box = polygon.bbox()
         hull = (box.left, box.bottom, box.right, box.top)
@@ -175,15 +194,17 @@ def extract(layout, top):
             points = list(polygon.each_point_hole(0))
             hole = (min(p.x for p in points), min(p.y for p in points),
                     max(p.x for p in points), max(p.y for p in points))
-        probe = None
-        if hole is not None:
-            probe = net("tap", (hull[0] + hull[2]) // 2, (hull[1] + hole[1]) // 2)
-        contacts = [(c.bbox().center().x, c.bbox().center().y)
-                    for c in licons.inside(kdb.Region(polygon)).inside(li1).each()]
-        loops.append(Loop(hull, hole, probe, sorted(contacts)))
+        inner = polygon.decompose_trapezoids()[0].bbox().center()
+        probe = net("tap", inner.x, inner.y)
+        shape = kdb.Region(polygon)
+        contacts = [(c.bbox().center().x, c.bbox().center().y) for c in licons.inside(shape).inside(linked).each()]
+        implant = next((key for key in ("psdm", "nsdm") if (shape - implants[key]).is_empty()), None)
+        well = "whole" if (shape - implants["nwell"]).is_empty() else \
+            "part" if not (shape & implants["nwell"]).is_empty() else "none"
+        loops.append(Loop(hull, hole, probe, sorted(contacts), implant, well))
 
     diffusions = [(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region("diff").each())]
-    return Facts(channels, loops, open_taps, diffusions)
+    return Facts(channels, loops, open_taps, diffusions, split)
 
 
 def classify(channels, groups):
@@ -313,13 +334,32 @@ def overlaps(box, outer):
 
 
 # STATEMENTS
+def channel_size(channel):
+    """(W, L) of a channel: L runs from source to drain."""
+    x1, y1, x2, y2 = channel.box
+    return (y2 - y1, x2 - x1) if channel.vertical else (x2 - x1, y2 - y1)
+
+
+def drawn_size(params):
+    """(W, L) in dbu that the cell's parameters give its fingers, or None for a cell without them."""
+    values = [params.get(key) for key in ("w_um", "l_um")]
+    if not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
+        return None
+    return tuple(pdk.to_dbu(v) for v in values)
+
+
 def check_channels(facts, data):
     listed = {tuple(pdk.to_dbu(v) for v in finger["box"]): finger for finger in data["fingers"]}
     found = {channel.box: channel for channel in facts.channels}
-    misses = []
+    size = drawn_size(data["params"]) if facts.channels else None
+    misses = [f"label {name} names {count} unconnected nets" for name, count in sorted((facts.split or {}).items())]
     for channel in facts.channels:
         if not channel.rectangular:
             misses.append(f"channel in {um_box(channel.box)} is not a rectangle")
+        if size is not None and channel_size(channel) != size:
+            w, l = channel_size(channel)
+            misses.append(f"channel {um_box(channel.box)} is W {um(w)} by L {um(l)} um, the cell's parameters "
+                          f"give W {um(size[0])} by L {um(size[1])} um")
         if channel.box not in listed:
             misses.append(f"channel {um_box(channel.box)} (gate {channel.gate}) is not in the record")
         elif channel.role is None:
@@ -338,24 +378,25 @@ def check_channels(facts, data):
     count = f"{len(facts.channels)} channels, {len(listed)} recorded"
     if misses:
         return Line("channels", "FAIL", f"{count}: {shown(misses)}")
-    return Line("channels", "PASS", f"{count}, each with the record's group, nets and orientation")
+    return Line("channels", "PASS", f"{count}, each with the record's group, nets, orientation and size")
 
 
-def matched(data):
-    """Pattern rows when the cell holds two or more matched groups, else None."""
-    patterns = pattern_rows(data["pattern"])
-    if len({letter for row in patterns for letter in row}) < 2:
-        return None
-    return patterns
-
-
-def check_centroid(facts, data, patterns):
+def check_centroid(facts, data, patterns, groups):
+    letters = {letter for row in patterns for letter in row}
+    if letters != set(groups):
+        return Line("centroid", "FAIL", f"pattern {data['pattern']!r} names the groups {''.join(sorted(letters))}, "
+                                        f"the record's fingers {''.join(sorted(groups))}")
     fingers = [c for c in facts.channels if c.role in GROUPS]
-    rows = [[(*c.centre, c.role) for c in row] for row in rows_of(fingers)]
+    rows = rows_of(fingers)
+    misses = []
+    for index, (row, pattern) in enumerate(zip(rows, patterns)):
+        drawn = "".join(c.role for c in row)
+        if drawn != expand(pattern, len(row)):
+            misses.append(f"row {index} is drawn {drawn} where its pattern gives {expand(pattern, len(row))}")
     try:
-        found = centroids(rows, patterns)
+        found = centroids([[(*c.centre, c.role) for c in row] for row in rows], patterns)
     except InputError as error:
-        return Line("centroid", "FAIL", str(error))
+        return Line("centroid", "FAIL", shown(misses + [str(error)]))
     errors = {group: centroid_error(*pair) for group, pair in found.items()}
     group = worst(errors)
     offsets = pattern_offsets(patterns, [len(row) for row in rows])
@@ -363,7 +404,11 @@ def check_centroid(facts, data, patterns):
     actual, expected = found[group]
     text = (f"worst {group} at {um_point(actual)} um against {um_point(expected)} um, "
             f"{um(errors[group])} um off; pattern {data['pattern']} puts {where} pitch from the centre")
-    return Line("centroid", "PASS" if errors[group] <= GRID else "FAIL", text)
+    if errors[group] > GRID:
+        misses.insert(0, text)
+    if misses:
+        return Line("centroid", "FAIL", shown(misses))
+    return Line("centroid", "PASS", text)
 
 
 def check_orientation(facts):
@@ -372,13 +417,15 @@ def check_orientation(facts):
         if channel.role in GROUPS:
             tally = counts.setdefault(channel.role, {})
             tally[channel.orientation] = tally.get(channel.orientation, 0) + 1
+    if not counts:
+        return Line("orientation", "FAIL", "the GDS holds no matched finger")
     text = "; ".join(f"{group} " + ", ".join(f"{n} {o}" for o, n in sorted(tally.items()))
                      for group, tally in sorted(counts.items()))
     same = len({tuple(sorted(tally.items())) for tally in counts.values()}) == 1
     return Line("orientation", "PASS" if same else "FAIL", text)
 
 
-def check_dummies(facts, data):
+def check_dummies(facts, data, rings):
     misses = []
     rows = rows_of([c for c in facts.channels if c.role is not None])
     for index, row in enumerate(rows):
@@ -393,9 +440,9 @@ def check_dummies(facts, data):
         if box not in found:
             misses.append(f"recorded dummy {um_box(box)} is not a shorted channel in the GDS")
     nets = {c.gate for c in facts.channels if c.role == "dummy"}
-    rings = {ring["net"] for ring in data["rings"]}
-    if nets - rings:
-        misses.append(f"dummies on {', '.join(sorted(nets - rings))}, not on a ring's net")
+    ring_nets = {loop.net for _, loop in rings if loop is not None}
+    if nets - ring_nets:
+        misses.append(f"dummies on {', '.join(sorted(nets - ring_nets))}, not on the net of a ring's tap")
     text = f"{len(found)} dummies, {len(recorded)} recorded"
     if misses:
         return Line("dummies", "FAIL", f"{text}: {shown(misses)}")
@@ -416,54 +463,82 @@ def pair_rings(facts, data):
     return pairs, free
 
 
-def check_ring(facts, data):
-    if not data["rings"] and not facts.loops and not facts.open_taps:
+RING_LAYERS = {"substrate": ("psdm", ("none",)), "nwell": ("nsdm", ("whole",))}
+
+
+def ring_misses(ring, loop, facts, params):
+    name = f"ring on {ring['net']}"
+    if loop is None:
+        return [f"{name} has no closed loop of tap"]
+    if loop.hole is None:
+        return [f"{name} {um_box(loop.hull)} is not a rectangle, and gaps are measured on rectangles only"]
+    misses = []
+    if loop.net != ring["net"]:
+        misses.append(f"{name} {um_box(loop.hull)} is on net {loop.net}")
+    implant, wells = RING_LAYERS[ring["kind"]]
+    if loop.implant != implant or loop.well not in wells:
+        misses.append(f"{ring['kind']} {name} has its tap under {loop.implant or 'no single implant'} "
+                      f"with {loop.well} of it in n-well")
+    pitch = pdk.to_dbu(ring["contact_pitch_um"])
+    asked = params.get("contact_pitch_um")
+    if asked is not None and asked != ring["contact_pitch_um"]:
+        misses.append(f"{name} records a contact pitch of {ring['contact_pitch_um']} um, its cell asks for {asked} um")
+    largest = max(contact_gaps(loop.hull, loop.hole, loop.contacts))
+    if largest > pitch:
+        misses.append(f"{name} has a contact gap of {um(largest)} um, over its pitch of {um(pitch)} um")
+    if not ring["group"] and facts.channels:
+        misses.append(f"{name} names no group, but the cell holds {len(facts.channels)} channels")
+    if ring["group"]:
+        for channel in facts.channels:
+            if not inside(channel.box, loop.hole):
+                misses.append(f"{name} does not surround the channel {um_box(channel.box)}")
+    return misses
+
+
+def check_ring(facts, data, rings, extra):
+    needed = bool(facts.channels) or data["primitive"] == "guard_ring"
+    if not data["rings"] and not needed and not facts.loops and not facts.open_taps:
         return Line("ring", "N/A", "the cell has no guard ring")
-    pairs, extra = pair_rings(facts, data)
     misses = [f"tap {um_box(box)} is open, not a closed loop" for box in facts.open_taps]
     misses += [f"closed tap loop {um_box(loop.hull)} is not in the record" for loop in extra]
-    largest = {}
-    for ring, loop in pairs:
-        name = f"ring on {ring['net']}"
-        if loop is None:
-            misses.append(f"{name} has no closed loop of tap")
-            continue
-        if loop.hole is None:
-            misses.append(f"{name} {um_box(loop.hull)} is not a rectangle, and gaps are measured on rectangles only")
-            continue
-        if loop.net != ring["net"]:
-            misses.append(f"{name} {um_box(loop.hull)} is on net {loop.net}")
-        pitch = pdk.to_dbu(ring["contact_pitch_um"])
-        gaps = contact_gaps(loop.hull, loop.hole, loop.contacts)
-        largest[name] = max(gaps)
-        if max(gaps) > pitch:
-            misses.append(f"{name} has a contact gap of {um(max(gaps))} um, over its pitch of {um(pitch)} um")
-        if ring["group"]:
-            for channel in facts.channels:
-                if not inside(channel.box, loop.hole):
-                    misses.append(f"{name} does not surround the channel {um_box(channel.box)}")
-    text = ", ".join(f"{name} contact gap at most {um(gap)} um" for name, gap in largest.items())
+    if not data["rings"] and needed:
+        misses.append("the record lists no ring, and every cell with devices and every ring cell needs one")
+    largest = []
+    for ring, loop in rings:
+        found = ring_misses(ring, loop, facts, data["params"])
+        misses += found
+        if not found:
+            largest.append(f"ring on {ring['net']} contact gap at most "
+                           f"{um(max(contact_gaps(loop.hull, loop.hole, loop.contacts)))} um")
     if misses:
         return Line("ring", "FAIL", shown(misses))
-    return Line("ring", "PASS", f"one closed loop each on its net, {text}")
+    return Line("ring", "PASS", f"one closed loop each on its net and implant, {', '.join(largest)}")
 
 
-def check_spacing(facts, data):
+def check_spacing(facts, rings):
     least = pdk.to_dbu(pdk.PAIR_TO_RING_UM)
-    pairs, _ = pair_rings(facts, data)
-    found = {}
-    for ring, loop in pairs:
-        if not ring["group"] or loop is None or loop.hole is None:
+    found, misses = {}, []
+    for ring, loop in rings:
+        if loop is None or loop.hole is None:
+            if facts.diffusions:
+                misses.append(f"the spacing to the ring on {ring['net']} can't be measured without a "
+                              "rectangular closed loop")
             continue
         near = [box for box in facts.diffusions if overlaps(box, loop.hull)]
         for box, spacing in zip(near, spacings(loop.hole, near)):
-            found[box] = spacing
-    if not found:
-        return Line("spacing", "N/A", "no ring with a group around diffusion")
-    box = min(found, key=lambda key: found[key])
-    text = (f"smallest {um(found[box])} um from diffusion {um_box(box)} to its ring, "
-            f"the matching rule {pdk.PAIR_TO_RING_UM} um")
-    return Line("spacing", "PASS" if found[box] >= least else "FAIL", text)
+            found[box] = min(spacing, found.get(box, spacing))
+    if not found and not misses:
+        return Line("spacing", "N/A", "no ring around diffusion")
+    text = ""
+    if found:
+        box = min(found, key=lambda key: found[key])
+        text = (f"smallest {um(found[box])} um from diffusion {um_box(box)} to its ring, "
+                f"the matching rule {pdk.PAIR_TO_RING_UM} um")
+        if found[box] < least:
+            misses.insert(0, text)
+    if misses:
+        return Line("spacing", "FAIL", shown(misses))
+    return Line("spacing", "PASS", text)
 
 
 def check_cell(gds, record_path, cell):
@@ -473,19 +548,21 @@ def check_cell(gds, record_path, cell):
         if data["cell"] != cell:
             raise InputError(f"{record_path}: the record is for {data['cell']}, not {cell}")
         layout, top = read_layout(gds, cell)
-        patterns = matched(data)
+        patterns = pattern_rows(data["pattern"])
         groups = group_nets(data)
         facts = extract(layout, top)
     except InputError as error:
         return [Line("input", "FAIL", str(error))]
     classify(facts.channels, groups)
+    rings, extra = pair_rings(facts, data)
     lines = [check_channels(facts, data)]
-    if patterns is None:
+    if len(groups) < 2 and len({letter for row in patterns for letter in row}) < 2:
         why = "no channel" if not facts.channels else "one device, no matched group"
         lines += [Line(name, "N/A", why) for name in ("centroid", "orientation", "dummies")]
     else:
-        lines += [check_centroid(facts, data, patterns), check_orientation(facts), check_dummies(facts, data)]
-    lines += [check_ring(facts, data), check_spacing(facts, data)]
+        lines += [check_centroid(facts, data, patterns, groups), check_orientation(facts),
+                  check_dummies(facts, data, rings)]
+    lines += [check_ring(facts, data, rings, extra), check_spacing(facts, rings)]
     return lines
 
 

@@ -45,11 +45,11 @@ It reads the GDS and the record and prints one line per statement and cell, PASS
 
 | Statement | Holds when |
 |---|---|
-| channels | every poly-over-diffusion channel is in the record with the same group, gate net and orientation, and every recorded finger is drawn |
-| centroid | each group's centroid lies within one grid step (5 nm) in x and y of where the record's pattern puts it |
+| channels | every poly-over-diffusion channel is in the record with the same group, gate net and orientation and has the W and L of the cell's parameters, and every recorded finger is drawn |
+| centroid | each row is drawn in its pattern's order, and each group's centroid lies within one grid step (5 nm) in x and y of where the pattern puts it |
 | orientation | every matched group has the same count of source-left and source-right fingers |
 | dummies | each row of matched fingers ends in a dummy on both sides, every recorded dummy is drawn, and dummies sit on the ring's net |
-| ring | each recorded ring is one closed loop of tap on its net, with no contact gap over its recorded pitch, around every channel of the cell |
+| ring | each recorded ring is one closed rectangular loop of tap on its net, under its implant and well, with no contact gap over its pitch, around every channel of the cell |
 | spacing | every diffusion inside a ring keeps at least 0.54 um from the ring's tap |
 
 How each fact is taken from the GDS is described in `doc/layout_rules.md`. Four planted faults in

@@ -12,7 +12,7 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Guard ring cells | 3 | KLayout DRC, Magic DRC and extraction (LVS refuses a cell with no device) |
 | Benches times corners | 0 | no bench yet |
 | Mismatch samples | 0 | no bench yet |
-| Planted fault copies | 0 | no fault yet |
+| Planted fault copies | 4 | one cell rebuilt and held to the layout rule check each |
 
 ## Measured
 

@@ -8,19 +8,22 @@ and its rings.
 
 ## Facts from the GDS
 
-The layout is flattened and read with klayout.db. Any shape on a layer that Drystac does not draw fails the
-cell.
+The layout is flattened and read with klayout.db. A layout at a database unit other than 1 nm, one without
+shapes, and any shape on a layer that Drystac does not draw fail the cell.
 
 - A channel is a merged shape of poly over diffusion, and must be a rectangle.
 - Nets come from KLayout's netlist extraction. Diffusion minus poly, tap and poly connect through licon1 to
-  li1, then through mcon, met1 and via to met2, and the labels on li1, met1 and met2 name the nets.
+  li1, then through mcon, met1 and via to met2, and the labels on li1, met1 and met2 name the nets. A label
+  that lands on two unconnected pieces names two nets (VSS#1 and VSS#2), so a floating piece that carries
+  the ring's label is not taken for the ring's net.
 - A channel's gate net is probed at its centre and its two diffusion nets 1 nm outside its left and right
   edges (below and above for a gate drawn across x).
 - A channel whose gate and both sides lie on one net is a dummy. Any other channel belongs to the group whose
   recorded gate, source and drain nets it carries, and its orientation names the side its source is on.
 - Channels whose spans in y overlap form a row. Rows are counted from the top.
 - A ring is a merged tap shape with exactly one hole. Its contacts are the licons that lie wholly on the tap
-  and under li1, and its net is probed in the tap.
+  and under a piece of li1 that holds an mcon under met1, and its net is probed in the tap. Whether psdm or
+  nsdm covers the whole tap, and how much of it lies in n-well, is read as well.
 
 ## Statements
 
@@ -29,9 +32,10 @@ first, and each is repeated to the length of its row in the GDS, so `ABBA` over 
 ABBAABBA. Slot i of a row of N matched fingers is expected at x_first + i (x_last - x_first) / (N - 1), at
 the row's mean height, and a group's expected centroid is the mean of its slots. ABBA and ABBA/BAAB then
 put both groups on the centre, and ABAB puts A half a pitch left of it and B half a pitch right. Each
-group's centroid must lie within one grid step (5 nm) of its expected place in x and in y, and each group
-must have as many fingers as its pattern gives. The end fingers of a row set the slot grid, so in a row of
-two fingers (ABAB with one finger a side) only the order is judged.
+group's centroid must lie within one grid step (5 nm) of its expected place in x and in y, each row must be
+drawn in the order its pattern gives, and the pattern must name exactly the groups of the record's fingers.
+A cell whose fingers form two groups is judged even when its pattern names one. The end fingers of a row
+set the slot grid, so in a row of two fingers (ABAB with one finger a side) only the order is judged.
 
 Orientation is judged on counts. Every matched group must have the same number of source-left and
 source-right fingers as its partner. An ABBA row on one diffusion gives each group one of each per four
@@ -42,23 +46,44 @@ dummy must be on the net of a recorded ring.
 
 Each recorded ring is paired with the closed tap loop nearest its recorded outer box. The loop must be on the
 recorded net, hull and hole must be rectangles, and no gap between neighbouring contacts, measured along the
-loop's centre line and round its corners, may exceed the recorded contact pitch. A ring whose record names a
-group must surround every channel of the cell, because a record does not yet give each finger its own ring.
-An open tap shape or a closed loop that the record does not list fails the cell.
+loop's centre line and round its corners, may exceed the recorded contact pitch, which must equal the pitch
+in the cell's parameters. A substrate ring's tap lies wholly under psdm and outside n-well, and an n-well
+ring's tap wholly under nsdm and inside n-well. A ring whose record names a group must surround every
+channel of the cell, because a record does not yet give each finger its own ring, and a ring without a group
+fails in a cell that holds channels. An open tap shape, a closed loop that the record does not list, and a
+cell with channels or a ring cell whose record lists no ring all fail.
 
-Every diffusion that overlaps a ring with a group must keep `PAIR_TO_RING_UM` (0.54 um) from the ring's hole.
-The distance is taken from the diffusion's bounding box to the hole's edges, which is exact for the
-rectangular hole the ring statement already demands. The record's `pair_to_ring_um` is never read, so that
-a generator drawing a ring closer cannot move the limit with it. Single transistors are held to the same
+Every diffusion that overlaps a ring must keep `PAIR_TO_RING_UM` (0.54 um) from the ring's hole, whatever
+group the record gives the ring. The distance is taken from the diffusion's bounding box to the hole's
+edges, which is exact for a rectangular hole. A ring that is open or not a rectangle fails this statement
+too, because its spacing can't be measured. The record's `pair_to_ring_um` is never read, so that a
+generator drawing a ring closer cannot move the limit with it. Single transistors are held to the same
 spacing.
+
+Every channel must also be the W and L of the cell's parameters, dummies included, so that a finger drawn
+narrower or longer than its partners fails even when the record follows the drawing.
 
 A cell with one group (a single transistor) has no matched group, and a ring cell has no channel, so their
 centroid, orientation and dummy lines are N/A.
 
 ## Not covered
 
-The check does not look at implants, wells or the ring's metal beyond the li1 under each licon, which DRC
-and `tests/test_rings.py` cover. It refuses rings that are not rectangles rather than measure them.
+The check reads implants and wells only under the ring's tap, and the ring's metal only as far as the li1
+and mcon over each licon. DRC and `tests/test_rings.py` cover the rest. It refuses rings that are not
+rectangles rather than measure them.
+
+Two results follow from the statements as written. A single finger of ABBA with four fingers a side can
+move by up to 20 nm in a record that follows it before its group's centroid leaves the one-step tolerance.
+Orientation is judged on counts, so one A finger and one B finger flipped the same way still pass.
+
+## Tests
+
+`tests/test_layout_rules.py` holds the statements to their limits on hand-made facts (a centroid one grid
+step off passes and two fail, a contact gap of 0.505 um fails at a pitch of 0.5 um, a spacing of 0.535 um
+fails, each worst value found in either order) and compares the centroid of an ABAB row with a hand
+calculation. `tests/test_layout_probes.py` damages copies of built cells, 49 cases in all, from a moved or
+deleted finger to a cut ring li1, a floating dummy under a VSS label, swapped ring implants and a finer
+database unit, and expects the statement each damage belongs to to fail.
 
 ## Planted faults
 
