@@ -20,3 +20,4 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 |---|---|---|---|
 | First primitives | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone, Python packages already installed | 14 s | 23 s |
 | Lock copy and review table | the same | 16 s | 22 s |
+| Layout rule check and its four faults | the same | 15 s | 24 s |
