@@ -7,6 +7,7 @@ import pytest
 from conftest import BUILD, listed_cells
 from drystac.checks import layout_rules as rules
 from drystac.checks.layout_rules import Channel, Facts, Loop
+from drystac import pdk
 from drystac.cli import main
 
 ABAB = "diffpair_interdigitated_abab_nfet_w2_l0p5_f3"
@@ -421,3 +422,46 @@ def test_listed_cell_meets_the_layout_rules(built, name):
     lines = rules.check_cell(BUILD / "gds" / f"{name}.gds", BUILD / "records" / f"{name}.json", name)
     assert [line for line in lines if line.verdict == "FAIL"] == []
     assert [line.statement for line in lines] == list(rules.STATEMENTS)
+
+
+# RING PAIRING
+@pytest.mark.parametrize("order", [1, -1])
+def test_each_recorded_ring_takes_the_nearest_loop_in_either_order(order):
+    inner = loop(hull=(200, 200, 1210, 1210), hole=(610, 610, 800, 800))
+    outer = loop()
+    facts = Facts([], [inner, outer][::order], [], [])
+    data = {"rings": [dict(RING, outer=[0.2, 0.2, 1.21, 1.21]), RING][::order]}
+    pairs, extra = rules.pair_rings(facts, data)
+    assert extra == []
+    assert {(ring["outer"][0], found.hull) for ring, found in pairs} == {(0.2, inner.hull), (0, outer.hull)}
+
+
+# SECOND MEASUREMENTS
+@pytest.mark.parametrize("name", ["guard_ring_sub_w5_h3", "guard_ring_sub_w10_h4_p1", ABAB])
+def test_reported_contact_gap_equals_the_per_side_gaps(built, name):
+    # tests/test_rings.py measures gaps side by side between licon centres on the centre line
+    from test_rings import regions, read
+    layout, top = read(BUILD / "gds" / f"{name}.gds")
+    outer = [pdk.to_dbu(v) for v in rules.read_record(BUILD / "records" / f"{name}.json")["rings"][0]["outer"]]
+    centres = {(b.center().x, b.center().y) for b in (p.bbox() for p in regions(layout, top)("licon1").each())}
+    half = 205
+    largest = 0
+    for fixed, axis in ((outer[1] + half, 1), (outer[3] - half, 1), (outer[0] + half, 0), (outer[2] - half, 0)):
+        line = sorted(c[1 - axis] for c in centres if c[axis] == fixed)
+        largest = max([largest] + [b - a for a, b in zip(line, line[1:])])
+    ring = [line for line in rules.check_cell(BUILD / "gds" / f"{name}.gds", BUILD / "records" / f"{name}.json",
+                                              name) if line.statement == "ring"][0]
+    assert f"contact gap at most {largest / 1000:.3f} um" in ring.text
+
+
+@pytest.mark.parametrize("name", [ABAB, "diffpair_centroid_pfet_w4_l1_f4", "mos_nfet_w1_l0p15_f3"])
+def test_reported_spacing_equals_the_ring_inner_box_less_the_diffusion_box(built, name):
+    layout = kdb.Layout()
+    layout.read(str(BUILD / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+    diff = kdb.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS["diff"]))).bbox()
+    inner = [pdk.to_dbu(v) for v in rules.read_record(BUILD / "records" / f"{name}.json")["rings"][0]["inner"]]
+    least = min(diff.left - inner[0], inner[2] - diff.right, diff.bottom - inner[1], inner[3] - diff.top)
+    spacing = [line for line in rules.check_cell(BUILD / "gds" / f"{name}.gds", BUILD / "records" / f"{name}.json",
+                                                 name) if line.statement == "spacing"][0]
+    assert f"smallest {least / 1000:.3f} um" in spacing.text
