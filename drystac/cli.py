@@ -8,7 +8,8 @@ from drystac import pdk
 from drystac.checks import layout_rules
 from drystac.devices import ParameterError
 from drystac.layout import DrawError
-from drystac.primitives import diffpair_centroid, diffpair_interdigitated, guard_ring, mos, parse_number
+from drystac.primitives import (diffpair_centroid, diffpair_interdigitated, guard_ring, mirror_cascode, mirror_simple,
+                                mos, parse_number)
 from drystac.record import RecordError
 
 NAME_PATTERNS = (
@@ -20,6 +21,12 @@ NAME_PATTERNS = (
         r"_f(?P<fingers>\d+)(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
     (mos, re.compile(
         r"mos_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)_f(?P<fingers>\d+)(?:_p(?P<pitch>[0-9p]+))?")),
+    (mirror_simple, re.compile(
+        r"mirror_simple_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)_r(?P<reference>\d+)to(?P<output>\d+)"
+        r"(?:_f(?P<fingers>\d+))?(?:_rows(?P<rows>\d+))?(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
+    (mirror_cascode, re.compile(
+        r"mirror_cascode_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)_r(?P<reference>\d+)to(?P<output>\d+)"
+        r"(?:_f(?P<fingers>\d+))?(?:_rows(?P<rows>\d+))?(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
     (guard_ring, re.compile(
         r"guard_ring_(?P<kind>[a-z]+)_w(?P<w>[0-9p]+)_h(?P<h>[0-9p]+)(?:_p(?P<pitch>[0-9p]+))?")),
 )
@@ -41,8 +48,10 @@ def from_name(name, kit=pdk.KIT):
         for key, value in fields.items():
             if key in ("w", "l", "h", "pitch"):
                 kwargs[key] = size(value)
-            elif key in ("fingers", "dummies"):
+            elif key in ("fingers", "dummies", "rows"):
                 kwargs[key] = int(value)
+            elif key in ("reference", "output"):
+                kwargs["ratio"] = (int(fields["reference"]), int(fields["output"]))
             elif key == "pattern":
                 kwargs[key] = value.upper()
             else:
@@ -52,7 +61,7 @@ def from_name(name, kit=pdk.KIT):
             raise ParameterError(f"'{name}' is not a canonical cell name; its parameters name it '{cell.name}'")
         return cell
     raise ParameterError(f"'{name}' names no primitive: a cell name begins with diffpair_interdigitated_, "
-                         "diffpair_centroid_, guard_ring_ or mos_")
+                         "diffpair_centroid_, mirror_simple_, mirror_cascode_, guard_ring_ or mos_")
 
 
 def from_arguments(args):

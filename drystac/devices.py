@@ -278,6 +278,7 @@ def ring_inner(canvas, spacing):
         ("poly", nm("poly_to_diff")),
         ("li1", nm("li_space") + (TAP - TAP_LI) // 2),
         ("met1", nm("m1_space") + (TAP - TAP_LI) // 2),
+        ("met2", 0),
     )
     box = None
     for layer, clearance in rules:

@@ -8,7 +8,7 @@ FINGER_KEYS = {"row": int, "index": int, "role": str, "box": list, "gate": str, 
                "orientation": str}
 RING_KEYS = {"net": str, "kind": str, "outer": list, "inner": list, "width_um": NUMBER, "contact_pitch_um": NUMBER,
              "group": str}
-ROLES = ("A", "B", "dummy")
+ROLES = ("A", "B", "reference", "output", "reference_cascode", "output_cascode", "dummy")
 ORIENTATIONS = ("source_left", "source_right", "shorted")
 RING_KINDS = ("substrate", "nwell")
 TOP_KEYS = {

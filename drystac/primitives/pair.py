@@ -89,6 +89,10 @@ class PairDrawing:
             self.islands.append((index, island, place))
         self.rows.append(plan)
 
+    def bar_key(self, gate, place):
+        """Fingers with the same key share one gate bar in a row."""
+        return place if gate.device == "dummy" else gate.device
+
     def bar_y(self, plan, side):
         if side == TOP:
             return plan.y0 + self.w + dv.BAR_GAP
@@ -106,7 +110,7 @@ class PairDrawing:
         for row, island, place in self.islands:
             plan = self.rows[row]
             for gate in island.gates:
-                key = place if gate.device == "dummy" else gate.device
+                key = self.bar_key(gate, place)
                 side = plan.sides[key]
                 y_bar = self.bar_y(plan, side)
                 if side == TOP:
