@@ -72,9 +72,20 @@ def from_arguments(args):
         return diffpair_centroid.build(args.device, args.w, args.l, args.fingers, args.dummies, args.pitch, args.kit)
     if args.primitive == "mos":
         return mos.build(args.device, args.w, args.l, args.fingers, args.pitch, args.kit)
+    if args.primitive in ("mirror_simple", "mirror_cascode"):
+        module = mirror_simple if args.primitive == "mirror_simple" else mirror_cascode
+        return module.build(args.device, args.w, args.l, ratio(args.ratio), args.fingers or 1, args.rows,
+                            args.dummies, args.pitch, args.kit)
     if args.primitive == "guard_ring":
         return guard_ring.build(args.kind, args.w, args.h, args.pitch, args.kit)
     raise ParameterError(f"unknown primitive '{args.primitive}'")
+
+
+def ratio(text):
+    match = re.fullmatch(r"(\d+):(\d+)", text or "")
+    if not match:
+        raise ParameterError(f"a mirror ratio is written M:N in whole numbers, such as 1:4, not {text!r}")
+    return int(match[1]), int(match[2])
 
 
 def config_cells(path):
@@ -106,12 +117,15 @@ def parser():
     build = commands.add_parser("build", help="write build/gds, build/spice and build/records for cells")
     build.add_argument("names", nargs="*", help="cell names such as diffpair_centroid_nfet_w4_l1_f4")
     build.add_argument("--config", help="build every cell that this sign-off configuration lists")
-    build.add_argument("--primitive", choices=["diffpair_interdigitated", "diffpair_centroid", "guard_ring", "mos"])
+    build.add_argument("--primitive", choices=["diffpair_interdigitated", "diffpair_centroid", "mirror_simple",
+                                               "mirror_cascode", "guard_ring", "mos"])
     build.add_argument("--device", default="nfet", help="nfet or pfet")
     build.add_argument("--w", type=number, help="finger width, or the ring's inner width, in um")
     build.add_argument("--l", type=number, help="finger length in um")
     build.add_argument("--h", type=number, help="the ring's inner height in um")
-    build.add_argument("--fingers", type=int, help="fingers per device")
+    build.add_argument("--fingers", type=int, help="fingers per device, or per unit of a mirror")
+    build.add_argument("--ratio", help="a mirror's reference to output units, M:N")
+    build.add_argument("--rows", type=int, default=1, help="a mirror's rows, 1 or 2")
     build.add_argument("--pattern", default="ABBA", help="ABBA or ABAB")
     build.add_argument("--dummies", type=int, default=1, help="dummy fingers at each row end")
     build.add_argument("--kind", default="sub", help="ring kind, sub or nwell")

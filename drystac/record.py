@@ -8,6 +8,8 @@ FINGER_KEYS = {"row": int, "index": int, "role": str, "box": list, "gate": str, 
                "orientation": str}
 RING_KEYS = {"net": str, "kind": str, "outer": list, "inner": list, "width_um": NUMBER, "contact_pitch_um": NUMBER,
              "group": str}
+UNIT_KEYS = {"row": int, "index": int, "role": str, "fingers": list, "box": list, "centre": list}
+MIRROR_KEYS = {"unit_fingers": int, "units": list, "units_per_device": dict, "doubling": str}
 ROLES = ("A", "B", "reference", "output", "reference_cascode", "output_cascode", "dummy")
 ORIENTATIONS = ("source_left", "source_right", "shorted")
 RING_KINDS = ("substrate", "nwell")
@@ -84,6 +86,21 @@ def validate(record, path="record"):
         if finger["orientation"] not in ORIENTATIONS:
             raise RecordError(f"{where}: unknown orientation {finger['orientation']!r}")
         _box(finger["box"], where)
+    if any(key in record for key in MIRROR_KEYS) or "doubled" in record:
+        _fields(record, MIRROR_KEYS, path)
+        if not isinstance(record.get("doubled"), bool):
+            raise RecordError(f"{path}: 'doubled' must be true or false")
+        if record["unit_fingers"] < 1:
+            raise RecordError(f"{path}: 'unit_fingers' must be 1 or more")
+        for index, unit in enumerate(record["units"]):
+            where = f"{path}: unit {index}"
+            _fields(unit, UNIT_KEYS, where)
+            if unit["role"] not in ROLES or unit["role"] == "dummy":
+                raise RecordError(f"{where}: unknown role {unit['role']!r}")
+            _box(unit["box"], where)
+        for role, count in record["units_per_device"].items():
+            if role not in ROLES or not isinstance(count, int) or isinstance(count, bool) or count < 1:
+                raise RecordError(f"{path}: units_per_device gives {role!r} {count!r}")
     for role, point in record["centroids"].items():
         if role not in ROLES or not (isinstance(point, list) and len(point) == 2):
             raise RecordError(f"{path}: centroid {role!r} is not a point of a known group")

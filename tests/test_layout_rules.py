@@ -47,9 +47,13 @@ def test_centroid_two_grid_steps_off_fails():
     assert line.verdict == "FAIL" and "worst B" in line.text and "0.010 um off" in line.text
 
 
-@pytest.mark.parametrize("lift, expected", [(10, "PASS"), (20, "FAIL")])
-def test_centroid_off_in_y_by_one_and_two_steps(lift, expected):
-    assert centroid_line(abba(lift_b=lift), "ABBA").verdict == expected
+# B raised by lift puts the two centroids lift apart, while each is only half of it off the row's mean.
+@pytest.mark.parametrize("lift, expected", [(5, "PASS"), (10, "FAIL")])
+def test_groups_apart_in_y_by_one_and_two_steps(lift, expected):
+    line = centroid_line(abba(lift_b=lift), "ABBA")
+    assert line.verdict == expected
+    if expected == "FAIL":
+        assert "A and B lie 0.010 um off the offset their pattern gives" in line.text
 
 
 def abab(shift_a, shift_b):
@@ -177,8 +181,8 @@ def ring_contacts(moved=()):
     return points
 
 
-def loop(net="VSS", contacts=None, implant="psdm", well="none", hull=HULL, hole=HOLE):
-    return Loop(hull, hole, net, ring_contacts() if contacts is None else contacts, implant, well)
+def loop(net="VSS", contacts=None, implant="psdm", well="none", hull=HULL, hole=HOLE, strapped=("li1", "met1")):
+    return Loop(hull, hole, net, ring_contacts() if contacts is None else contacts, implant, well, strapped)
 
 
 def ring_check(facts, primitive="guard_ring", **ring):
@@ -225,6 +229,12 @@ def test_ring_around_its_group_must_hold_every_channel():
     assert ring_check(facts, "mos", group="device").verdict == "PASS"
     facts.channels = [finger(1400, 700, "A")]
     assert "does not surround" in ring_check(facts, "mos", group="device").text
+
+
+@pytest.mark.parametrize("strapped", [("li1",), ("met1",), ()])
+def test_ring_without_a_closed_strap_fails(strapped):
+    line = ring_check(Facts([], [loop(strapped=strapped)], [], []))
+    assert line.verdict == "FAIL" and "no closed loop of" in line.text
 
 
 @pytest.mark.parametrize("kind, implant, well, passes", [
@@ -465,3 +475,147 @@ def test_reported_spacing_equals_the_ring_inner_box_less_the_diffusion_box(built
     spacing = [line for line in rules.check_cell(BUILD / "gds" / f"{name}.gds", BUILD / "records" / f"{name}.json",
                                                  name) if line.statement == "spacing"][0]
     assert f"smallest {least / 1000:.3f} um" in spacing.text
+
+
+# MIRRORS
+MIRROR = "mirror_simple_nfet_w2_l1_r1to4"
+CASCODE = "mirror_cascode_nfet_w1_l0p5_r3to5_rows2"
+
+
+def unit(x, role, orientations, y=0):
+    """A mirror unit of len(orientations) fingers 100 nm apart, its left finger at x."""
+    nets = {"reference": ("DR", "S", "DR"), "output": ("DR", "S", "DO")}[role]
+    return [Channel((x + 100 * k - 25, y - 50, x + 100 * k + 25, y + 50), True, nets[0], ("S", nets[2]), True,
+                    role, orientation) for k, orientation in enumerate(orientations)]
+
+
+def mirror_data(pattern, size, **extra):
+    return dict({"pattern": pattern, "unit_fingers": size, "units": [], "params": {}}, **extra)
+
+
+def mirror_line(channels, pattern, size=1, **extra):
+    nets = {"reference": ("DR", "S", "DR"), "output": ("DR", "S", "DO")}
+    return rules.check_centroid(Facts(channels, [], [], []), mirror_data(pattern, size, **extra),
+                                rules.pattern_rows(pattern), nets)
+
+
+def test_mirror_units_in_a_palindrome_pass():
+    left = ("source_left", "source_right")
+    channels = unit(0, "output", left) + unit(300, "reference", left) + unit(600, "output", left)
+    assert mirror_line(channels, "ORO", size=2).verdict == "PASS"
+
+
+def test_mirror_pattern_off_its_common_centroid_fails_even_when_drawn_as_written():
+    channels = unit(0, "reference", ["source_left"]) + unit(300, "output", ["source_left"]) + \
+        unit(600, "output", ["source_left"])
+    line = mirror_line(channels, "ROO")
+    assert line.verdict == "FAIL" and "only ABAB may part its groups" in line.text
+
+
+@pytest.mark.parametrize("shift, verdict", [(5, "PASS"), (10, "FAIL")])
+def test_mirror_reference_unit_moved_one_and_two_steps(shift, verdict):
+    channels = unit(0, "output", ["source_left"]) + unit(300 + shift, "reference", ["source_left"]) + \
+        unit(600, "output", ["source_left"])
+    assert mirror_line(channels, "ORO").verdict == verdict
+
+
+def test_slot_holding_two_groups_fails():
+    channels = unit(0, "output", ["source_left"]) + unit(100, "reference", ["source_left"]) + \
+        unit(400, "reference", ["source_left"]) + unit(500, "output", ["source_left"])
+    line = mirror_line(channels, "OR", size=2)
+    assert line.verdict == "FAIL" and "not one unit of 2" in line.text
+
+
+@pytest.mark.parametrize("claimed, doubled, text", [
+    ({"reference": 1, "output": 2}, False, None),
+    ({"reference": 2, "output": 2}, False, "the GDS has 1 reference units, the record claims 2"),
+    ({"reference": 1, "output": 2}, True, "1 reference units for a ratio of 1:2 doubled, which gives 2"),
+])
+def test_unit_counts_against_record_and_ratio(claimed, doubled, text):
+    channels = unit(0, "output", ["source_left"]) + unit(300, "reference", ["source_left"]) + \
+        unit(600, "output", ["source_left"])
+    line = mirror_line(channels, "ORO", units_per_device=claimed, doubled=doubled, params={"ratio": [1, 2]})
+    assert (line.verdict == "PASS") == (text is None)
+    if text:
+        assert text in line.text
+
+
+# Shares are compared, not counts, so 1:4 passes with all fingers alike. Both orders of the unequal groups.
+@pytest.mark.parametrize("few, many", [("reference", "output"), ("output", "reference")])
+def test_orientation_shares_of_unequal_groups(few, many):
+    same = unit(0, few, ["source_left", "source_right"]) + unit(300, many, ["source_left", "source_right"]) + \
+        unit(600, many, ["source_left", "source_right"])
+    assert rules.check_orientation(Facts(same, [], [], []), mirror_data("", 2)).verdict == "PASS"
+    flipped = unit(0, few, ["source_left", "source_left"]) + unit(300, many, ["source_left", "source_right"]) + \
+        unit(600, many, ["source_left", "source_right"])
+    line = rules.check_orientation(Facts(flipped, [], [], []), mirror_data("", 2))
+    assert line.verdict == "FAIL" and "share of each orientation" in line.text
+
+
+def test_units_drawn_in_two_orientations_fail_with_equal_shares():
+    channels = unit(0, "reference", ["source_left", "source_right"]) + \
+        unit(300, "reference", ["source_right", "source_left"]) + \
+        unit(600, "output", ["source_left", "source_right"]) + unit(900, "output", ["source_right", "source_left"])
+    line = rules.check_orientation(Facts(channels, [], [], []), mirror_data("", 2))
+    assert line.verdict == "FAIL" and "mirror units are drawn in 2 orientations" in line.text
+
+
+def inner_channel(x, drain):
+    return Channel((x - 25, -50, x + 25, 50), True, "DR", ("S", drain), True)
+
+
+def test_inner_net_binds_to_one_unlabelled_net():
+    groups = {"reference": ("DR", "S", "NR"), "output": ("DR", "S", "NO")}
+    channels = [inner_channel(0, "$3"), inner_channel(100, "$4"), inner_channel(200, "$3")]
+    bound = rules.classify(channels, groups, {"NR", "NO"})
+    assert [c.role for c in channels] == ["reference", "output", "reference"]
+    assert bound == {"NR": "$3", "NO": "$4"}
+
+
+def test_inner_net_split_in_two_leaves_a_finger_unclassified():
+    groups = {"reference": ("DR", "S", "NR"), "output": ("DR", "S", "NO")}
+    channels = [inner_channel(0, "$3"), inner_channel(100, "$4"), inner_channel(200, "$5")]
+    rules.classify(channels, groups, {"NR", "NO"})
+    assert channels[2].role is None
+
+
+def test_port_without_its_label_is_not_taken_for_an_inner_net():
+    groups = {"reference": ("DR", "S", "DR"), "output": ("DR", "S", "DO")}
+    channels = [inner_channel(0, "DR"), inner_channel(100, "$4")]
+    rules.classify(channels, groups, set())
+    assert [c.role for c in channels] == ["reference", None]
+
+
+def moved_unit(source, target, name, shift):
+    """Copy a built cell with the diffusion of its first output unit, and all it holds, moved by shift nm."""
+    layout = kdb.Layout()
+    layout.read(str(source / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+    data = json.loads((source / "records" / f"{name}.json").read_text())
+    first = next(u for u in data["units"] if u["role"] == "output")
+    x1, y1, x2, y2 = (pdk.to_dbu(v) for v in first["box"])
+    diff = kdb.Region(top.begin_shapes_rec(layout.layer(*pdk.LAYERS["diff"]))).merged()
+    window = kdb.Region(next(p.bbox() for p in diff.each() if p.bbox().contains(kdb.Point((x1 + x2) // 2, y1))))
+    for key in ("diff", "poly", "licon1", "li1", "mcon", "met1"):
+        index = layout.layer(*pdk.LAYERS[key])
+        region = kdb.Region(top.begin_shapes_rec(index)).merged()
+        moved = (region - window) + (region & window).moved(shift, 0)
+        top.shapes(index).clear()
+        top.shapes(index).insert(moved.merged())
+    for folder in ("gds", "records"):
+        (target / folder).mkdir(parents=True, exist_ok=True)
+    layout.write(str(target / "gds" / f"{name}.gds"))
+    shutil.copy(source / "records" / f"{name}.json", target / "records" / f"{name}.json")
+    return target
+
+
+@pytest.mark.parametrize("name", [MIRROR, CASCODE])
+def test_mirror_with_an_output_unit_moved_fails(built, tmp_path, name):
+    copy = moved_unit(BUILD, tmp_path, name, 40)
+    lines = {line.statement: line for line in
+             rules.check_cell(copy / "gds" / f"{name}.gds", copy / "records" / f"{name}.json", name)}
+    assert lines["centroid"].verdict == "FAIL" and lines["channels"].verdict == "FAIL"
+    assert "is not in the record" in lines["channels"].text
+    unmoved = moved_unit(BUILD, tmp_path / "unmoved", name, 0)
+    assert all(line.verdict != "FAIL" for line in
+               rules.check_cell(unmoved / "gds" / f"{name}.gds", unmoved / "records" / f"{name}.json", name))

@@ -8,6 +8,11 @@ from drystac.record import RecordError
 
 GRID = pdk.to_dbu(pdk.GRID_UM)
 GROUPS = tuple(role for role in record.ROLES if role != "dummy")
+LETTERS = {"A": "A", "B": "B", "R": "reference", "O": "output", "r": "reference_cascode", "o": "output_cascode"}
+LETTER = {role: letter for letter, role in LETTERS.items()}
+PARTNERS = {"A": "pair", "B": "pair", "reference": "mirror", "output": "mirror",
+            "reference_cascode": "cascode", "output_cascode": "cascode"}
+APART = ("ABAB",)  # the one pattern that puts its groups a pitch apart by design
 STATEMENTS = ("channels", "centroid", "orientation", "dummies", "ring", "spacing")
 CONDUCTORS = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2")
 CONNECTIONS = (("sd", "licon1"), ("tap", "licon1"), ("poly", "licon1"), ("licon1", "li1"), ("li1", "mcon"),
@@ -44,6 +49,7 @@ class Loop:
     contacts: list  # centres of the licons on the tap under li1 that reaches met1
     implant: str | None = None  # psdm or nsdm when it covers the whole tap
     well: str = "none"  # whole, part or none of the tap inside n-well
+    strapped: tuple = ()  # layers of li1 and met1 that close a loop over the tap
 
 
 @dataclass
@@ -119,9 +125,17 @@ def pattern_rows(pattern):
     if pattern == "":
         return []
     rows = pattern.split("/")
-    if any(not row or set(row) - set(GROUPS) for row in rows):
-        raise InputError(f"pattern {pattern!r} is not rows of the letters {' '.join(GROUPS)} split by /")
+    if any(not row or set(row) - set(LETTERS) for row in rows):
+        raise InputError(f"pattern {pattern!r} is not rows of the letters {' '.join(LETTERS)} split by /")
     return rows
+
+
+def unit_size(data):
+    """Fingers in one slot of the pattern: 1 for the pairs, the unit's fingers for a mirror."""
+    size = data.get("unit_fingers", 1)
+    if not isinstance(size, int) or isinstance(size, bool) or size < 1:
+        raise InputError(f"the record's unit_fingers is {size!r}, not a whole number from 1")
+    return size
 
 
 def group_nets(data):
@@ -183,6 +197,7 @@ def extract(layout, top):
     licons = region("licon1")
     linked = region("li1").interacting(region("mcon").inside(region("met1")))
     implants = {key: region(key) for key in ("psdm", "nsdm", "nwell")}
+    straps = {key: region(key) for key in ("li1", "met1")}
     for polygon in region("tap").each():
         box = polygon.bbox()
         hull = (box.left, box.bottom, box.right, box.top)
@@ -201,14 +216,29 @@ def extract(layout, top):
         implant = next((key for key in ("psdm", "nsdm") if (shape - implants[key]).is_empty()), None)
         well = "whole" if (shape - implants["nwell"]).is_empty() else \
             "part" if not (shape & implants["nwell"]).is_empty() else "none"
-        loops.append(Loop(hull, hole, probe, sorted(contacts), implant, well))
+        strapped = tuple(key for key in ("li1", "met1") if closed(straps[key] & shape))
+        loops.append(Loop(hull, hole, probe, sorted(contacts), implant, well, strapped))
 
     diffusions = [(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region("diff").each())]
     return Facts(channels, loops, open_taps, diffusions, split)
 
 
-def classify(channels, groups):
-    """Name each channel's group and orientation from its nets: a dummy has all three on one net."""
+def closed(strap):
+    """True when the strap, cut to the tap loop, still runs all round it."""
+    return any(polygon.holes() for polygon in strap.merged().each())
+
+
+def labelled(net):
+    return net is not None and not net.startswith("$")
+
+
+def classify(channels, groups, inner=()):
+    """Name each channel's group and orientation from its nets: a dummy has all three on one net.
+
+    A net in inner is no port and carries no label, so it binds to the first unlabelled net that fits, and
+    from then on to that net alone. Returns the binding.
+    """
+    bound = {}
     for channel in channels:
         first, second = channel.sides
         names = ("source_left", "source_right") if channel.vertical else ("source_bottom", "source_top")
@@ -217,10 +247,26 @@ def classify(channels, groups):
             channel.role, channel.orientation = "dummy", "shorted"
             continue
         for role, (gate, source, drain) in groups.items():
-            if channel.gate == gate and source != drain and {first, second} == {source, drain}:
-                channel.role = role
-                channel.orientation = names[0] if first == source else names[1]
-    return channels
+            if source == drain or channel.gate != gate:
+                continue
+            for left, right, orientation in ((source, drain, names[0]), (drain, source, names[1])):
+                trial = dict(bound)
+                fits = True
+                for recorded, drawn in ((left, first), (right, second)):
+                    if recorded in inner and not labelled(drawn) and drawn is not None:
+                        if trial.get(recorded, drawn) != drawn or any(
+                                other != recorded and net == drawn for other, net in trial.items()):
+                            fits = False
+                        trial[recorded] = drawn
+                    elif recorded != drawn:
+                        fits = False
+                if fits:
+                    channel.role, channel.orientation = role, orientation
+                    bound = trial
+                    break
+            if channel.role is not None:
+                break
+    return bound
 
 
 def rows_of(channels):
@@ -381,37 +427,105 @@ def check_channels(facts, data):
     return Line("channels", "PASS", f"{count}, each with the record's group, nets, orientation and size")
 
 
+def slot_rows(facts, size):
+    """Matched channels by row, top first, cut into slots of size fingers left to right; misses for broken slots."""
+    rows = rows_of([c for c in facts.channels if c.role in GROUPS])
+    slots, misses = [], []
+    for index, row in enumerate(rows):
+        cut = [row[start:start + size] for start in range(0, len(row), size)]
+        for number, slot in enumerate(cut):
+            roles = sorted({c.role for c in slot})
+            if len(slot) != size or len(roles) != 1:
+                misses.append(f"row {index} slot {number} holds {len(slot)} fingers of {', '.join(roles)}, "
+                              f"not one unit of {size}")
+        slots.append(cut)
+    return rows, slots, misses
+
+
+def partner_pairs(letters):
+    letters = sorted(letters)
+    return [(a, b) for i, a in enumerate(letters) for b in letters[i + 1:]
+            if PARTNERS[LETTERS[a]] == PARTNERS[LETTERS[b]]]
+
+
+def difference(first, second):
+    return first[0] - second[0], first[1] - second[1]
+
+
 def check_centroid(facts, data, patterns, groups):
     letters = {letter for row in patterns for letter in row}
-    if letters != set(groups):
-        return Line("centroid", "FAIL", f"pattern {data['pattern']!r} names the groups {''.join(sorted(letters))}, "
-                                        f"the record's fingers {''.join(sorted(groups))}")
-    fingers = [c for c in facts.channels if c.role in GROUPS]
-    rows = rows_of(fingers)
-    misses = []
+    if {LETTERS[letter] for letter in letters} != set(groups):
+        return Line("centroid", "FAIL", f"pattern {data['pattern']!r} names the groups "
+                                        f"{', '.join(sorted(LETTERS[letter] for letter in letters))}, "
+                                        f"the record's fingers {', '.join(sorted(groups))}")
+    size = unit_size(data)
+    rows, slots, misses = slot_rows(facts, size)
     for index, (row, pattern) in enumerate(zip(rows, patterns)):
-        drawn = "".join(c.role for c in row)
-        if drawn != expand(pattern, len(row)):
-            misses.append(f"row {index} is drawn {drawn} where its pattern gives {expand(pattern, len(row))}")
+        drawn = "".join(LETTER[c.role] for c in row)
+        wanted = expand("".join(letter * size for letter in pattern), len(row))
+        if drawn != wanted:
+            misses.append(f"row {index} is drawn {drawn} where its pattern gives {wanted}")
+    misses += unit_counts(slots, data)
+    points = [[(*mean([c.centre for c in slot]), LETTER[slot[0].role]) for slot in row if slot] for row in slots]
     try:
-        found = centroids([[(*c.centre, c.role) for c in row] for row in rows], patterns)
+        found = centroids(points, patterns)
     except InputError as error:
         return Line("centroid", "FAIL", shown(misses + [str(error)]))
     errors = {group: centroid_error(*pair) for group, pair in found.items()}
     group = worst(errors)
-    offsets = pattern_offsets(patterns, [len(row) for row in rows])
+    offsets = pattern_offsets(patterns, [len(row) for row in slots])
     where = ", ".join(f"{g} {offsets[g]:+.2f}" for g in offsets)
     actual, expected = found[group]
     text = (f"worst {group} at {um_point(actual)} um against {um_point(expected)} um, "
             f"{um(errors[group])} um off; pattern {data['pattern']} puts {where} pitch from the centre")
     if errors[group] > GRID:
         misses.insert(0, text)
+
+    # partners: together unless the pattern sets them apart, and drawn as far apart as it says
+    spans = {}
+    for first, second in partner_pairs(found):
+        drawn = difference(found[first][0], found[second][0])
+        meant = difference(found[first][1], found[second][1])
+        if data["pattern"] not in APART and max(abs(v) for v in meant) > GRID:
+            misses.append(f"pattern {data['pattern']} puts {first} and {second} {um_point(meant)} um apart, "
+                          "and only ABAB may part its groups")
+        spans[(first, second)] = max(abs(drawn[0] - meant[0]), abs(drawn[1] - meant[1]))
+    if spans:
+        pair = worst(spans)
+        text += f"; {pair[0]} to {pair[1]} {um(spans[pair])} um from the pattern's offset"
+        if spans[pair] > GRID:
+            misses.append(f"{pair[0]} and {pair[1]} lie {um(spans[pair])} um off the offset their pattern gives")
     if misses:
         return Line("centroid", "FAIL", shown(misses))
     return Line("centroid", "PASS", text)
 
 
-def check_orientation(facts):
+def unit_counts(slots, data):
+    """Units of each group in the GDS against the record's count and the ratio it was built for."""
+    claimed = data.get("units_per_device")
+    if claimed is None:
+        return []
+    found = {}
+    for row in slots:
+        for slot in row:
+            if slot:
+                found[slot[0].role] = found.get(slot[0].role, 0) + 1
+    misses = []
+    for role, count in sorted(found.items()):
+        if claimed.get(role) != count:
+            misses.append(f"the GDS has {count} {role} units, the record claims {claimed.get(role)}")
+    ratio = data["params"].get("ratio")
+    factor = 2 if data.get("doubled") else 1
+    if isinstance(ratio, list) and len(ratio) == 2:
+        for role, share in zip(("reference", "output"), ratio):
+            if role in found and found[role] != factor * share:
+                misses.append(f"{found[role]} {role} units for a ratio of {ratio[0]}:{ratio[1]}"
+                              f"{' doubled' if factor == 2 else ''}, which gives {factor * share}")
+    return misses
+
+
+def check_orientation(facts, data=None):
+    data = data or {}
     counts = {}
     for channel in facts.channels:
         if channel.role in GROUPS:
@@ -421,8 +535,28 @@ def check_orientation(facts):
         return Line("orientation", "FAIL", "the GDS holds no matched finger")
     text = "; ".join(f"{group} " + ", ".join(f"{n} {o}" for o, n in sorted(tally.items()))
                      for group, tally in sorted(counts.items()))
-    same = len({tuple(sorted(tally.items())) for tally in counts.values()}) == 1
-    return Line("orientation", "PASS" if same else "FAIL", text)
+    misses = []
+    for first, second in partner_pairs(LETTER[role] for role in counts):
+        one, other = counts[LETTERS[first]], counts[LETTERS[second]]
+        shares = [{o: n * sum(other.values()) for o, n in one.items()},
+                  {o: n * sum(one.values()) for o, n in other.items()}]
+        if shares[0] != shares[1]:
+            misses.append(f"{LETTERS[first]} and {LETTERS[second]} differ in their share of each orientation")
+    if "units" in data:
+        size = unit_size(data)
+        sequences = {}
+        for row in slot_rows(facts, size)[1]:
+            for slot in row:
+                if slot:
+                    sequence = tuple(c.orientation for c in slot)
+                    sequences.setdefault(PARTNERS[slot[0].role], set()).add(sequence)
+        for partners, found in sorted(sequences.items()):
+            if len(found) > 1:
+                misses.append(f"the {partners} units are drawn in {len(found)} orientations: "
+                              + " and ".join(" ".join(sequence) for sequence in sorted(found)))
+    if misses:
+        return Line("orientation", "FAIL", f"{text}: {shown(misses)}")
+    return Line("orientation", "PASS", text)
 
 
 def check_dummies(facts, data, rings):
@@ -475,6 +609,9 @@ def ring_misses(ring, loop, facts, params):
     misses = []
     if loop.net != ring["net"]:
         misses.append(f"{name} {um_box(loop.hull)} is on net {loop.net}")
+    for layer in ("li1", "met1"):
+        if layer not in loop.strapped:
+            misses.append(f"{name} has no closed loop of {layer} over its tap")
     implant, wells = RING_LAYERS[ring["kind"]]
     if loop.implant != implant or loop.well not in wells:
         misses.append(f"{ring['kind']} {name} has its tap under {loop.implant or 'no single implant'} "
@@ -549,18 +686,21 @@ def check_cell(gds, record_path, cell):
             raise InputError(f"{record_path}: the record is for {data['cell']}, not {cell}")
         layout, top = read_layout(gds, cell)
         patterns = pattern_rows(data["pattern"])
+        unit_size(data)
         groups = group_nets(data)
         facts = extract(layout, top)
     except InputError as error:
         return [Line("input", "FAIL", str(error))]
-    classify(facts.channels, groups)
+    ports = set(data["pins"])
+    inner = {net for nets in groups.values() for net in nets} - ports
+    classify(facts.channels, groups, inner)
     rings, extra = pair_rings(facts, data)
     lines = [check_channels(facts, data)]
     if len(groups) < 2 and len({letter for row in patterns for letter in row}) < 2:
         why = "no channel" if not facts.channels else "one device, no matched group"
         lines += [Line(name, "N/A", why) for name in ("centroid", "orientation", "dummies")]
     else:
-        lines += [check_centroid(facts, data, patterns, groups), check_orientation(facts),
+        lines += [check_centroid(facts, data, patterns, groups), check_orientation(facts, data),
                   check_dummies(facts, data, rings)]
     lines += [check_ring(facts, data, rings, extra), check_spacing(facts, rings)]
     return lines

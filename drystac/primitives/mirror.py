@@ -39,8 +39,9 @@ def unit_rows(reference, output, rows):
     if doubled(reference, output, rows):
         reference, output = 2 * reference, 2 * output
     if rows == 1:
-        left = spread(reference // 2, output // 2)[::-1]
+        half = spread(reference // 2, output // 2)
         middle = "R" if reference % 2 else "O" if output % 2 else ""
+        left = half if half and middle and half[-1] != middle else half[::-1]
         return [left + middle + left[::-1]]
     top = spread(reference // 2, output // 2)
     return [top, top[::-1]]

@@ -18,6 +18,8 @@ Each primitive writes three files for one cell, all built from its parameters:
 |---|---|---|
 | Interdigitated differential pair, one row, ABBA or ABAB, one dummy island at each end | `diffpair_interdigitated_abba_nfet_w5_l1_f6` | DA DB GA GB S VSS (pfet: VDD) |
 | Common-centroid differential pair, ABBA over BAAB, dummies at every row end | `diffpair_centroid_nfet_w4_l1_f4` | DA DB GA GB S VSS (pfet: VDD) |
+| Simple current mirror, reference diode-connected, units in common centroid in one or two rows | `mirror_simple_nfet_w2_l1_r1to4` | DR DO S VSS (pfet: VDD) |
+| Cascode current mirror, a cascode tier beside each mirror row in the same pattern | `mirror_cascode_nfet_w2_l1_r1to4` | DR DO GC S VSS (pfet: VDD) |
 | Single transistor, drain and source contacts alternating, gate bar on top, in its guard ring | `mos_nfet_w1_l0p15_f3` | D G S VSS (pfet: VDD) |
 | Substrate guard ring (p+ tap to VSS) or n-well guard ring (n+ tap to VDD) | `guard_ring_sub_w5_h3`, `guard_ring_nwell_w5_h3` | VSS or VDD |
 
@@ -31,6 +33,44 @@ row end and the ring's contact pitch.
 
     python -m drystac build diffpair_centroid_nfet_w4_l1_f4
     python -m drystac build --primitive diffpair_interdigitated --device pfet --w 2 --l 0.5 --fingers 3 --pattern ABAB
+    python -m drystac build --primitive mirror_cascode --device pfet --w 1 --l 0.5 --ratio 2:3 --rows 2
+
+### Mirrors
+
+A mirror name carries the ratio `rMtoN` of reference units to output units, any two positive whole numbers.
+A unit is one device of `f` fingers of the named W and L (`_fN`, default 1), and every unit stands on its own
+diffusion, so every unit has the same neighbours and the same orientation. `_rows2` asks for two rows. One
+row is placed as a palindrome of units and two rows point-symmetric (the lower row is the upper one reversed),
+so the reference and output centroids coincide exactly. Where the ratio has no exact common centroid in the
+rows asked for (both counts odd in one row, either count odd in two rows) the generator doubles every unit
+count and says so in the record (`doubled`, `doubling`, `units_per_device`). A 1:3 mirror in one row is
+therefore drawn as 2:6 (`OOROOROO`), and a 1:1 mirror of one unit as `ORRO`. The ratio is unchanged.
+
+| Port | Simple mirror | Cascode mirror |
+|---|---|---|
+| DR | reference input, the diode (drain and every mirror gate) | reference input, drain of the reference cascode and every mirror gate |
+| DO | output drain | output drain of the output cascode |
+| GC | | gate of every cascode device |
+| S | common source | common source of the mirror tier |
+| VSS or VDD | body and guard ring | body and guard ring |
+
+The cascode tier has the unit's W and L. Its devices carry the pattern of the mirror row beside them, above
+a single row and outside each of two rows, and the inner nodes NR and NO between the tiers are not ports.
+With the mirror gates on DR and the cascode gates on their own port, one cell serves both usual biasings.
+For a low-voltage cascode GC is driven from a bias line. For a self-biased cascode the reference current
+enters a resistor from GC to DR, and the resistor's drop sets the mirror devices' drain voltage.
+
+The CCII of the plan will use the mirrors as follows. The choice is confirmed by the CCII sizing.
+
+| CCII devices | Mirror | Why |
+|---|---|---|
+| M3/M4 (pair load) | `mirror_simple_pfet`, 1:1 | headroom, and its diode voltage is sized to match the gate-source voltage of M6 |
+| M8 to M9 and M12 (bias, X sink and tail) | `mirror_simple_nfet` | the tail's headroom at ss is only 0.11 V over VDSAT, and M9 sits at X, a low-impedance node |
+| M8 to M10 (Z sink) | `mirror_cascode_nfet`, low-voltage, GC on a bias line of its own | Rz, which the reference sizing leaves at 52 to 72 kohm against 500 kohm |
+| M6/M7 (X to Z) | the placement of `mirror_cascode_pfet` 1:1, low-voltage, GC on its own bias line | alpha0 and Rz |
+
+Note that M6's gate is driven by the pair output and not by a diode, so the CCII layout will take this
+placement with the mirror gates on their own net instead of DR. No cell of that kind is listed yet.
 
 ## Layout rule check
 
@@ -46,15 +86,16 @@ It reads the GDS and the record and prints one line per statement and cell, PASS
 | Statement | Holds when |
 |---|---|
 | channels | every poly-over-diffusion channel is in the record with the same group, gate net and orientation and has the W and L of the cell's parameters, and every recorded finger is drawn |
-| centroid | each row is drawn in its pattern's order, and each group's centroid lies within one grid step (5 nm) in x and y of where the pattern puts it |
-| orientation | every matched group has the same count of source-left and source-right fingers |
+| centroid | each row is drawn in its pattern's order, each group's centroid lies within one grid step (5 nm) in x and y of where the pattern puts it, partner groups (A and B, reference and output, the two cascode groups) lie within one grid step of the offset their pattern gives, which must be zero for every pattern but ABAB, and a mirror has the units per group that its record and ratio give |
+| orientation | partner groups have the same share of source-left and source-right fingers, and every unit of a mirror tier has the same orientation sequence |
 | dummies | each row of matched fingers ends in a dummy on both sides, every recorded dummy is drawn, and dummies sit on the ring's net |
-| ring | each recorded ring is one closed rectangular loop of tap on its net, under its implant and well, with no contact gap over its pitch, around every channel of the cell |
+| ring | each recorded ring is one closed rectangular loop of tap with closed loops of li1 and met1 over it, on its net, under its implant and well, with no contact gap over its pitch, around every channel of the cell |
 | spacing | every diffusion inside a ring keeps at least 0.54 um from the ring's tap |
 
-How each fact is taken from the GDS is described in `doc/layout_rules.md`. Four planted faults in
-`tests/faults/` (a dummy deleted, a pair off its centroid, a ring opened, a ring butted to its pair) are
-listed in `signoff/drystac.toml` and must each be caught by this check in every `signoff run`.
+How each fact is taken from the GDS is described in `doc/layout_rules.md`. Five planted faults in
+`tests/faults/` (a dummy deleted, a pair off its centroid, a ring opened, a ring butted to its pair, a mirror
+unit swapped) are listed in `signoff/drystac.toml` and must each be caught by this check in every
+`signoff run`.
 
 ## Getting started
 

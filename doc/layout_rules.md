@@ -20,10 +20,15 @@ shapes, and any shape on a layer that Drystac does not draw fail the cell.
   edges (below and above for a gate drawn across x).
 - A channel whose gate and both sides lie on one net is a dummy. Any other channel belongs to the group whose
   recorded gate, source and drain nets it carries, and its orientation names the side its source is on.
+  A recorded net that is no port of the cell (NR and NO between the tiers of a cascode mirror) has no
+  label. It stands for the first unlabelled net that fits a finger of its group, and for that net alone
+  from then on, so an inner node drawn in two pieces leaves fingers without a group. A port is always
+  matched by its label.
 - Channels whose spans in y overlap form a row. Rows are counted from the top.
 - A ring is a merged tap shape with exactly one hole. Its contacts are the licons that lie wholly on the tap
   and under a piece of li1 that holds an mcon under met1, and its net is probed in the tap. Whether psdm or
-  nsdm covers the whole tap, and how much of it lies in n-well, is read as well.
+  nsdm covers the whole tap, and how much of it lies in n-well, is read as well, and whether li1 and met1,
+  each cut to the tap, still run all round it.
 
 ## Statements
 
@@ -34,18 +39,30 @@ the row's mean height, and a group's expected centroid is the mean of its slots.
 put both groups on the centre, and ABAB puts A half a pitch left of it and B half a pitch right. Each
 group's centroid must lie within one grid step (5 nm) of its expected place in x and in y, each row must be
 drawn in the order its pattern gives, and the pattern must name exactly the groups of the record's fingers.
+Partner groups (A and B, reference and output, reference cascode and output cascode) must also lie within
+one grid step of the offset between them that the pattern gives, and that offset must be zero for every
+pattern but ABAB. A generator that writes an off-centre mirror pattern and draws it faithfully therefore
+still fails.
+
+A mirror's pattern is written in units, with the letters R and O for the mirror tier and r and o for the
+cascode tier, and the record's `unit_fingers` gives the fingers of one unit. The slots of the grid above
+are then units, each at the mean of its fingers, because the units stand on separate diffusions and their
+fingers are not evenly spaced across the row. Every slot must hold exactly one unit of one group. The units
+of each group in the GDS must equal the record's `units_per_device`, which must be the ratio, or twice it
+where the record says the units were doubled.
 A cell whose fingers form two groups is judged even when its pattern names one. The end fingers of a row
 set the slot grid, so in a row of two fingers (ABAB with one finger a side) only the order is judged.
 
-Orientation is judged on counts. Every matched group must have the same number of source-left and
-source-right fingers as its partner. An ABBA row on one diffusion gives each group one of each per four
-fingers, and ABAB islands give every finger a source on the left.
+Orientation is judged on shares. Every matched group must have the same share of source-left and
+source-right fingers as its partner, which for a pair of equal groups is the same count. An ABBA row on one
+diffusion gives each group one of each per four fingers, and ABAB islands give every finger a source on the
+left. In a mirror every unit of a tier must have the same orientation sequence from left to right.
 
 A row that holds matched fingers must begin and end in a dummy, every recorded dummy must be drawn, and every
 dummy must be on the net of a recorded ring.
 
 Each recorded ring is paired with the closed tap loop nearest its recorded outer box. The loop must be on the
-recorded net, hull and hole must be rectangles, and no gap between neighbouring contacts, measured along the
+recorded net, li1 and met1 must each close a loop over it, hull and hole must be rectangles, and no gap between neighbouring contacts, measured along the
 loop's centre line and round its corners, may exceed the recorded contact pitch, which must equal the pitch
 in the cell's parameters. A substrate ring's tap lies wholly under psdm and outside n-well, and an n-well
 ring's tap wholly under nsdm and inside n-well. A ring whose record names a group must surround every
@@ -68,20 +85,22 @@ centroid, orientation and dummy lines are N/A.
 
 ## Not covered
 
-The check reads implants and wells only under the ring's tap, and the ring's metal only as far as the li1
-and mcon over each licon. DRC and `tests/test_rings.py` cover the rest. It refuses rings that are not
-rectangles rather than measure them.
+The check reads implants and wells only under the ring's tap. It refuses rings that are not rectangles
+rather than measure them. It stands in for LVS on the ring cells, which sign-off refuses because their
+schematic holds no device, and `tests/test_rings.py` holds those cells to the same facts a second way.
 
 Two results follow from the statements as written. A single finger of ABBA with four fingers a side can
 move by up to 20 nm in a record that follows it before its group's centroid leaves the one-step tolerance.
-Orientation is judged on counts, so one A finger and one B finger flipped the same way still pass.
+Orientation is judged on shares, so one A finger and one B finger flipped the same way still pass.
 
 ## Tests
 
 `tests/test_layout_rules.py` holds the statements to their limits on hand-made facts (a centroid one grid
 step off passes and two fail, a contact gap of 0.505 um fails at a pitch of 0.5 um, a spacing of 0.535 um
 fails, each worst value found in either order) and compares the centroid of an ABAB row with a hand
-calculation. `tests/test_layout_probes.py` damages copies of built cells, 49 cases in all, from a moved or
+calculation. Its mirror tests move a reference unit one and two grid steps, give the check an off-centre
+pattern drawn as written, unit counts against the ratio, orientation shares of unequal groups in both
+orders, inner nets, and built mirrors with an output unit moved by 40 nm. `tests/test_layout_probes.py` damages copies of built cells, 49 cases in all, from a moved or
 deleted finger to a cut ring li1, a floating dummy under a VSS label, swapped ring implants and a finer
 database unit, and expects the statement each damage belongs to to fail.
 
@@ -96,3 +115,4 @@ check fails on that cell and prints the named line.
 | `pair_off_centroid` | `diffpair_centroid_nfet_w0p42_l0p15_f2` | the bottom row repeats the top row instead of swapping A and B | `centroid FAIL` |
 | `ring_opened` | `diffpair_centroid_pfet_w2_l0p5_f4` | the ring's bottom side has a 0.3 um gap | `ring FAIL` |
 | `ring_spacing` | `diffpair_interdigitated_abba_pfet_w2_l0p5_f4` | the ring's inner edge is drawn on the diffusion's left and right edges | `spacing FAIL` |
+| `mirror_unit_swapped` | `mirror_simple_nfet_w2_l1_r1to4` | the reference unit is drawn one place left of its pattern (OROOO for OOROO) | `centroid FAIL` |
