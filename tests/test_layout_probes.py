@@ -389,3 +389,62 @@ def test_finer_database_unit_is_refused(built, tmp_path):
     lines = checked(case)
     assert list(lines) == ["input"] and lines["input"].verdict == "FAIL"
     assert "database unit" in lines["input"].text
+
+
+# MIRRORS
+MIRROR = "mirror_simple_nfet_w2_l1_r1to4"
+DOUBLED = "mirror_simple_nfet_w0p42_l0p15_r1to1"
+CASCODE = "mirror_cascode_nfet_w2_l1_r1to4"
+
+
+def drain_column(data, role):
+    """x in dbu of the drain (or inner node) contact right of the first unit of a one-finger role."""
+    unit = next(u for u in data["units"] if u["role"] == role)
+    return pdk.to_dbu(unit["box"][2]) + 55 + 85
+
+
+@pytest.mark.parametrize("change, statement", [
+    (lambda data: data.update(doubled=False), "centroid"),
+    (lambda data: data["units_per_device"].update(reference=1), "centroid"),
+    (lambda data: data.update(pattern="OORR"), "centroid"),
+])
+def test_doubled_mirror_record_unlike_its_drawing_fails(built, tmp_path, change, statement):
+    case = copied(tmp_path, DOUBLED)
+    rewrite(case, change)
+    assert verdict(case, statement) == "FAIL"
+
+
+@pytest.mark.parametrize("size", ["1", 0, True, 2])
+def test_mirror_unit_size_garbled_or_wrong_fails(built, tmp_path, size):
+    case = copied(tmp_path, MIRROR)
+    rewrite(case, lambda data: data.update(unit_fingers=size))
+    assert failed(case)
+
+
+def test_mirror_inner_node_cut_from_its_rail_fails_channels(built, tmp_path):
+    case = copied(tmp_path, CASCODE)
+    x = drain_column(json.loads(case.record.read_text()), "reference")
+    reshape(case, "met1", cut=[(x - 200, 2100, x + 200, 2250)])
+    assert verdict(case, "channels") == "FAIL"
+
+
+def test_mirror_dummy_deleted_fails(built, tmp_path):
+    case = copied(tmp_path, MIRROR)
+    dummy = next(f for f in json.loads(case.record.read_text())["fingers"] if f["role"] == "dummy")
+    reshape(case, "poly", cut=[tuple(pdk.to_dbu(v) for v in dummy["box"])])
+    assert verdict(case, "dummies") == "FAIL"
+
+
+@pytest.mark.parametrize("key", ["li1", "met1"])
+def test_mirror_ring_strap_cut_fails_the_ring(built, tmp_path, key):
+    case = copied(tmp_path, MIRROR)
+    x1, y1, x2, y2 = (pdk.to_dbu(v) for v in json.loads(case.record.read_text())["rings"][0]["outer"])
+    middle = (x1 + x2) // 2 // 5 * 5
+    reshape(case, key, cut=[(middle - 100, y1 - 10, middle + 100, y1 + 420)])
+    line = checked(case)["ring"]
+    assert line.verdict == "FAIL" and f"no closed loop of {key} over its tap" in line.text
+
+
+def test_mirror_drawn_as_written_passes(built, tmp_path):
+    for cell in (MIRROR, DOUBLED, CASCODE):
+        assert not failed(copied(tmp_path, cell))
