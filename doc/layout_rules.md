@@ -100,9 +100,11 @@ step off passes and two fail, a contact gap of 0.505 um fails at a pitch of 0.5 
 fails, each worst value found in either order) and compares the centroid of an ABAB row with a hand
 calculation. Its mirror tests move a reference unit one and two grid steps, give the check an off-centre
 pattern drawn as written, unit counts against the ratio, orientation shares of unequal groups in both
-orders, inner nets, and built mirrors with an output unit moved by 40 nm. `tests/test_layout_probes.py` damages copies of built cells, 49 cases in all, from a moved or
-deleted finger to a cut ring li1, a floating dummy under a VSS label, swapped ring implants and a finer
-database unit, and expects the statement each damage belongs to to fail.
+orders, inner nets, and built mirrors with an output unit moved by 40 nm. `tests/test_layout_probes.py`
+damages copies of built cells, 60 cases in all, from a moved or deleted finger to a cut ring li1, a
+floating dummy under a VSS label, swapped ring implants, a finer database unit, a mirror record that
+denies its doubling and a cascode inner node cut from its rail, and expects the statement each damage
+belongs to to fail.
 
 ## Planted faults
 
