@@ -69,8 +69,6 @@ def test_limit_just_past_is_refused(style, inside, outside, says):
         style.build(**dict(SMALL, **outside))
 
 
-@pytest.mark.xfail(strict=True, reason="rows=2.0 passes the check `rows not in (1, 2)` because 2.0 == 2, so the "
-                                       "cell is drawn and named '..._rows2.0', a name cli.from_name cannot rebuild")
 @pytest.mark.parametrize("style", STYLES, ids=style_id)
 def test_rows_must_be_a_whole_number(style):
     with pytest.raises(ParameterError, match="rows"):

@@ -64,7 +64,7 @@ def check(device, w, l, ratio, fingers, rows, dummies, pitch, kit):
     for name, value in zip(("reference units", "output units"), ratio):
         dv.check_count(f"ratio {name}", value)
     dv.check_count("fingers per unit", fingers)
-    if rows not in ROWS or isinstance(rows, bool):
+    if not isinstance(rows, int) or isinstance(rows, bool) or rows not in ROWS:
         raise ParameterError(f"rows must be 1 or 2, not {rows!r}")
     dv.check_count("dummies per row end", dummies)
     check_pitch(pitch)
