@@ -99,13 +99,17 @@ Findings
        and orientation is never compared.
      - blocking
      - The check derives the expected offset from the pattern (zero for ABBA and common-centroid cells, one
-       pitch for ABAB) and holds the layout to it within one grid step. Finger orientation is compared. The
-       mirror generator doubles the units of an odd-to-odd ratio and records that.
+       pitch for ABAB) and holds the layout to it within one grid step, and partner groups to the offset
+       between them. Finger orientation is compared. The mirror generator doubles the units of a ratio with
+       no exact common centroid in its rows (both counts odd in one row, either odd in two) and records that.
      - In ``tests/test_layout_rules.py``, the centroid tests (one grid step off passes and two fail, in x
        and in y, ABAB expects one pitch and fails when judged as ABBA, the worst group found in either
-       order, a hand centroid of an ABAB row) and the orientation test. The ``pair_off_centroid`` fault is
-       caught in every ``signoff run``. The mirror tests at 1:1, 1:3 and 3:5 are not built yet. Open as
-       ``project:primitive:mirror_simple`` and ``project:primitive:mirror_cascode``.
+       order, a hand centroid of an ABAB row), the orientation tests, and the mirror tests (a unit one and two
+       grid steps off, an off-centre pattern drawn as written, unit counts against the ratio, orientation
+       shares of unequal groups in both orders). ``tests/test_mirrors.py::test_centroids_of_the_drawn_channels``
+       recomputes the centroids of 1:1 of one unit, 1:3, 3:5, 2:3, 3:2, 1:4 and 4:1 mirrors in one and two
+       rows from the GDS, and ``test_doubling`` holds the doubling to its rule. The ``pair_off_centroid``
+       and ``mirror_unit_swapped`` faults are caught in every ``signoff run``.
    * - R9
      - A row with samples and no corners runs at tt alone, so a mean offset that drifts from 1.5 mV at tt to
        3 mV at ff, with 3 mV at 3 sigma, passes CI while ff reaches 6 mV.
