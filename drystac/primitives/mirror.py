@@ -6,7 +6,8 @@ from drystac import devices as dv
 from drystac import pdk, record
 from drystac.layout import DrawError
 from drystac.primitives import Cell, ParameterError, check_pitch, mos_line, number, subckt
-from drystac.primitives.pair import BOTTOM, TOP, PairDrawing, RowPlan, label_pins, pin_entries, ring_entry
+from drystac.primitives.pair import (BOTTOM, TOP, PairDrawing, RowPlan, label_pins, name_suffix, pin_entries,
+                                     ring_entry)
 
 ROLES = {"R": "reference", "O": "output", "r": "reference_cascode", "o": "output_cascode"}
 ROWS = (1, 2)
@@ -76,11 +77,7 @@ def cell_name(primitive, device, w, l, ratio, fingers=1, rows=1, dummies=1, pitc
         name += f"_f{fingers}"
     if rows != 1:
         name += f"_rows{rows}"
-    if dummies != 1:
-        name += f"_d{dummies}"
-    if pitch != 0.5:
-        name += f"_p{number(pitch)}"
-    return name
+    return name + name_suffix(dummies, pitch)
 
 
 # DRAWING
@@ -206,7 +203,7 @@ def layout_plan(rows_letters, width, fingers, cascode):
             rails["s"] = rail("S", dv.down(middle))
             plans[1].rails["S"] = ["s"]
             plans[2].rails["S"] = ["s"]
-    return rows, plans, rails
+    return plans, rails
 
 
 def extend(canvas, box, x):
@@ -221,7 +218,7 @@ def vertical(canvas, x, boxes):
     canvas.box("met2", x - half, min(b[1] for b in boxes), x + half, max(b[3] for b in boxes))
 
 
-def route(drawing, rails, boxes, cascode, two_rows):
+def route(drawing, boxes, cascode, two_rows):
     """Diode straps, cascode gate landings and the met2 straps that join split rails; returns the pins."""
     canvas = drawing.canvas
     if not cascode:
@@ -364,13 +361,13 @@ def build_mirror(primitive, cascode, device, w, l, ratio, fingers=1, rows=1, dum
     note = doubling_note(*ratio, rows)
 
     drawing = MirrorDrawing(name, device, w, l, dummies)
-    tier_rows, plans, rails = layout_plan(rows_letters, width, fingers, cascode)
+    plans, rails = layout_plan(rows_letters, width, fingers, cascode)
     for index, plan in enumerate(plans):
         drawing.draw_row(index, plan)
     drawing.draw_gates()
     drawing.tie_dummies()
     boxes = drawing.draw_rails(rails)
-    pins = route(drawing, rails, boxes, cascode, rows == 2)
+    pins = route(drawing, boxes, cascode, rows == 2)
     drawing.enclose(pitch)
     label_pins(drawing, pins)
 
