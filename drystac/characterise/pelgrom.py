@@ -13,6 +13,7 @@ GLOBAL_TERM = re.compile(r"^\+?\s*(sw_mm_\w+)\s*=\s*([-+0-9.eE]+)\s*(?:;.*)?$")
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|'[^']*'|[^\s{}']+)")
 GAUSS = re.compile(r"AGAUSS\s*\([^)]*\)", re.IGNORECASE)
 CORNER_SHIFT = re.compile(r"sw_vth0_\w+")  # process corner shifts, no part of mismatch
+VDD_PARAMETER = re.compile(r"^\s*\.param\s+vdd\s*=", re.IGNORECASE)
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SIZE = re.compile(r"\b(w|l|mult|m)\s*=\s*([0-9.eE+-]+)", re.IGNORECASE)
 OPERATORS = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b, ast.Mult: lambda a, b: a * b,
@@ -263,7 +264,7 @@ def bench_circuit(deck):
             control = True
         elif word == ".endc":
             control = False
-        elif not control and word not in (".end", ".lib", ".include", ".temp") and not word.startswith(".param"):
+        elif not control and word not in (".end", ".lib", ".include", ".temp") and not VDD_PARAMETER.match(line):
             lines.append(line)
     return lines
 
