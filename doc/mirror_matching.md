@@ -24,9 +24,10 @@ mismatch samples at tt, ss and ff with `statistic = "sigma"`.
 
 ## Results
 
-The figures below are on the extracted netlists (Magic, parasitics "c"). They come from `signoff run -v` (signoff
-1.6c) of a scratch configuration that lists the two cells, the three corners of the locked limits and these
-benches and rows, run on 2026-12-25. DRC, LVS and extraction passed for both cells.
+The figures below are on the extracted netlists (Magic, parasitics "c"). They come from `make test` on
+2026-12-25 (signoff 1.6c, `signoff run signoff/drystac.toml`), and a scratch configuration of the two cells
+with the same corners, benches and rows gave the same figures to the digits shown. DRC, LVS and extraction
+passed for both cells.
 
 | Row | tt | ss | ff |
 |---|---|---|---|
@@ -80,13 +81,11 @@ the report, the row or its corner is missing.
 
 ## Not done
 
-- The rows and the two cells are not yet in `signoff/drystac.toml`, so the comparison test fails until they
-  are listed. The figures above are from the scratch run only.
-- The scratch run ends in SIGNOFF FAIL because its spec check reports "no binding row is measured by a bench".
-  It holds stretch rows only. The locked binding rows were left out because their benches and the CCII are not
-  in the project yet.
+- The schematic sigmas come from one `signoff sim --schematic` run at tt and are not part of CI.
 - The balance of the matched nets' parasitics is not characterised.
 - Extraction was "c" only, so the voltage drop on S and the drain rails is not in the nominal error.
 - The ratio was not measured away from VDS(DO) = VDS(DR), at other currents, at the crossings or on the cascode
   mirror.
+- Both pfet cells float the p substrate outside their n-well, so extraction gives a net `untied_substrate` with
+  about 1 fF to DO and 0.25 fF to DR. It is tied to VSS once the cell sits in a block.
 - Every corner uses the same 40 seeds, so the three sigmas of a row are not independent estimates.
