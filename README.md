@@ -72,6 +72,11 @@ The CCII of the plan will use the mirrors as follows. The choice is confirmed by
 Note that M6's gate is driven by the pair output and not by a diode, so the CCII layout will take this
 placement with the mirror gates on their own net instead of DR. No cell of that kind is listed yet.
 
+Two mirrors are characterised after extraction in every `signoff run`. The benches `mirror_n14` (nfet 1:4,
+10 uA into DR) and `mirror_p11` (pfet 1:1 of 80 um2 a side, 20 uA out of DR) hold DO at V(DR) and print
+`ratio_error_pct`, and the project's own stretch rows give its nominal value at tt, ss and ff and its sigma
+over 40 mismatch samples at each corner.
+
 ## Layout rule check
 
 DRC and LVS can't see a pair off its centroid, a missing dummy or a ring butted to the pair, so every built
@@ -115,7 +120,9 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`, then print
 ## Design notes
 
 The review table, with each finding, its severity, its fix and the test or run that covers it, is
-`doc/design_review.rst`. The layout rule check is described in `doc/layout_rules.md`. The CI budget and the measured CI times are in `doc/budget.md`.
+`doc/design_review.rst`. The layout rule check is described in `doc/layout_rules.md`, the mirrors in
+`doc/mirrors.md`, and their measured ratio mismatch beside Pelgrom's estimate in `doc/mirror_matching.md`.
+The CI budget and the measured CI times are in `doc/budget.md`.
 
 ## Sign-off
 

@@ -86,6 +86,6 @@ the report, the row or its corner is missing.
 - Extraction was "c" only, so the voltage drop on S and the drain rails is not in the nominal error.
 - The ratio was not measured away from VDS(DO) = VDS(DR), at other currents, at the crossings or on the cascode
   mirror.
-- Both pfet cells float the p substrate outside their n-well, so extraction gives a net `untied_substrate` with
+- The pfet cell floats the p substrate outside its n-well, so extraction gives a net `untied_substrate` with
   about 1 fF to DO and 0.25 fF to DR. It is tied to VSS once the cell sits in a block.
 - Every corner uses the same 40 seeds, so the three sigmas of a row are not independent estimates.
