@@ -8,11 +8,13 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Part | Count | Runs |
 |---|---|---|
 | Pair cells (3 sizes of ABBA, ABAB and centroid pairs, nfet and pfet) | 18 | KLayout DRC, Magic DRC, LVS and extraction each |
+| Mirror cells (3 sizes of simple and cascode mirrors, nfet and pfet) | 12 | the same |
 | Single MOS cells | 3 | the same |
 | Guard ring cells | 3 | KLayout DRC, Magic DRC and extraction (LVS refuses a cell with no device) |
-| Benches times corners | 0 | no bench yet |
-| Mismatch samples | 0 | no bench yet |
-| Planted fault copies | 4 | one cell rebuilt and held to the layout rule check each |
+| Benches times corners | 6 | the two mirror benches at tt, ss and ff |
+| Mismatch samples | 240 | the two mirror benches, 40 samples at each of tt, ss and ff |
+| Pelgrom tests | 207 | six operating points and a 200-sample Monte Carlo of two nfets in pytest |
+| Planted fault copies | 5 | one cell rebuilt and held to the layout rule check each |
 
 ## Measured
 
@@ -21,3 +23,4 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | First primitives | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone, Python packages already installed | 14 s | 23 s |
 | Lock copy and review table | the same | 16 s | 22 s |
 | Layout rule check and its four faults | the same | 15 s | 24 s |
+| Mirrors, their fault and benches | the same | 64 s | 95 s |
