@@ -74,7 +74,8 @@ def from_arguments(args):
         return mos.build(args.device, args.w, args.l, args.fingers, args.pitch, args.kit)
     if args.primitive in ("mirror_simple", "mirror_cascode"):
         module = mirror_simple if args.primitive == "mirror_simple" else mirror_cascode
-        return module.build(args.device, args.w, args.l, ratio(args.ratio), args.fingers or 1, args.rows,
+        return module.build(args.device, args.w, args.l, ratio(args.ratio),
+                            1 if args.fingers is None else args.fingers, args.rows,
                             args.dummies, args.pitch, args.kit)
     if args.primitive == "guard_ring":
         return guard_ring.build(args.kind, args.w, args.h, args.pitch, args.kit)

@@ -619,3 +619,20 @@ def test_mirror_with_an_output_unit_moved_fails(built, tmp_path, name):
     unmoved = moved_unit(BUILD, tmp_path / "unmoved", name, 0)
     assert all(line.verdict != "FAIL" for line in
                rules.check_cell(unmoved / "gds" / f"{name}.gds", unmoved / "records" / f"{name}.json", name))
+
+
+# The worse of two partner pairs is named, whichever tier carries it.
+@pytest.mark.parametrize("mirror_shift, cascode_shift, named", [(10, 20, "o and r"), (20, 10, "O and R")])
+def test_worst_partner_pair_in_either_tier(mirror_shift, cascode_shift, named):
+    nets = {"reference": ("DR", "S", "NR"), "output": ("DR", "S", "NO"),
+            "reference_cascode": ("GC", "NR", "DR"), "output_cascode": ("GC", "NO", "DO")}
+
+    def tier(role_out, role_ref, y, shift):
+        return [Channel((x - 25, y - 50, x + 25, y + 50), True, nets[role][0], ("S", nets[role][2]), True, role,
+                        "source_left") for x, role in ((0, role_out), (300 + shift, role_ref), (600, role_out))]
+
+    channels = tier("output_cascode", "reference_cascode", 1000, cascode_shift) + \
+        tier("output", "reference", 0, mirror_shift)
+    line = rules.check_centroid(Facts(channels, [], [], []), mirror_data("oro/ORO", 1),
+                                rules.pattern_rows("oro/ORO"), nets)
+    assert line.verdict == "FAIL" and f"{named} lie 0.020 um off the offset their pattern gives" in line.text

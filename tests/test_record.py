@@ -77,3 +77,32 @@ def test_damaged_record_fails(saved, damage):
     saved.write_text(json.dumps(data))
     with pytest.raises(record.RecordError):
         record.load(saved)
+
+
+# MIRROR RECORDS
+@pytest.fixture
+def mirror_record():
+    from drystac.primitives import mirror_cascode
+    return mirror_cascode.build("nfet", 0.42, 0.15, (1, 1)).record
+
+
+def test_mirror_record_validates(mirror_record):
+    assert record.validate(mirror_record)["doubled"] is True
+
+
+@pytest.mark.parametrize("damage", [
+    lambda data: data.pop("doubled"),
+    lambda data: data.update(doubled="yes"),
+    lambda data: data.pop("units_per_device"),
+    lambda data: data.update(unit_fingers=0),
+    lambda data: data.update(unit_fingers="1"),
+    lambda data: data["units_per_device"].update(reference=0),
+    lambda data: data["units_per_device"].update(spare=2),
+    lambda data: data["units"][0].update(role="dummy"),
+    lambda data: data["units"][0].update(box=[1.0, 0.0, 0.5, 1.0]),
+    lambda data: data["units"][0].pop("centre"),
+])
+def test_damaged_mirror_record_fails(mirror_record, damage):
+    damage(mirror_record)
+    with pytest.raises(record.RecordError):
+        record.validate(mirror_record)
