@@ -52,6 +52,15 @@ LAYERS = {
     "met2": (69, 20),
     "met2.pin": (69, 16),
     "met2.label": (69, 5),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3.pin": (70, 16),
+    "met3.label": (70, 5),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.pin": (71, 16),
+    "met4.label": (71, 5),
+    "capm": (89, 44),
 }
 
 
@@ -113,6 +122,21 @@ RULES = {
     "m2_enc_via": Rule(0.055, "m2.4", "met2 enclosure of via"),
     "m2_enc_via_dir": Rule(0.085, "m2.5", "met2 enclosure of via, two adjacent edges"),
     "m2_area": Rule(0.0676, "m2.6", "met2 area"),
+    "m3_width": Rule(0.3, "m3.1", "met3 width"),
+    "m3_space": Rule(0.3, "m3.2", "met3 spacing"),
+    "via3_size": Rule(0.2, "via3.1", "via3 width and length"),
+    "via3_space": Rule(0.2, "via3.2", "via3 spacing"),
+    "m3_enc_via3": Rule(0.06, "via3.4", "met3 enclosure of via3"),
+    "m3_enc_via3_dir": Rule(0.09, "via3.5", "met3 enclosure of via3, two adjacent edges"),
+    "m4_width": Rule(0.3, "m4.1", "met4 width"),
+    "m4_space": Rule(0.3, "m4.2", "met4 spacing"),
+    "m4_enc_via3": Rule(0.065, "m4.3", "met4 enclosure of via3"),
+    "capm_width": Rule(1.0, "capm.1", "MIM capacitor width"),
+    "capm_space": Rule(0.84, "capm.2a", "MIM capacitor spacing"),
+    "m3_enc_capm": Rule(0.14, "capm.3", "met3 enclosure of a MIM capacitor"),
+    "capm_enc_via3": Rule(0.14, "capm.4", "MIM capacitor enclosure of via3"),
+    "capm_to_via3": Rule(0.14, "capm.5", "MIM capacitor spacing to a via3 outside it"),
+    "capm_to_m3": Rule(1.34, "capm.11", "MIM capacitor spacing to met3 of another net"),
 }
 
 
@@ -138,6 +162,10 @@ MOS_MODELS = {
     "nfet": "sky130_fd_pr__nfet_01v8",
     "pfet": "sky130_fd_pr__pfet_01v8",
 }
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+# The kit's Magic device generator offers this MIM from 2 to 30 um a side (wmin, lmin, wmax, lmax).
+MIM_MIN_UM = 2.0
+MIM_MAX_UM = 30.0
 MOS_MIN_W_UM = RULES["mos_width"].value
 MOS_MIN_L_UM = RULES["poly_width"].value
 

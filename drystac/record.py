@@ -10,6 +10,13 @@ RING_KEYS = {"net": str, "kind": str, "outer": list, "inner": list, "width_um": 
              "group": str}
 UNIT_KEYS = {"row": int, "index": int, "role": str, "fingers": list, "box": list, "centre": list}
 MIRROR_KEYS = {"unit_fingers": int, "units": list, "units_per_device": dict, "doubling": str}
+MIM_KEYS = {"capacitors": list, "doubling": str, "bottom_net": str, "grid": dict, "route_um": NUMBER,
+            "mim_units": list, "trunks": list}
+CAPACITOR_KEYS = {"name": str, "letter": str, "units": int}
+MIM_UNIT_KEYS = {"row": int, "col": int, "capacitor": str, "box": list, "centre": list, "route_um": NUMBER,
+                 "route_vias": int}
+TRUNK_KEYS = {"capacitor": str, "row": int, "box": list}
+GRID_KEYS = {"rows": int, "cols": int, "pitch_x_um": NUMBER, "pitch_y_um": NUMBER}
 ROLES = ("A", "B", "reference", "output", "reference_cascode", "output_cascode", "dummy")
 ORIENTATIONS = ("source_left", "source_right", "shorted")
 RING_KINDS = ("substrate", "nwell")
@@ -86,7 +93,8 @@ def validate(record, path="record"):
         if finger["orientation"] not in ORIENTATIONS:
             raise RecordError(f"{where}: unknown orientation {finger['orientation']!r}")
         _box(finger["box"], where)
-    if any(key in record for key in MIRROR_KEYS) or "doubled" in record:
+    mim = record["primitive"] == "mim_array" or any(key in record for key in MIM_KEYS if key != "doubling")
+    if not mim and (any(key in record for key in MIRROR_KEYS) or "doubled" in record):
         _fields(record, MIRROR_KEYS, path)
         if not isinstance(record.get("doubled"), bool):
             raise RecordError(f"{path}: 'doubled' must be true or false")
@@ -101,8 +109,9 @@ def validate(record, path="record"):
         for role, count in record["units_per_device"].items():
             if role not in ROLES or not isinstance(count, int) or isinstance(count, bool) or count < 1:
                 raise RecordError(f"{path}: units_per_device gives {role!r} {count!r}")
+    groups = validate_mim(record, path) if mim else ROLES
     for role, point in record["centroids"].items():
-        if role not in ROLES or not (isinstance(point, list) and len(point) == 2):
+        if role not in groups or not (isinstance(point, list) and len(point) == 2):
             raise RecordError(f"{path}: centroid {role!r} is not a point of a known group")
     for index, ring in enumerate(record["rings"]):
         where = f"{path}: ring {index}"
@@ -118,6 +127,37 @@ def validate(record, path="record"):
             raise RecordError(f"{path}: pin {net!r} needs a layer and a box")
         _box(pin["box"], f"{path}: pin {net}")
     return record
+
+
+def validate_mim(record, path):
+    """Fields of a MIM array; returns the capacitor names, the groups its centroids may name."""
+    _fields(record, MIM_KEYS, path)
+    if not isinstance(record.get("doubled"), bool):
+        raise RecordError(f"{path}: 'doubled' must be true or false")
+    _fields(record["grid"], GRID_KEYS, f"{path}: grid")
+    if record["grid"]["rows"] < 3 or record["grid"]["cols"] < 3:
+        raise RecordError(f"{path}: grid of {record['grid']['rows']} by {record['grid']['cols']} has no inner slot")
+    names = []
+    for index, capacitor in enumerate(record["capacitors"]):
+        where = f"{path}: capacitor {index}"
+        _fields(capacitor, CAPACITOR_KEYS, where)
+        if capacitor["units"] < 1 or capacitor["name"] in names:
+            raise RecordError(f"{where}: {capacitor['name']!r} with {capacitor['units']} units")
+        names.append(capacitor["name"])
+    if len(names) < 2:
+        raise RecordError(f"{path}: an array lists at least two capacitors")
+    for index, unit in enumerate(record["mim_units"]):
+        where = f"{path}: MIM unit {index}"
+        _fields(unit, MIM_UNIT_KEYS, where)
+        if unit["capacitor"] not in names and unit["capacitor"] != "dummy":
+            raise RecordError(f"{where}: unknown capacitor {unit['capacitor']!r}")
+        _box(unit["box"], where)
+        if unit["route_um"] <= 0 or unit["route_vias"] < 1:
+            raise RecordError(f"{where}: a route needs a length above zero and a via")
+    for index, trunk in enumerate(record["trunks"]):
+        _fields(trunk, TRUNK_KEYS, f"{path}: trunk {index}")
+        _box(trunk["box"], f"{path}: trunk {index}")
+    return tuple(names)
 
 
 def load(path):
