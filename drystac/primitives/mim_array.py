@@ -29,10 +29,10 @@ VIA = nm("via3_size")
 VIA_PITCH = nm("via3_size") + nm("via3_space")
 CLEAR = nm("capm_to_m3")  # every met3 of a top plate keeps this from each plate
 TRACK = 400  # met3 trunk, a via3 with 0.1 um all round (via3.4, via3.5)
-TRACK_PITCH = TRACK + 1000  # three times m3.2, which cuts the coupling between trunks
+TRACK_PITCH = TRACK + 1000  # wider than m3.2 to cut the coupling between trunks
 STUB = 400  # met4 stub, a via3 with 0.1 um all round (m4.3)
 BUS = 400
-BUS_PITCH = BUS + nm("m4_space")
+BUS_PITCH = BUS + 1000
 SIDE_GAP = 1400  # spine and first bus from the plates, above capm.11 and m4.2
 TOP_GAP = 1000
 PIN = 800
@@ -110,22 +110,17 @@ def place(counts):
     if centre:
         grid[rows // 2][cols // 2] = odd[0] if odd else None
 
-    def distance(slot):
+    # Pairs are filled from the centre row outwards, smallest capacitor first. A capacitor then spans few rows,
+    # so it needs few trunks, and the shared wiring that does not scale with its units stays short.
+    def order(slot):
         r, c = slot
-        return (2 * r - rows + 1) ** 2 + (2 * c - cols + 1) ** 2, r, c
+        return abs(2 * r - rows + 1), abs(2 * c - cols + 1), r, c
 
     pairs = sorted(((r, c) for r in range(rows) for c in range(cols)
-                    if (r, c) < (rows - 1 - r, cols - 1 - c)), key=distance)
-    needed = [n // 2 for n in counts]
-    wanted = sum(needed)
-    pairs = pairs[:wanted]  # the outermost pairs stay filler dummies
-    given = [0] * len(counts)
-    for index, (r, c) in enumerate(pairs):
-        lag = [needed[k] * (index + 1) / wanted - given[k] if given[k] < needed[k] else None
-               for k in range(len(counts))]
-        choice = max((k for k in range(len(counts)) if lag[k] is not None), key=lambda k: (lag[k], -k))
-        given[choice] += 1
-        grid[r][c] = grid[rows - 1 - r][cols - 1 - c] = choice
+                    if (r, c) < (rows - 1 - r, cols - 1 - c)), key=order)
+    queue = [k for k in sorted(range(len(counts)), key=lambda k: (counts[k], k)) for _ in range(counts[k] // 2)]
+    for k, (r, c) in zip(queue, pairs):
+        grid[r][c] = grid[rows - 1 - r][cols - 1 - c] = k
     return grid
 
 
