@@ -182,8 +182,15 @@ def draw(canvas, width, length, grid, count):
     pitch_y = length + channel
     stub_length = CLEAR + band
 
+    # The trunks present in a channel are spread over its tracks, the BOT track last, to keep them apart.
+    slots = {}
+    for row in range(rows):
+        present = sorted({k for k in grid[row] if k is not None}) + [None]
+        for place, index in enumerate(present):
+            slots[row, index] = tracks - 1 if index is None else round(place * (tracks - 1) / (len(present) - 1))
+
     def track(row, index):
-        top = (rows - 1 - row) * pitch_y + channel - CLEAR - index * TRACK_PITCH
+        top = (rows - 1 - row) * pitch_y + channel - CLEAR - slots[row, index] * TRACK_PITCH
         return top - TRACK, top
 
     units = []
@@ -197,7 +204,7 @@ def draw(canvas, width, length, grid, count):
             plate_vias(canvas, *box)
             xc = down(x1 + width // 2)
             index = grid[row][col]
-            low, high = track(row, count if index is None else index)
+            low, high = track(row, index)
             stub = (xc - STUB // 2, y1 - stub_length, xc + STUB // 2, y1)
             canvas.box("met4", *stub)
             via3(canvas, xc, (low + high) // 2)
@@ -220,7 +227,7 @@ def draw(canvas, width, length, grid, count):
             xs = [u.via[0] for u in units if u.row == row and u.capacitor == index]
             if not xs:
                 continue
-            low, high = track(row, count if index is None else index)
+            low, high = track(row, index)
             if index is None:
                 box = (spine[0], low, max(xs) + STUB // 2, high)
             else:
