@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/drystac.toml
 
-.PHONY: all cells check signoff test clean
+.PHONY: all cells check signoff test mim-compare clean
 
 all: cells
 
@@ -16,6 +16,10 @@ signoff: cells
 
 test: signoff check
 	$(PYTHON) -m pytest -q tests
+
+# The MIM bank and pair with equal stubs beside the usual routing, outside CI
+mim-compare:
+	$(PYTHON) tests/cases/mim_usual/compare.py
 
 clean:
 	rm -rf build

@@ -202,3 +202,32 @@ Second review
 
 For case 4 the sizing must reach a ratio sigma of 1 % or less. At the same gm/ID that needs four to five
 times the gate area of a 16/1 device, and halving gm/ID halves the sigma at the cost of headroom (R1).
+
+Findings during the build
+-------------------------
+
+These come from our own runs while a primitive was built, not from a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Equal top-plate stubs do not hold a MIM array's ratio. On the first drawing of the bank
+       ``BASEx20_B0x1_B1x2_B2x4_B3x8`` the one-unit B0 read 18.6 % above the base per unit at tt, because
+       every bus ran the full height of the array beside the others. With the shortest stubs instead of equal
+       ones the largest error is 0.3 points smaller, because a full-length stub crosses foreign trunks.
+     - escape
+     - Buses span only their capacitor's channels, trunks and buses are 1 um apart, pairs are filled from the
+       centre row outwards with the smallest capacitor first, and the trunks of a channel are spread over its
+       tracks. The largest error is now 4.3 % (B0) at tt. The rest is shared trunk and bus, which no
+       placement of whole units scales, so the filter's nominal and trim steps must carry it (T3). The equal
+       stubs stay, because the layout rule check holds them and they help the larger bits.
+     - The ``mim_*_error`` rows of every ``signoff run``, and ``make mim-compare``
+       (``tests/cases/mim_usual/compare.py``), which prints both routings at tt, ss and ff. Figures in
+       ``doc/mim_array.md``.

@@ -21,6 +21,7 @@ Each primitive writes three files for one cell, all built from its parameters:
 | Simple current mirror, reference diode-connected, units in common centroid in one or two rows | `mirror_simple_nfet_w2_l1_r1to4` | DR DO S VSS (pfet: VDD) |
 | Cascode current mirror, a cascode tier beside each mirror row in the same pattern | `mirror_cascode_nfet_w2_l1_r1to4` | DR DO GC S VSS (pfet: VDD) |
 | Single transistor, drain and source contacts alternating, gate bar on top, in its guard ring | `mos_nfet_w1_l0p15_f3` | D G S VSS (pfet: VDD) |
+| MIM capacitor array, `cap_mim_m3_1` units in common centroid inside a ring of dummy units, in a substrate ring | `mim_array_w6_l6_BASEx20_B0x1_B1x2_B2x4_B3x8` | one top plate per capacitor in the listed order, BOT, VSS |
 | Substrate guard ring (p+ tap to VSS) or n-well guard ring (n+ tap to VDD) | `guard_ring_sub_w5_h3`, `guard_ring_nwell_w5_h3` | VSS or VDD |
 
 In a pair name, `w` is the width of one finger and `l` its length in um (`0p42` is 0.42 um), and `f` is the
@@ -76,6 +77,52 @@ Two mirrors are characterised after extraction in every `signoff run`. The bench
 10 uA into DR) and `mirror_p11` (pfet 1:1 of 80 um2 a side, 20 uA out of DR) hold DO at V(DR) and print
 `ratio_error_pct`, and the project's own stretch rows give its nominal value at tt, ss and ff and its sigma
 over 40 mismatch samples at each corner.
+
+### MIM arrays
+
+A MIM array name gives the unit's W and L in um and then each capacitor as `NAMExUNITS`, in port order. A
+capacitor name is an upper-case letter followed by upper-case letters and digits, and BOT and VSS are taken.
+`mim_array_w4p2_l4p2_C1x1_C4x2` is a 1:2 pair of 4.2 um units, and `_pX` sets the ring's contact pitch.
+
+    python -m drystac build mim_array_w6_l6_BASEx20_B0x1_B1x2_B2x4_B3x8
+    python -m drystac build --primitive mim_array --w 4.2 --l 4.2 --capacitors C1:1,C4:2
+
+Every unit is one `sky130_fd_pr__cap_mim_m3_1` of the named size, from 2 to 30 um a side as the kit's Magic
+generator offers it. The inner units are placed point-symmetric about the array centre, so every capacitor's
+centroid lies exactly at the centre. Only one capacitor can take the centre slot, so where more than one count
+is odd the generator doubles every count and says so in the record, as the mirrors do (a 1:1 of one unit each is
+drawn 2:2). Pairs of slots are filled from the centre row outwards with the smallest capacitor first, so each
+capacitor spans few rows, and spare slots become filler dummies. A full ring of dummy units surrounds the inner
+grid. The netlist has one kit capacitor per unit, top plate first, with no `m` or `mult`.
+
+| Port | Contents |
+|---|---|
+| one per capacitor, by its name | the capacitor's top plate (the capm plate, through via3 to met4), a met4 pin |
+| BOT | every bottom plate (met3), and both plates of every dummy unit, a met3 pin |
+| VSS | the substrate ring, a met1 pin |
+
+The bottom plate goes to the low-impedance node of the circuit and the top plate to the node that must stay
+clean, such as the trim switch. The met3 bottom plate lies over the field with most of the array's wiring on it,
+and its capacitance to the substrate is 19.3 fF in the 1:2 pair against 0.7 and 1.2 fF from the two top plates
+(extracted netlist of `make signoff`). At a driven node that load is harmless, and on a switched top plate a
+small parasitic keeps an open bit close to zero.
+
+Every unit's top plate, dummies included, leaves through the same met4 stub straight down across the channel
+below its row and lands on one via3 on its trunk (met3), or on the BOT track for a dummy. The trunks of a
+channel run to a met4 bus per capacitor at the right, which spans only its capacitor's channels and carries the
+pin. The record lists each unit with its capacitor, place and route length, and each trunk.
+
+The array sits in a substrate guard ring on VSS. The plan's ring rule holds its 0.54 um to diffusion, and the
+array has none, so that statement does not apply. We draw the ring anyway, because the plates couple to the
+substrate and their displacement current needs a tap beside the array, and because the extracted netlist then
+has its substrate on a port that a testbench holds instead of on a floating node.
+
+The shared trunks and buses do not scale with the unit count, and they set the ratio error far more than the
+stubs do. Three benches drive each capacitor's top plate alone at 1 MHz with every other port at 0 V and print
+each capacitor in fF and its ratio error per unit against the first capacitor. The project's stretch rows give
+the values and the largest error at tt, ss and ff, and the sigma of one ratio over 40 mismatch samples at each
+corner. The figures, the usual routing beside ours and the comparison with the kit's model are in
+`doc/mim_array.md` and `doc/mim_matching.md`.
 
 ## Layout rule check
 
