@@ -45,6 +45,8 @@ LIMITS = [
     (dict(capacitors=[("C1", 1), ("C2", 1)]), dict(capacitors=[("1C", 1), ("C2", 1)]), "upper-case"),
     (dict(capacitors=[("C1", 1), ("C2", 1)]), dict(capacitors=[("BOT", 1), ("C2", 1)]), "port"),
     (dict(capacitors=[("C1", 1), ("C2", 1)]), dict(capacitors=[("C1", 1), ("VSS", 1)]), "port"),
+    (dict(capacitors=[(f"K{k}", 2) for k in range(26)]), dict(capacitors=[(f"K{k}", 2) for k in range(27)]),
+     "at most 26"),
     (dict(kit="sky130A"), dict(kit="nokit"), "kit 'nokit'"),
     (dict(pitch=0.36), dict(pitch=0.355), "pitch"),
 ]

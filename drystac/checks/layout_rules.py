@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -14,10 +14,15 @@ PARTNERS = {"A": "pair", "B": "pair", "reference": "mirror", "output": "mirror",
             "reference_cascode": "cascode", "output_cascode": "cascode"}
 APART = ("ABAB",)  # the one pattern that puts its groups a pitch apart by design
 STATEMENTS = ("channels", "centroid", "orientation", "dummies", "ring", "spacing")
-CONDUCTORS = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2")
+MIM_STATEMENTS = ("channels", "units", "centroid", "dummies", "routes", "ring", "spacing")
+CONDUCTORS = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "met3", "via3", "met4", "capm")
+DERIVED = ("sd", "plate_via", "metal_via")
 CONNECTIONS = (("sd", "licon1"), ("tap", "licon1"), ("poly", "licon1"), ("licon1", "li1"), ("li1", "mcon"),
-               ("mcon", "met1"), ("met1", "via"), ("via", "met2"))
-LABELS = {"li1.label": "li1", "met1.label": "met1", "met2.label": "met2"}
+               ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met3", "metal_via"), ("metal_via", "met4"),
+               ("capm", "plate_via"), ("plate_via", "met4"))
+LABELS = {"li1.label": "li1", "met1.label": "met1", "met2.label": "met2", "met3.label": "met3",
+          "met4.label": "met4"}
+DUMMY = "dummy"
 SHOWN = 3  # misses printed in full on one line
 
 
@@ -53,12 +58,38 @@ class Loop:
 
 
 @dataclass
+class Plate:
+    box: tuple  # capm, dbu
+    rectangular: bool
+    top: str | None  # net of the capm
+    bottom: str | None  # net of the met3 under it
+    route: int | None  # how far met4 reaches out of the box, None when none leaves it
+    pieces: int  # separate pieces of met4 that leave the box
+    vias: int  # via3 outside every capm on those pieces
+    capacitor: str | None = None  # a capacitor's name or DUMMY, from the nets
+
+    @property
+    def centre(self):
+        x1, y1, x2, y2 = self.box
+        return (x1 + x2) / 2, (y1 + y2) / 2
+
+
+@dataclass
 class Facts:
     channels: list
     loops: list
     open_taps: list  # bounding boxes of tap shapes that close no loop
     diffusions: list  # bounding boxes of merged diffusion shapes
     split: dict = None  # label -> number of unconnected nets it names
+    plates: tuple = ()  # MIM units, one per capm shape
+
+
+@dataclass
+class Array:
+    patterns: list  # rows of the pattern, top first
+    letters: dict  # pattern letter -> capacitor name
+    size: tuple  # W and L of a unit in dbu
+    asked: list  # [name, units] pairs of the cell's parameters
 
 
 @dataclass
@@ -150,14 +181,66 @@ def group_nets(data):
     return {role: nets.pop() for role, nets in found.items()}
 
 
+def is_array(data):
+    return "mim_units" in data
+
+
+def size_um(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0
+
+
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def array_rows(pattern):
+    """'ddd/dAd/ddd' -> ['ddd', 'dAd', 'ddd'], top row first; d is a dummy, upper-case letters the capacitors."""
+    rows = pattern.split("/")
+    if any(not row or any(not ("A" <= letter <= "Z" or letter == "d") for letter in row) for row in rows) or \
+            len({len(row) for row in rows}) != 1:
+        raise InputError(f"pattern {pattern!r} is not rows of equal length of d and capacitor letters split by /")
+    return rows
+
+
+def array_claims(data):
+    """What a MIM array's record claims, with every field the check reads held to its type."""
+    params = data["params"]
+    size = [params.get(key) for key in ("w_um", "l_um")]
+    if not all(size_um(value) for value in size):
+        raise InputError(f"the record's params give W {size[0]!r} and L {size[1]!r}, not two sizes in um")
+    asked = params.get("capacitors")
+    if not isinstance(asked, list) or not all(
+            isinstance(entry, list) and len(entry) == 2 and isinstance(entry[0], str) and whole(entry[1])
+            and entry[1] >= 1 for entry in asked):
+        raise InputError(f"the record's params give the capacitors {asked!r}, not [name, units] pairs")
+    letters = {}
+    for capacitor in data["capacitors"]:
+        letter = capacitor["letter"]
+        if len(letter) != 1 or not "A" <= letter <= "Z" or letter in letters:
+            raise InputError(f"capacitor {capacitor['name']} has the letter {letter!r}, not an upper-case "
+                             "letter of its own")
+        letters[letter] = capacitor["name"]
+    for index, unit in enumerate(data["mim_units"]):
+        centre = unit["centre"]
+        if len(centre) != 2 or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in centre):
+            raise InputError(f"MIM unit {index} has the centre {centre!r}, not two numbers in um")
+    return Array(array_rows(data["pattern"]), letters, tuple(pdk.to_dbu(v) for v in size), asked)
+
+
 # GDS FACTS
 def extract(layout, top):
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     layers = {key: l2n.make_layer(layout.layer(*pdk.LAYERS[key]), key) for key in CONDUCTORS}
     layers["sd"] = layers["diff"] - layers["poly"]
-    l2n.register(layers["sd"], "sd")
-    for key in CONDUCTORS[1:] + ("sd",):
-        l2n.connect(layers[key])
+
+    # A via3 on capm reaches the top plate and never the met3 of the bottom plate under it.
+    layers["plate_via"] = layers["via3"] & layers["capm"]
+    layers["metal_via"] = layers["via3"] - layers["capm"]
+    for key in DERIVED:
+        l2n.register(layers[key], key)
+    for key in CONDUCTORS + DERIVED:
+        if key not in ("diff", "via3"):
+            l2n.connect(layers[key])
     for lower, upper in CONNECTIONS:
         l2n.connect(layers[lower], layers[upper])
     for text, metal in LABELS.items():
@@ -220,7 +303,23 @@ def extract(layout, top):
         loops.append(Loop(hull, hole, probe, sorted(contacts), implant, well, strapped))
 
     diffusions = [(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region("diff").each())]
-    return Facts(channels, loops, open_taps, diffusions, split)
+
+    # MIM units and the met4 stubs that leave them
+    plates = []
+    capm = region("capm")
+    stubs = region("met4") - capm
+    free_vias = region("via3").outside(capm)
+    for polygon in capm.each():
+        box = polygon.bbox()
+        inner = polygon.decompose_trapezoids()[0].bbox().center()
+        stub = stubs.interacting(kdb.Region(polygon))
+        reach = [max(box.bottom - b.bottom, b.top - box.top, box.left - b.left, b.right - box.right)
+                 for b in (piece.bbox() for piece in stub.each())]
+        plates.append(Plate((box.left, box.bottom, box.right, box.top), polygon.is_box(),
+                            net("capm", inner.x, inner.y), net("met3", inner.x, inner.y),
+                            max(reach) if reach else None, len(reach), free_vias.interacting(stub).count()))
+    plates.sort(key=lambda plate: (-plate.box[3], plate.box[0]))
+    return Facts(channels, loops, open_taps, diffusions, split, plates)
 
 
 def closed(strap):
@@ -333,6 +432,77 @@ def pattern_offsets(patterns, counts):
         for index, group in enumerate(expand(pattern, count)):
             slots.setdefault(group, []).append(index - (count - 1) / 2)
     return {group: sum(values) / len(values) for group, values in sorted(slots.items())}
+
+
+def name_plates(plates, names):
+    """A plate whose two plates share a net is a dummy; any other is the capacitor its top net names."""
+    for plate in plates:
+        plate.capacitor = None
+        if plate.top is not None and plate.top == plate.bottom:
+            plate.capacitor = DUMMY
+        elif plate.top in names:
+            plate.capacitor = plate.top
+
+
+def bands(plates, axis):
+    """Plates whose spans overlap on one axis (0 for x, 1 for y) share a band; bands in rising order."""
+    found = []
+    for plate in sorted(plates, key=lambda p: p.box[axis]):
+        if found and plate.box[axis] < found[-1][0]:
+            found[-1][0] = max(found[-1][0], plate.box[axis + 2])
+            found[-1][1].append(plate)
+        else:
+            found.append([plate.box[axis + 2], [plate]])
+    return [members for _, members in found]
+
+
+def plate_grid(plates):
+    """Rows (top first) and columns of the drawn units; returns (rows, cols, {(row, col): plate}, misses)."""
+    rows = bands(plates, 1)[::-1]
+    cols = bands(plates, 0)
+    where = {}
+    for index, members in enumerate(rows):
+        for plate in members:
+            where[id(plate)] = [index]
+    for index, members in enumerate(cols):
+        for plate in members:
+            where[id(plate)].append(index)
+    slots, misses = {}, []
+    for plate in plates:
+        slot = tuple(where[id(plate)])
+        if slot in slots:
+            misses.append(f"units at {um_point(slots[slot].centre)} and {um_point(plate.centre)} share "
+                          f"row {slot[0]} column {slot[1]} of the grid")
+        slots.setdefault(slot, plate)
+    return len(rows), len(cols), slots, misses
+
+
+def array_offsets(patterns):
+    """Each capacitor's centroid from the pattern alone, in pitches (columns, rows) from the centre of all slots."""
+    count_rows, count_cols = len(patterns), len(patterns[0])
+    slots = {}
+    for row, pattern in enumerate(patterns):
+        for col, letter in enumerate(pattern):
+            if letter != "d":
+                slots.setdefault(letter, []).append((col - (count_cols - 1) / 2, (count_rows - 1) / 2 - row))
+    return {letter: mean(points) for letter, points in sorted(slots.items())}
+
+
+def slot_places(count_rows, count_cols, slots):
+    """Where the drawn grid puts each slot: evenly between its first and last column, and its top and bottom row.
+
+    Each of these outer columns and rows stands at the mean of its units' centres.
+    """
+    def line(axis, index):
+        values = [plate.centre[axis] for slot, plate in slots.items() if slot[1 - axis] == index]
+        return sum(values) / len(values)
+
+    left, right = line(0, 0), line(0, count_cols - 1)
+    top, bottom = line(1, 0), line(1, count_rows - 1)
+    step_x = (right - left) / (count_cols - 1) if count_cols > 1 else 0
+    step_y = (bottom - top) / (count_rows - 1) if count_rows > 1 else 0
+    return {(row, col): (left + col * step_x, top + row * step_y)
+            for row in range(count_rows) for col in range(count_cols)}
 
 
 def contact_gaps(hull, hole, contacts):
@@ -583,6 +753,196 @@ def check_dummies(facts, data, rings):
     return Line("dummies", "PASS", f"{text}, every row of fingers ends in one on both sides")
 
 
+def recorded_units(data):
+    """The record's MIM units by their capm box in dbu."""
+    return {tuple(pdk.to_dbu(v) for v in unit["box"]): unit for unit in data["mim_units"]}
+
+
+def plate_name(plate):
+    return f"unit at {um_point(plate.centre)}"
+
+
+def check_units(facts, data, array):
+    listed = recorded_units(data)
+    names = [capacitor["name"] for capacitor in data["capacitors"]]
+    misses = [f"label {name} names {count} unconnected nets" for name, count in sorted((facts.split or {}).items())]
+    if len(listed) != len(data["mim_units"]):
+        misses.append(f"the record lists {len(data['mim_units'])} units on {len(listed)} boxes")
+    if [name for name, _ in array.asked] != names:
+        misses.append(f"the record's capacitors are {', '.join(names)}, its cell's parameters "
+                      f"{', '.join(name for name, _ in array.asked)}")
+    misses += [f"capacitor {name} has no pin in the record" for name in names if name not in data["pins"]]
+
+    tally = {}
+    for plate in facts.plates:
+        where = plate_name(plate)
+        width, length = plate.box[2] - plate.box[0], plate.box[3] - plate.box[1]
+        if not plate.rectangular:
+            misses.append(f"capm in {um_box(plate.box)} is not a rectangle")
+        elif (width, length) != array.size:
+            misses.append(f"{where} is {um(width)} by {um(length)} um, the cell's parameters give "
+                          f"{um(array.size[0])} by {um(array.size[1])} um")
+        entry = listed.get(plate.box)
+        top, bottom = plate.top or "no net", plate.bottom or "no net"
+        if plate.capacitor is None:
+            misses.append(f"{where} has its top plate on {top} over {bottom}, which is neither a capacitor of "
+                          "the record nor its bottom plate")
+        elif entry is not None and entry["capacitor"] != plate.capacitor:
+            misses.append(f"{where} is {plate.capacitor} (top {top}, bottom {bottom}), the record says "
+                          f"{entry['capacitor']}")
+        if entry is None:
+            misses.append(f"capm {um_box(plate.box)} is not in the record")
+        if plate.bottom != data["bottom_net"]:
+            misses.append(f"{where} has its bottom plate on {bottom}, not {data['bottom_net']}")
+        tally[plate.capacitor] = tally.get(plate.capacitor, 0) + 1
+    drawn = {plate.box for plate in facts.plates}
+    for box, entry in listed.items():
+        if box not in drawn:
+            misses.append(f"recorded {entry['capacitor']} unit {um_box(box)} has no capm")
+
+    # counts against the record and the parameters
+    asked = dict((name, units) for name, units in array.asked)
+    odd = sum(units % 2 for units in asked.values()) > 1
+    if data["doubled"] != odd:
+        misses.append(f"the record says doubled is {data['doubled']}, and the counts "
+                      f"{':'.join(str(n) for n in asked.values())} give {odd}")
+    factor = 2 if data["doubled"] else 1
+    for capacitor in data["capacitors"]:
+        name = capacitor["name"]
+        count = tally.get(name, 0)
+        if count != capacitor["units"]:
+            misses.append(f"the GDS has {count} {name} units, the record claims {capacitor['units']}")
+        if name in asked and count != factor * asked[name]:
+            misses.append(f"the GDS has {count} {name} units, the cell's parameters give {asked[name]}"
+                          f"{' doubled' if factor == 2 else ''}")
+    counts = ", ".join(f"{name} {tally.get(name, 0)}" for name in names + [DUMMY])
+    text = f"{len(facts.plates)} units, {len(listed)} recorded"
+    if misses:
+        return Line("units", "FAIL", f"{text}: {shown(misses)}")
+    return Line("units", "PASS", f"{text}, each {um(array.size[0])} by {um(array.size[1])} um and on its "
+                                 f"recorded net: {counts}")
+
+
+def check_array_centroid(facts, data, array):
+    named = {letter for row in array.patterns for letter in row} - {"d"}
+    if named != set(array.letters):
+        return Line("centroid", "FAIL", f"pattern {data['pattern']!r} names the letters {', '.join(sorted(named))}, "
+                                        f"the record's capacitors {', '.join(sorted(array.letters))}")
+    count_rows, count_cols, slots, misses = plate_grid(facts.plates)
+    shape = (len(array.patterns), len(array.patterns[0]))
+    if (count_rows, count_cols) != shape:
+        return Line("centroid", "FAIL", shown([f"the GDS grid is {count_rows} by {count_cols}, the pattern "
+                                               f"{data['pattern']} gives {shape[0]} by {shape[1]}"] + misses))
+    letter_of = {name: letter for letter, name in array.letters.items()}
+    for row in range(count_rows):
+        for col in range(count_cols):
+            plate = slots.get((row, col))
+            drawn = "-" if plate is None else "d" if plate.capacitor == DUMMY else letter_of.get(plate.capacitor, "?")
+            wanted = array.patterns[row][col]
+            if drawn != wanted and (drawn in array.letters or wanted in array.letters):
+                misses.append(f"row {row} column {col} holds {drawn} where the pattern gives {wanted}")
+
+    # expected places from the pattern and the drawn grid
+    places = slot_places(count_rows, count_cols, slots)
+    found, errors = {}, {}
+    for letter, name in sorted(array.letters.items()):
+        wanted = [(row, col) for row in range(count_rows) for col in range(count_cols)
+                  if array.patterns[row][col] == letter]
+        units = [plate.centre for plate in facts.plates if plate.capacitor == name]
+        if not units:
+            misses.append(f"capacitor {name} has no unit in the GDS")
+            continue
+        found[name] = mean(units), mean([places[slot] for slot in wanted])
+        errors[name] = centroid_error(*found[name])
+    offsets = array_offsets(array.patterns)
+    apart = [f"{array.letters[letter]} ({x:+.2f}, {y:+.2f})" for letter, (x, y) in offsets.items()
+             if abs(x) > 1e-9 or abs(y) > 1e-9]
+    if apart:
+        misses.append(f"pattern {data['pattern']} puts {', '.join(apart)} pitch from the centre of the array")
+    if not errors:
+        return Line("centroid", "FAIL", shown(misses or ["the GDS holds no unit of a capacitor"]))
+    name = worst(errors)
+    actual, expected = found[name]
+    text = f"worst {name} at {um_point(actual)} um against {um_point(expected)} um, {um(errors[name])} um off"
+    if not apart:
+        text += f"; pattern {data['pattern']} puts every capacitor on the centre"
+    if errors[name] > GRID:
+        misses.insert(0, text)
+    if misses:
+        return Line("centroid", "FAIL", shown(misses))
+    return Line("centroid", "PASS", text)
+
+
+def check_array_dummies(facts, data):
+    count_rows, count_cols, slots, misses = plate_grid(facts.plates)
+    grid = data["grid"]
+    if (count_rows, count_cols) != (grid["rows"], grid["cols"]):
+        misses.append(f"the GDS grid is {count_rows} by {count_cols}, the record's {grid['rows']} by {grid['cols']}")
+    for row in range(count_rows):
+        for col in range(count_cols):
+            if row not in (0, count_rows - 1) and col not in (0, count_cols - 1):
+                continue
+            plate = slots.get((row, col))
+            if plate is None:
+                misses.append(f"edge slot row {row} column {col} holds no unit")
+            elif plate.capacitor != DUMMY:
+                misses.append(f"edge slot row {row} column {col} holds a unit with its top plate on "
+                              f"{plate.top or 'no net'} over {plate.bottom or 'no net'}")
+    dummies = {plate.box: plate for plate in facts.plates if plate.capacitor == DUMMY}
+    recorded = [box for box, unit in recorded_units(data).items() if unit["capacitor"] == DUMMY]
+    for box in recorded:
+        if box not in dummies:
+            misses.append(f"recorded dummy {um_box(box)} is not a unit with both plates on one net")
+    nets = sorted({plate.top for plate in dummies.values()})
+    if len(nets) > 1:
+        misses.append(f"dummies on {', '.join(nets)}, not on one net")
+    text = f"{len(dummies)} dummies on {', '.join(nets) or 'no net'}, {len(recorded)} recorded"
+    if misses:
+        return Line("dummies", "FAIL", f"{text}: {shown(misses)}")
+    return Line("dummies", "PASS", f"{text}, every edge slot of the {count_rows} by {count_cols} grid holds one")
+
+
+def check_routes(facts, data):
+    if not facts.plates:
+        return Line("routes", "FAIL", "the GDS holds no MIM unit")
+    listed = recorded_units(data)
+    claimed = pdk.to_dbu(data["route_um"])
+    shared = {unit["route_vias"] for unit in data["mim_units"]}
+    found, misses = {}, []
+    for plate in facts.plates:
+        where = plate_name(plate)
+        if plate.route is None:
+            misses.append(f"{where} has no met4 leaving its plate")
+            continue
+        found[plate.box] = plate.route
+        if plate.pieces > 1:
+            misses.append(f"met4 leaves the {where} in {plate.pieces} pieces")
+        entry = listed.get(plate.box)
+        lengths = {claimed} | ({pdk.to_dbu(entry["route_um"])} if entry else set())
+        for length in sorted(lengths):
+            if abs(plate.route - length) > GRID:
+                misses.append(f"{where} has a route of {um(plate.route)} um, the record {um(length)} um")
+        vias = entry["route_vias"] if entry else next(iter(shared)) if len(shared) == 1 else None
+        if plate.vias != vias:
+            misses.append(f"{where} has {plate.vias} via3 on its route, the record {vias}")
+    if not found:
+        return Line("routes", "FAIL", shown(misses))
+    longest = worst(found)
+    shortest = min(found, key=lambda box: found[box])
+    text = (f"longest {um(found[longest])} um at {um_point(centre_of(longest))}, shortest {um(found[shortest])} um "
+            f"at {um_point(centre_of(shortest))}, the record {um(claimed)} um")
+    if found[longest] - found[shortest] > GRID:
+        misses.insert(0, f"routes differ by {um(found[longest] - found[shortest])} um: {text}")
+    if misses:
+        return Line("routes", "FAIL", shown(misses))
+    vias = sorted({plate.vias for plate in facts.plates})
+    return Line("routes", "PASS", f"{text}, {' or '.join(str(v) for v in vias)} via3 each")
+
+
+def centre_of(box):
+    return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+
+
 def pair_rings(facts, data):
     """Match each recorded ring with the closed tap loop nearest its recorded outer box."""
     free = list(facts.loops)
@@ -625,15 +985,20 @@ def ring_misses(ring, loop, facts, params):
         misses.append(f"{name} has a contact gap of {um(largest)} um, over its pitch of {um(pitch)} um")
     if not ring["group"] and facts.channels:
         misses.append(f"{name} names no group, but the cell holds {len(facts.channels)} channels")
+    if not ring["group"] and facts.plates:
+        misses.append(f"{name} names no group, but the cell holds {len(facts.plates)} MIM units")
     if ring["group"]:
         for channel in facts.channels:
             if not inside(channel.box, loop.hole):
                 misses.append(f"{name} does not surround the channel {um_box(channel.box)}")
+        for plate in facts.plates:
+            if not inside(plate.box, loop.hole):
+                misses.append(f"{name} does not surround the MIM unit {um_box(plate.box)}")
     return misses
 
 
 def check_ring(facts, data, rings, extra):
-    needed = bool(facts.channels) or data["primitive"] == "guard_ring"
+    needed = bool(facts.channels) or bool(facts.plates) or data["primitive"] == "guard_ring"
     if not data["rings"] and not needed and not facts.loops and not facts.open_taps:
         return Line("ring", "N/A", "the cell has no guard ring")
     misses = [f"tap {um_box(box)} is open, not a closed loop" for box in facts.open_taps]
@@ -685,12 +1050,17 @@ def check_cell(gds, record_path, cell):
         if data["cell"] != cell:
             raise InputError(f"{record_path}: the record is for {data['cell']}, not {cell}")
         layout, top = read_layout(gds, cell)
-        patterns = pattern_rows(data["pattern"])
-        unit_size(data)
-        groups = group_nets(data)
+        if is_array(data):
+            array = array_claims(data)
+        else:
+            patterns = pattern_rows(data["pattern"])
+            unit_size(data)
+            groups = group_nets(data)
         facts = extract(layout, top)
     except InputError as error:
         return [Line("input", "FAIL", str(error))]
+    if is_array(data):
+        return check_array(facts, data, array)
     ports = set(data["pins"])
     inner = {net for nets in groups.values() for net in nets} - ports
     classify(facts.channels, groups, inner)
@@ -704,6 +1074,18 @@ def check_cell(gds, record_path, cell):
                   check_dummies(facts, data, rings)]
     lines += [check_ring(facts, data, rings, extra), check_spacing(facts, rings)]
     return lines
+
+
+def check_array(facts, data, array):
+    name_plates(facts.plates, set(array.letters.values()))
+    classify(facts.channels, {})
+    rings, extra = pair_rings(facts, data)
+
+    # A label on two unconnected pieces is a units miss here, so the channels line stays about channels.
+    return [check_channels(replace(facts, split=None), data), check_units(facts, data, array),
+            check_array_centroid(facts, data, array),
+            check_array_dummies(facts, data), check_routes(facts, data), check_ring(facts, data, rings, extra),
+            check_spacing(facts, rings)]
 
 
 def run(cells, build="build"):

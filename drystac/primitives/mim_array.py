@@ -13,6 +13,7 @@ PRIMITIVE = "mim_array"
 BOTTOM = "BOT"
 BODY = "VSS"
 RESERVED = (BOTTOM, BODY)
+MOST = 26  # one pattern letter each, A to Z
 NAME = re.compile(r"[A-Z][A-Z0-9]*")
 DUMMY = "dummy"
 
@@ -52,6 +53,8 @@ def check(w, l, capacitors, pitch, kit):
         raise ParameterError(f"capacitors are a list of (name, units), not {capacitors!r}")
     if len(capacitors) < 2:
         raise ParameterError(f"an array needs at least two capacitors to match, not {len(capacitors)}")
+    if len(capacitors) > MOST:
+        raise ParameterError(f"an array holds at most {MOST} capacitors, one pattern letter each, not {len(capacitors)}")
     names = []
     for entry in capacitors:
         if not isinstance(entry, (list, tuple)) or len(entry) != 2:

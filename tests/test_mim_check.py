@@ -1,0 +1,445 @@
+import json
+import shutil
+import subprocess
+import sys
+from collections import namedtuple
+from contextlib import contextmanager
+
+import klayout.db as kdb
+import pytest
+
+from conftest import ROOT
+from drystac import pdk
+from drystac.checks import layout_rules as rules
+from drystac.checks.layout_rules import Array, Facts, Plate
+from drystac.cli import main
+from drystac.primitives.mim_array import STUB
+
+PAIR = "mim_array_w4p2_l4p2_C1x1_C4x2"  # ddddd/dBABd/ddddd, C1 is A and C4 is B
+BANK = "mim_array_w6_l6_BASEx20_B0x1_B1x2_B2x4_B3x8"
+SMALL = "mim_array_w2_l2_C1x1_C2x1"  # doubled to 2:2
+CELLS = (PAIR, BANK, SMALL)
+FAULT = ROOT / "tests" / "faults" / "mim_dummy_deleted.patch"
+
+Case = namedtuple("Case", "gds record cell")
+
+
+@pytest.fixture(scope="session")
+def arrays(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("arrays")
+    assert main(["build", *CELLS, "--build", str(folder)]) == 0
+    return folder
+
+
+# HELPERS
+def copied(arrays, tmp_path, cell=PAIR):
+    for folder, suffix in (("gds", ".gds"), ("records", ".json")):
+        (tmp_path / folder).mkdir(exist_ok=True)
+        shutil.copy(arrays / folder / f"{cell}{suffix}", tmp_path / folder / f"{cell}{suffix}")
+    return Case(tmp_path / "gds" / f"{cell}.gds", tmp_path / "records" / f"{cell}.json", cell)
+
+
+def layer(layout, key):
+    return layout.layer(*pdk.LAYERS[key])
+
+
+@contextmanager
+def opened(case):
+    layout = kdb.Layout()
+    layout.read(str(case.gds))
+    yield layout, layout.top_cell()
+    layout.write(str(case.gds))
+
+
+def reshape(case, key, cut=(), add=()):
+    """Cut and add boxes in dbu on one layer; returns its merged shapes before and after."""
+    with opened(case) as (layout, top):
+        shapes = top.shapes(layer(layout, key))
+        before = kdb.Region(shapes).merged()
+        after = before.dup()
+        for box in cut:
+            after -= kdb.Region(kdb.Box(*box))
+        for box in add:
+            after += kdb.Region(kdb.Box(*box))
+        after.merge()
+        shapes.clear()
+        shapes.insert(after)
+    assert not (after ^ before).is_empty(), f"{key} is unchanged"
+    return before, after
+
+
+def record(case):
+    return json.loads(case.record.read_text())
+
+
+def rewrite(case, change):
+    data = record(case)
+    before = json.dumps(data)
+    change(data)
+    assert json.dumps(data) != before, "the record is unchanged"
+    case.record.write_text(json.dumps(data, indent=1) + "\n")
+
+
+def checked(case):
+    return {line.statement: line for line in rules.check_cell(case.gds, case.record, case.cell)}
+
+
+def verdict(case, statement):
+    lines = checked(case)
+    if statement in lines:
+        return lines[statement].verdict
+    return "; ".join(f"{line.statement} {line.verdict}: {line.text}" for line in lines.values())
+
+
+def input_line(case):
+    lines = rules.check_cell(case.gds, case.record, case.cell)
+    assert len(lines) == 1 and lines[0].statement == "input" and lines[0].verdict == "FAIL"
+    return lines[0].text
+
+
+def units_of(case, capacitor):
+    return [index for index, unit in enumerate(record(case)["mim_units"]) if unit["capacitor"] == capacitor]
+
+
+def geometry(case, index):
+    """Capm box, stub box and the footprint of plate and stub of one recorded unit, in dbu."""
+    data = record(case)
+    x1, y1, x2, y2 = (pdk.to_dbu(v) for v in data["mim_units"][index]["box"])
+    route = pdk.to_dbu(data["route_um"])
+    xc = (x1 + x2) // 2
+    return (x1, y1, x2, y2), (xc - STUB // 2, y1 - route, xc + STUB // 2, y1), (x1, y1 - route, x2, y2)
+
+
+def centre_text(case, index):
+    centre = record(case)["mim_units"][index]["centre"]
+    return f"({centre[0]:.3f}, {centre[1]:.3f})"
+
+
+def moved(box, dx=0, dy=0):
+    return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
+
+
+def shift_unit(case, index, dx, dy=0):
+    """Move a unit's capm, met4 and via3 by dx and dy, and its record with it."""
+    _, _, footprint = geometry(case, index)
+    window = kdb.Region(kdb.Box(*footprint))
+    with opened(case) as (layout, top):
+        for key in ("capm", "met4", "via3"):
+            shapes = top.shapes(layer(layout, key))
+            region = kdb.Region(shapes)
+            piece = region & window
+            assert not piece.is_empty()
+            region = (region - piece) + piece.moved(dx, dy)
+            shapes.clear()
+            shapes.insert(region.merged())
+
+    def change(data):
+        unit = data["mim_units"][index]
+        x1, y1, x2, y2 = unit["box"]
+        unit["box"] = [round(x1 + dx / 1000, 3), round(y1 + dy / 1000, 3), round(x2 + dx / 1000, 3),
+                       round(y2 + dy / 1000, 3)]
+        unit["centre"] = [round(unit["centre"][0] + dx / 1000, 3), round(unit["centre"][1] + dy / 1000, 3)]
+    rewrite(case, change)
+
+
+def delete_unit(case, index):
+    _, _, footprint = geometry(case, index)
+    for key in ("capm", "met4", "via3"):
+        reshape(case, key, cut=[footprint])
+
+
+def stretch_stub(case, index, extra):
+    """Lengthen a unit's stub at its far end by extra dbu, or shorten it for a negative extra."""
+    _, stub, _ = geometry(case, index)
+    if extra > 0:
+        reshape(case, "met4", add=[(stub[0], stub[1] - extra, stub[2], stub[1])])
+    else:
+        reshape(case, "met4", cut=[(stub[0], stub[1], stub[2], stub[1] - extra)])
+
+
+def stub_via(case, index):
+    """The via3 that lands a unit's stub on its met3 track."""
+    box, stub, _ = geometry(case, index)
+    layout = kdb.Layout()
+    layout.read(str(case.gds))
+    vias = kdb.Region(layout.top_cell().begin_shapes_rec(layer(layout, "via3")))
+    (via,) = [polygon.bbox() for polygon in (vias & kdb.Region(kdb.Box(stub[0], stub[1], stub[2], box[1]))).each()]
+    return via.left, via.bottom, via.right, via.top
+
+
+# BUILT CELLS
+@pytest.mark.parametrize("cell", CELLS)
+def test_built_array_meets_every_statement(arrays, cell):
+    lines = rules.check_cell(arrays / "gds" / f"{cell}.gds", arrays / "records" / f"{cell}.json", cell)
+    assert [line.statement for line in lines] == list(rules.MIM_STATEMENTS)
+    verdicts = {line.statement: line.verdict for line in lines}
+    assert verdicts.pop("spacing") == "N/A"
+    assert set(verdicts.values()) == {"PASS"}, [line for line in lines if line.verdict != "PASS"]
+
+
+def test_counts_of_the_bank_are_read_from_its_nets(arrays, tmp_path):
+    lines = checked(copied(arrays, tmp_path, BANK))
+    assert "BASE 20, B0 1, B1 2, B2 4, B3 8, dummy 28" in lines["units"].text
+    assert "28 dummies on BOT, 28 recorded" in lines["dummies"].text
+
+
+# DUMMIES
+@pytest.mark.parametrize("place", [0, 2, 5, 9], ids=["corner", "top_edge", "left_edge", "right_edge"])
+def test_deleted_dummy_fails_dummies(arrays, tmp_path, place):
+    case = copied(arrays, tmp_path)
+    assert record(case)["mim_units"][place]["capacitor"] == "dummy"
+    delete_unit(case, place)
+    assert verdict(case, "dummies") == "FAIL"
+    assert verdict(case, "units") == "FAIL"
+
+
+def test_dummy_cut_from_its_track_fails_dummies(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    before, after = reshape(case, "via3", cut=[stub_via(case, 5)])
+    assert before.count() - after.count() == 1
+    assert verdict(case, "dummies") == "FAIL"
+
+
+def test_fault_patch_is_caught(arrays, tmp_path):
+    tree = tmp_path / "tree"
+    shutil.copytree(ROOT / "drystac", tree / "drystac", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["git", "apply", str(FAULT)], cwd=tree, check=True)
+    assert "drawn = not" in (tree / "drystac" / "primitives" / "mim_array.py").read_text()
+    command = [sys.executable, "-m", "drystac"]
+    subprocess.run(command + ["build", PAIR, "--build", "out"], cwd=tree, check=True, capture_output=True)
+    found = subprocess.run(command + ["check", PAIR, "--build", "out"], cwd=tree, capture_output=True, text=True)
+    assert found.returncode == 1
+    assert f"{PAIR} dummies FAIL" in found.stdout
+
+
+# ROUTES
+@pytest.mark.parametrize("extra, expected", [(5, "PASS"), (10, "FAIL")])
+def test_stub_lengthened_by_one_and_two_grid_steps(arrays, tmp_path, extra, expected):
+    case = copied(arrays, tmp_path)
+    (index, _) = units_of(case, "C4")
+    stretch_stub(case, index, extra)
+    lines = checked(case)
+    assert lines["routes"].verdict == expected
+    route = record(case)["route_um"]
+    assert f"longest {route + extra / 1000:.3f} um at {centre_text(case, index)}" in lines["routes"].text
+    assert lines["units"].verdict == "PASS"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_and_shortest_route_in_either_order(arrays, tmp_path, order):
+    case = copied(arrays, tmp_path)
+    longer, shorter = units_of(case, "C4")[::order]
+    stretch_stub(case, longer, 10)
+    stretch_stub(case, shorter, -10)
+    line = checked(case)["routes"]
+    assert line.verdict == "FAIL" and "routes differ by 0.020 um" in line.text
+    route = record(case)["route_um"]
+    assert f"longest {route + 0.01:.3f} um at {centre_text(case, longer)}" in line.text
+    assert f"shortest {route - 0.01:.3f} um at {centre_text(case, shorter)}" in line.text
+
+
+def test_second_via_on_a_stub_fails_routes(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    (index,) = units_of(case, "C1")
+    box, stub, _ = geometry(case, index)
+    xc = (stub[0] + stub[2]) // 2
+    reshape(case, "via3", add=[(xc - 100, box[1] - 600, xc + 100, box[1] - 400)])
+    line = checked(case)["routes"]
+    assert line.verdict == "FAIL" and "2 via3 on its route, the record 1" in line.text
+
+
+# CENTROID
+@pytest.mark.parametrize("dx, expected", [(5, "PASS"), (10, "FAIL")])
+def test_unit_moved_one_and_two_grid_steps(arrays, tmp_path, dx, expected):
+    case = copied(arrays, tmp_path)
+    (index,) = units_of(case, "C1")
+    x, y = record(case)["mim_units"][index]["centre"]
+    shift_unit(case, index, dx)
+    lines = checked(case)
+    assert lines["units"].verdict == "PASS" and lines["routes"].verdict == "PASS"
+    assert lines["centroid"].verdict == expected
+    assert f"worst C1 at ({x + dx / 1000:.3f}, {y:.3f}) um" in lines["centroid"].text
+
+
+@pytest.mark.parametrize("c1, c4, group", [(10, 10, "C1"), (5, 20, "C4")])
+def test_worst_capacitor_in_either_order(arrays, tmp_path, c1, c4, group):
+    case = copied(arrays, tmp_path)
+    shift_unit(case, units_of(case, "C1")[0], c1)
+    shift_unit(case, units_of(case, "C4")[0], c4)
+    line = checked(case)["centroid"]
+    assert line.verdict == "FAIL" and f"worst {group}" in line.text and "0.010 um off" in line.text
+
+
+# The middle row of the bank holds every unit of B0, B1 and B2, and the dummies at its ends move with it.
+@pytest.mark.parametrize("dy, expected", [(5, "PASS"), (10, "FAIL")])
+def test_inner_row_moved_is_held_to_the_grid(arrays, tmp_path, dy, expected):
+    case = copied(arrays, tmp_path, BANK)
+    row = [index for index, unit in enumerate(record(case)["mim_units"]) if unit["row"] == 3]
+    assert len(row) == 9
+    for index in row:
+        shift_unit(case, index, 0, dy)
+    lines = checked(case)
+    assert lines["units"].verdict == "PASS" and lines["routes"].verdict == "PASS"
+    assert lines["centroid"].verdict == expected and f"{dy / 1000:.3f} um off" in lines["centroid"].text
+
+
+def plates(pattern, names, size=(1000, 2000), pitch=(2000, 4000)):
+    """Hand-made units drawn exactly as the pattern says, top row first."""
+    rows = pattern.split("/")
+    found = []
+    for row, letters in enumerate(rows):
+        for col, letter in enumerate(letters):
+            x, y = col * pitch[0], (len(rows) - 1 - row) * pitch[1]
+            top = "BOT" if letter == "d" else names[letter]
+            found.append(Plate((x, y, x + size[0], y + size[1]), True, top, "BOT", 500, 1, 1))
+    rules.name_plates(found, set(names.values()))
+    return found
+
+
+def centroid_line(pattern, names=None):
+    names = names or {"A": "C1", "B": "C4"}
+    array = Array(rules.array_rows(pattern), names, (1000, 2000), [])
+    return rules.check_array_centroid(Facts([], [], [], [], plates=plates(pattern, names)), {"pattern": pattern},
+                                      array)
+
+
+def test_pattern_on_the_centre_passes():
+    line = centroid_line("ddddd/dBABd/ddddd")
+    assert line.verdict == "PASS" and "0.000 um off" in line.text
+
+
+@pytest.mark.parametrize("pattern, apart", [("ddddd/dABBd/ddddd", "C1 (-1.00, +0.00)"),
+                                            ("ddd/dAd/dBd/dBd/ddd", "C1 (+0.00, +1.00), C4 (+0.00, -0.50)")])
+def test_off_centre_pattern_drawn_as_written_fails(pattern, apart):
+    line = centroid_line(pattern)
+    assert line.verdict == "FAIL" and apart in line.text
+
+
+def test_slot_drawn_unlike_its_pattern_fails():
+    names = {"A": "C1", "B": "C4"}
+    array = Array(rules.array_rows("ddddd/dBABd/ddddd"), names, (1000, 2000), [])
+    drawn = plates("ddddd/dBBAd/ddddd", names)
+    line = rules.check_array_centroid(Facts([], [], [], [], plates=drawn), {"pattern": "ddddd/dBABd/ddddd"}, array)
+    assert line.verdict == "FAIL" and "row 1 column 2 holds B where the pattern gives A" in line.text
+
+
+# UNITS
+def test_extra_capm_unit_fails_units(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    box, _, _ = geometry(case, 0)
+    before, after = reshape(case, "capm", add=[moved(box, 40000)])
+    assert after.count() == before.count() + 1
+    line = checked(case)["units"]
+    assert line.verdict == "FAIL" and "is not in the record" in line.text
+
+
+def test_top_plate_cut_from_its_trunk_fails_units(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    (index, _) = units_of(case, "C4")
+    reshape(case, "via3", cut=[stub_via(case, index)])
+    line = checked(case)["units"]
+    assert line.verdict == "FAIL" and "neither a capacitor of the record nor its bottom plate" in line.text
+    assert "the GDS has 1 C4 units, the record claims 2" in line.text
+
+
+def test_two_capacitors_shorted_fail_units(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    pins = record(case)["pins"]
+    boxes = [[pdk.to_dbu(v) for v in pins[name]["box"]] for name in ("C1", "C4")]
+    reshape(case, "met4", add=[(min(b[0] for b in boxes), min(b[1] for b in boxes),
+                                max(b[2] for b in boxes), max(b[3] for b in boxes))])
+    line = checked(case)["units"]
+    assert line.verdict == "FAIL" and "has its top plate on C1,C4 over BOT" in line.text
+
+
+def test_unit_of_another_size_fails_units(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    box, _, _ = geometry(case, 0)
+    reshape(case, "capm", cut=[(box[0], box[3] - 5, box[2], box[3])])
+    line = checked(case)["units"]
+    assert line.verdict == "FAIL" and "4.200 by 4.195 um" in line.text
+
+
+def test_record_denying_its_doubling_fails_units(arrays, tmp_path):
+    case = copied(arrays, tmp_path, SMALL)
+    rewrite(case, lambda data: data.update(doubled=False))
+    line = checked(case)["units"]
+    assert line.verdict == "FAIL" and "the cell's parameters give 1" in line.text
+
+
+def test_label_on_a_floating_piece_fails_units_and_not_channels(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    reshape(case, "met4", add=[(-40000, 0, -39000, 1000)])
+    with opened(case) as (layout, top):
+        top.shapes(layer(layout, "met4.label")).insert(kdb.Text("C1", kdb.Trans(-39500, 500)))
+    lines = checked(case)
+    assert lines["units"].verdict == "FAIL" and "label C1 names 2 unconnected nets" in lines["units"].text
+    assert lines["channels"].verdict == "PASS"
+
+
+# RING
+def test_array_whose_record_lists_no_ring_fails_ring(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    rewrite(case, lambda data: data.update(rings=[]))
+    line = checked(case)["ring"]
+    assert line.verdict == "FAIL" and "is not in the record" in line.text
+
+
+# INPUTS
+def test_missing_layout_fails(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    case.gds.unlink()
+    assert "no such layout" in input_line(case)
+
+
+def test_missing_record_fails(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    case.record.unlink()
+    assert "no such record" in input_line(case)
+
+
+def test_garbled_record_fails(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    case.record.write_text(case.record.read_text()[:300])
+    assert "not a JSON record" in input_line(case)
+
+
+def test_garbled_layout_fails(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    case.gds.write_bytes(case.gds.read_bytes()[:200])
+    assert "not a readable GDS" in input_line(case)
+
+
+def test_unknown_layer_fails(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    with opened(case) as (layout, top):
+        top.shapes(layout.layer(235, 4)).insert(kdb.Box(0, 0, 100, 100))
+    assert "layer 235/4 is not a layer Drystac draws" in input_line(case)
+
+
+def set_field(path, value):
+    def change(data):
+        place = data
+        for key in path[:-1]:
+            place = place[key]
+        place[path[-1]] = value
+    return change
+
+
+@pytest.mark.parametrize("path, value", [
+    (("route_um",), "long"),
+    (("mim_units", 3, "route_vias"), 1.5),
+    (("mim_units", 3, "centre"), ["x", 1]),
+    (("capacitors", 0, "letter"), "AB"),
+    (("capacitors", 1, "letter"), "A"),
+    (("params", "w_um"), "4.2"),
+    (("params", "capacitors"), [["C1", 1], ["C4", True]]),
+    (("grid",), [3, 5]),
+    (("doubled",), "no"),
+    (("pattern",), "ddddd/dBABd/dddd"),
+    (("pattern",), "ddddd/dBA-d/ddddd"),
+], ids=lambda value: str(value))
+def test_wrongly_typed_mim_field_fails(arrays, tmp_path, path, value):
+    case = copied(arrays, tmp_path)
+    rewrite(case, set_field(path, value))
+    input_line(case)

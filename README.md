@@ -141,13 +141,23 @@ It reads the GDS and the record and prints one line per statement and cell, PASS
 | centroid | each row is drawn in its pattern's order, each group's centroid lies within one grid step (5 nm) in x and y of where the pattern puts it, partner groups (A and B, reference and output, the two cascode groups) lie within one grid step of the offset their pattern gives, which must be zero for every pattern but ABAB, and a mirror has the units per group that its record and ratio give |
 | orientation | partner groups have the same share of source-left and source-right fingers, and every unit of a mirror tier has the same orientation sequence |
 | dummies | each row of matched fingers ends in a dummy on both sides, every recorded dummy is drawn, and dummies sit on the ring's net |
-| ring | each recorded ring is one closed rectangular loop of tap with closed loops of li1 and met1 over it, on its net, under its implant and well, with no contact gap over its pitch, around every channel of the cell |
+| ring | each recorded ring is one closed rectangular loop of tap with closed loops of li1 and met1 over it, on its net, under its implant and well, with no contact gap over its pitch, around every channel or MIM unit of the cell |
 | spacing | every diffusion inside a ring keeps at least 0.54 um from the ring's tap |
 
-How each fact is taken from the GDS is described in `doc/layout_rules.md`. Five planted faults in
+A MIM array is judged on channels, units, centroid, dummies, routes, ring and spacing, where three of them read
+differently.
+
+| Statement | Holds for a MIM array when |
+|---|---|
+| units | every capm is a unit of the cell's W and L at a recorded place, on the top-plate net of its recorded capacitor (a dummy has both plates on one net), every recorded unit is drawn, no top plate is on a net that the record does not list, and each capacitor has the units that its record and parameters give |
+| centroid | each capacitor's centroid lies within one grid step of where the pattern puts it on the drawn grid, and the pattern puts every capacitor on the centre |
+| dummies | every slot of the outer rows and columns holds a dummy, every recorded dummy is drawn, and all dummies share one net |
+| routes | every unit's met4 stub reaches the record's route length past its plate within one grid step, all stubs within one grid step of each other, each with the recorded number of via3 |
+
+How each fact is taken from the GDS is described in `doc/layout_rules.md`. Six planted faults in
 `tests/faults/` (a dummy deleted, a pair off its centroid, a ring opened, a ring butted to its pair, a mirror
-unit swapped) are listed in `signoff/drystac.toml` and must each be caught by this check in every
-`signoff run`.
+unit swapped, a MIM dummy unit deleted) are listed in `signoff/drystac.toml` and must each be caught by this
+check in every `signoff run`.
 
 ## Getting started
 
@@ -169,6 +179,8 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`, then print
 The review table, with each finding, its severity, its fix and the test or run that covers it, is
 `doc/design_review.rst`. The layout rule check is described in `doc/layout_rules.md`, the mirrors in
 `doc/mirrors.md`, and their measured ratio mismatch beside Pelgrom's estimate in `doc/mirror_matching.md`.
+The MIM arrays and their measured ratio error are described in `doc/mim_array.md`, and their unit capacitance
+and mismatch beside the kit's model in `doc/mim_matching.md`.
 The CI budget and the measured CI times are in `doc/budget.md`.
 
 ## Sign-off

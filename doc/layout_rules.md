@@ -83,6 +83,57 @@ narrower or longer than its partners fails even when the record follows the draw
 A cell with one group (a single transistor) has no matched group, and a ring cell has no channel, so their
 centroid, orientation and dummy lines are N/A.
 
+## MIM arrays
+
+A MIM array is judged on the statements channels, units, centroid, dummies, routes, ring and spacing, in that
+order. Its record gives the pattern with `d` for a dummy and one upper-case letter per capacitor, the
+capacitors with their letters and units, the grid, the common stub length `route_um` and one entry per unit in
+`mim_units`. A record whose fields of these are missing or of the wrong type, a pattern that is not rows of
+equal length, or two capacitors with one letter fail as input.
+
+The facts are taken from the GDS as follows.
+
+- met3, via3, met4 and capm join the extraction. A via3 over capm connects the capm to met4, a via3 outside
+  capm connects met3 to met4, and capm never connects to met3. The labels on met3 and met4 name nets.
+- A unit is a merged capm shape. Its top-plate net is probed in the capm and its bottom-plate net in the met3
+  at the same point. A unit with both plates on one net is a dummy, and any other unit belongs to the
+  capacitor its top net names.
+- Units whose spans in y overlap form a row, counted from the top, and units whose spans in x overlap form a
+  column. Rows and columns make the drawn grid.
+- A unit's route is the met4 that touches its capm box once every capm has been cut away. Its length is how
+  far that met4 reaches past the box, and its vias are the via3 outside every capm that touch it.
+
+Every capm must be a rectangle of exactly the W (along x) and L of the cell's parameters, lie at a box of
+`mim_units` and carry the capacitor or dummy that the entry names. Every recorded unit must be drawn and every
+bottom plate must be on the record's `bottom_net`. A unit on an unlabelled net, or on a net that is no
+capacitor of the record, fails, and so does a label that lands on two unconnected pieces. Each capacitor must
+be a pin of the record and have as many units as the record's `units` and as its parameters give, twice
+them where the record says `doubled`, which must hold exactly when more than one count is odd.
+
+The centroid is judged against the pattern string, as for the pairs, but with slot places taken from the whole
+grid. Columns are spaced evenly between the mean x of the first and of the last column, and rows evenly
+between the mean y of the top and of the bottom row, so a capacitor in an inner row or column drawn out of
+line is measured against the grid and not against that row or column. Each capacitor's expected place is the
+mean of its pattern slots, and the mean of its drawn units must lie within one grid step (5 nm) of it in x and
+in y. The pattern itself must put every capacitor on the centre of the slots in both x and y, so a generator
+that writes an off-centre pattern and draws it faithfully still fails. The pattern must have the drawn grid's
+rows and columns and name exactly the record's capacitors, and a slot that holds a capacitor in the pattern
+or in the GDS must hold the same capacitor in the other.
+
+Every slot of the outer rows and columns must hold a dummy, every recorded dummy must be drawn as one, and
+all dummies must share one net. The drawn grid must have the rows and columns of the record's `grid`.
+
+Each route must lie within one grid step of the record's `route_um` and of its own entry's `route_um`, the
+longest and the shortest route may differ by one grid step at most, and each must leave its plate as one piece
+of met4 with the entry's `route_vias` via3 on it. The channels statement is the one for the pairs, so an array
+must hold no channel and its record must list none. The ring statement treats MIM units as it treats channels,
+so a ring that names a group must surround every capm, and a cell with units needs a ring. An array has no
+diffusion, so its spacing line is N/A.
+
+The planted fault `tests/faults/mim_dummy_deleted.patch` leaves the middle dummy of the bottom row undrawn
+while the record keeps it. `tests/test_mim_check.py` applies it to a copy of `drystac/`, builds
+`mim_array_w4p2_l4p2_C1x1_C4x2` there and expects `dummies FAIL`.
+
 ## Not covered
 
 The check reads implants and wells only under the ring's tap. It refuses rings that are not rectangles
@@ -92,6 +143,12 @@ schematic holds no device, and `tests/test_rings.py` holds those cells to the sa
 Two results follow from the statements as written. A single finger of ABBA with four fingers a side can
 move by up to 20 nm in a record that follows it before its group's centroid leaves the one-step tolerance.
 Orientation is judged on shares, so one A finger and one B finger flipped the same way still pass.
+
+A MIM route is measured by how far its met4 reaches past the plate, so a stub drawn wider than the others,
+or bent within the same reach, still passes. The whole stub is held to `route_um`, and not the met4 from
+the plate down to its via3, which lands on its own capacitor's track and so sits at a different depth for
+each capacitor. The record's centroids, trunks and rows, and each unit's row, column and centre, are not
+compared with the GDS.
 
 ## Tests
 
@@ -105,6 +162,14 @@ damages copies of built cells, 60 cases in all, from a moved or deleted finger t
 floating dummy under a VSS label, swapped ring implants, a finer database unit, a mirror record that
 denies its doubling and a cascode inner node cut from its rail, and expects the statement each damage
 belongs to to fail.
+
+`tests/test_mim_check.py` builds the three MIM arrays of the sign-off list once per session and damages
+copies. A stub lengthened by 5 nm passes and by 10 nm fails, a unit or the bank's middle row moved by 5 nm
+passes the centroid and by 10 nm fails, and the longest and shortest route and the worst capacitor are each
+found in either order. A deleted dummy, a dummy or a top plate cut from its track, an extra capm, a capm 5 nm
+short, two capacitors shorted, a second via3 on a stub, a record that denies its doubling and an off-centre
+pattern drawn as written all fail, and so do a missing or garbled GDS or record and wrongly typed MIM fields,
+as input.
 
 ## Planted faults
 
