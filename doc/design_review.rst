@@ -2,9 +2,11 @@ Design review
 =============
 
 We keep one row for each finding of the design review of the architecture (R1 to R9, and T1 to T4 from its
-review of the changed CCII) and one for each case of the second review (1 to 4). The failing case is stated
-with the review's own figures. The last column names the test or run here that covers the fix, or the part of
-the architecture that will, with the pending row that stays open until then.
+review of the changed CCII), one for each case of the second review (1 to 4), one for each finding of the
+reviews of the block assembly (B1 to B5), of the third CCII sizing (C1 to C3) and of the folded CCII (D1 and
+D2), and one for each finding of our own runs (M1 onwards). The failing case is stated with the review's own
+figures. The last column names the test or run here that covers the fix, or the part of the architecture that
+will, with the pending row that stays open until then.
 
 Severity takes one of three words. A ``blocking`` case keeps a binding row or sign-off from being met, an
 ``escape`` lets a broken design or a planted fault pass, and a ``budget`` case costs CI time.
@@ -202,6 +204,107 @@ Second review
 
 For case 4 the sizing must reach a ratio sigma of 1 % or less. At the same gm/ID that needs four to five
 times the gate area of a 16/1 device, and halving gm/ID halves the sigma at the cost of headroom (R1).
+
+Later reviews
+-------------
+
+The reviews of the block assembly, of the third CCII sizing and of the folded CCII graded their findings high
+or medium. Here a finding that would stop a correct block from passing is ``blocking`` and one that would let
+a broken block or a planted fault through is an ``escape``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The floorplan named cells that the primitives cannot draw. The mirror ties every gate to its reference
+       drain, so M6/M7 drawn as a mirror join X to the pair output, and M13/M14 (gate from M15) and M8 with
+       M12 and M16 (one reference, two outputs) have no primitive.
+     - blocking
+     - A common-gate matched pair (a mirror whose gate is a port) and a multi-output mirror are built as
+       primitives before the block, and the floorplan table names each group's cell and parameters.
+     - Not built yet. The README notes that no cell takes the M6/M7 placement. Open as
+       ``project:layout:ccii``.
+   * - B2
+     - Once the layout exists, a patch to M7's sizing alone leaves alpha0 in its band, because sign-off
+       simulates the extracted layout, and a patch that changes M7's unit count renames a cell that the
+       configuration does not list, which ends sign-off in an error rather than a catch.
+     - escape
+     - The block schematic includes the netlists of the cells it places, a CCII fault rebuilds the block,
+       its cells, schematic and layout together, and a test shows alpha0 leaving its band on the extracted
+       copy.
+     - Not built yet. Open as ``project:fault:m7_wide``.
+   * - B3
+     - Every primitive's body pin is on met1 while block wiring starts at met2, so n-wells float and the
+       substrate rings never reach VSS. Separate n-wells closer than 1.27 um fail nwell.2a, and switches
+       drawn in the filter's top cell would add channels that no record lists.
+     - blocking
+     - Every primitive pin, its body included, is a met2 shape at its edge, n-wells are 1.27 um apart or
+       merged, and the transmission gate and inverter are primitives with records.
+     - Not built yet. The MIM arrays still have their pins on met3, met4 and met1. Open as
+       ``project:layout:ccii`` and ``project:layout:lpf``.
+   * - B4
+     - A rule that every matched net's extracted capacitance agrees within 10 % fails a correct CCII, because
+       X carries the shield and the Miller network and Y does not, and only the pair output goes on to M6/M7.
+     - blocking
+     - Only the segments drawn as mirror images are held to mirror geometry by the layout rule check, and
+       whole-net effects are judged by the offset and alpha0 rows. No capacitance is added to balance a net.
+     - Not built yet. Open as ``project:layout:ccii``.
+   * - B5
+     - Filter tracks on met3 and met4 over the CCII short to its rails, other met3 within 1.2 um of a MIM
+       plate fails capm.2b (capm.11 in Magic), met4 over a bank couples unequally to its bits, and a met3
+       shielded route inside the CCII needs a met2 plane where met2 is taken.
+     - blocking
+     - Every placed cell blocks met1 to met4, filter wiring runs in channels with the bit nets entering each
+       bank on equal stubs, no other net crosses a MIM array, and X and Z run in a corridor with met2 and met4
+       planes.
+     - Not built yet. The MIM arrays keep their own top-plate met3 1.34 um from every capm
+       (``doc/mim_array.md``). Open as ``project:layout:ccii``, ``project:layout:lpf`` and
+       ``project:primitive:shielded_route``.
+   * - C1
+     - The third sizing stops working at ff, 125 °C and 1.62 V with Y = 1.1 V (beta0 1.136, 20.8 MHz,
+       settling 103.5 ns with the filter load), because the pair's drains sit at 0.50 V and M1 is in triode.
+       The study had stepped the crossings only at Y = 0.9 V.
+     - blocking
+     - ``make crossings`` runs every Y level of every row. The fourth sizing folds the pair so that this
+       crossing holds, and a crossing that a block misses is listed with its figures.
+     - Not built yet. Open as ``project:crossings:ccii`` and ``project:sizing:ccii``.
+   * - C2
+     - The X range was read from the last crossing of the 5 mV band and missed a region in the middle. X
+       follows Y only up to 1.28, 1.30 and 1.27 V at tt, ss and ff, and 1.07 V at the hot low-supply
+       crossing, not 1.43 V.
+     - escape
+     - The range is measured outward from the bias point to the first crossing on each side, and the dynamic
+       range row is listed with this analysis unless the input stage is widened.
+     - Not built yet. Open as ``project:stretch:dynamic_range``.
+   * - C3
+     - The Miller capacitor fault as planned opened only the top-plate route, so the copy fails LVS and its
+       extracted netlist holds a node joined only to capacitors, whose operating point does not converge.
+     - escape
+     - The patch removes the MIM instance from the layout and the capacitor from the schematic, so LVS passes
+       on the copy and ``spec:stability`` and ``spec:settling`` catch the ringing.
+     - Not built yet. Open as ``project:fault:compensation_open``.
+   * - D1
+     - The filter's swing around 0.9 V runs into the tail's triode region. At Y = 0.58 V the tail current
+       falls from 42.8 to 10.5 uA at ss, the bandwidth to 17.4 MHz, and the filter's output THD at 500 kHz
+       reaches 1.05 % at ss.
+     - blocking
+     - The filter's signal ground is 1.0 V, the X range is stated by the bandwidth at its ends, and the
+       project's THD row at 0.65 Vpp is centred on 1.0 V. Its 1.49 % at ss and -40 °C around 0.9 V is a
+       listed crossing miss.
+     - Not built yet. Open as ``project:crossings:lpf`` and ``project:stretch:dynamic_range``.
+   * - D2
+     - The block's mirror-image segments named the third sizing's nets. In the folded cell the pair drains go
+       to the folding sources and cascodes, so a check of the named segment would fail a correct CCII.
+     - blocking
+     - The segments are f1 and f2 from the pair to the M13/M14 and M3c/M4c pins, and n1 and out from
+       M3c/M4c to the M3/M4 pins, leaving out the branch of out to M6/M7 and C1.
+     - Not built yet. Open as ``project:layout:ccii``.
 
 Findings during the build
 -------------------------
