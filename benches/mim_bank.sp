@@ -12,34 +12,34 @@ vbot bot 0 dc 0
 .control
 alter @vbase[acmag] = 1
 ac lin 1 1e6 1e6
-let c = abs(i(vbase)) / (2 * pi * 1e6) * 1e15
-set base = "$&c"
+let c_base = abs(i(vbase)) / (2 * pi * 1e6) * 1e15
+set base = $curplot
 alter @vbase[acmag] = 0
 alter @vb0[acmag] = 1
 ac lin 1 1e6 1e6
-let c = abs(i(vb0)) / (2 * pi * 1e6) * 1e15
-set b0 = "$&c"
+let c_b0 = abs(i(vb0)) / (2 * pi * 1e6) * 1e15
+set b0 = $curplot
 alter @vb0[acmag] = 0
 alter @vb1[acmag] = 1
 ac lin 1 1e6 1e6
-let c = abs(i(vb1)) / (2 * pi * 1e6) * 1e15
-set b1 = "$&c"
+let c_b1 = abs(i(vb1)) / (2 * pi * 1e6) * 1e15
+set b1 = $curplot
 alter @vb1[acmag] = 0
 alter @vb2[acmag] = 1
 ac lin 1 1e6 1e6
-let c = abs(i(vb2)) / (2 * pi * 1e6) * 1e15
-set b2 = "$&c"
+let c_b2 = abs(i(vb2)) / (2 * pi * 1e6) * 1e15
+set b2 = $curplot
 alter @vb2[acmag] = 0
 alter @vb3[acmag] = 1
 ac lin 1 1e6 1e6
-let c = abs(i(vb3)) / (2 * pi * 1e6) * 1e15
-set b3 = "$&c"
+let c_b3 = abs(i(vb3)) / (2 * pi * 1e6) * 1e15
+set b3 = $curplot
 alter @vb3[acmag] = 0
-let base_ff = $base
-let b0_ff = $b0
-let b1_ff = $b1
-let b2_ff = $b2
-let b3_ff = $b3
+let base_ff = $base[0].c_base
+let b0_ff = $b0[0].c_b0
+let b1_ff = $b1[0].c_b1
+let b2_ff = $b2[0].c_b2
+let b3_ff = $b3[0].c_b3
 let error_b0_pct = ((b0_ff / 1) / (base_ff / 20) - 1) * 100
 let error_b1_pct = ((b1_ff / 2) / (base_ff / 20) - 1) * 100
 let error_b2_pct = ((b2_ff / 4) / (base_ff / 20) - 1) * 100

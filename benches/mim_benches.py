@@ -34,10 +34,11 @@ def deck(cell):
     for node in nodes:
         lines += [f"alter @v{node}[acmag] = 1",
                   f"ac lin 1 {FREQUENCY} {FREQUENCY}",
-                  f"let c = abs(i(v{node})) / (2 * pi * {FREQUENCY}) * 1e15",
-                  f"set {node} = \"$&c\"",
+                  f"let c_{node} = abs(i(v{node})) / (2 * pi * {FREQUENCY}) * 1e15",
+                  f"set {node} = $curplot",
                   f"alter @v{node}[acmag] = 0"]
-    lines += [f"let {node}_ff = ${node}" for node in nodes]
+    # Each value is read from its own plot, since a value kept in a variable is cut to six digits.
+    lines += [f"let {node}_ff = ${node}[0].c_{node}" for node in nodes]
     first, first_units = nodes[0], caps[0][1]
     names = []
     for node, (_, units) in zip(nodes[1:], caps[1:]):

@@ -9,16 +9,16 @@ vbot bot 0 dc 0
 .control
 alter @vc1[acmag] = 1
 ac lin 1 1e6 1e6
-let c = abs(i(vc1)) / (2 * pi * 1e6) * 1e15
-set c1 = "$&c"
+let c_c1 = abs(i(vc1)) / (2 * pi * 1e6) * 1e15
+set c1 = $curplot
 alter @vc1[acmag] = 0
 alter @vc4[acmag] = 1
 ac lin 1 1e6 1e6
-let c = abs(i(vc4)) / (2 * pi * 1e6) * 1e15
-set c4 = "$&c"
+let c_c4 = abs(i(vc4)) / (2 * pi * 1e6) * 1e15
+set c4 = $curplot
 alter @vc4[acmag] = 0
-let c1_ff = $c1
-let c4_ff = $c4
+let c1_ff = $c1[0].c_c1
+let c4_ff = $c4[0].c_c4
 let error_c4_pct = ((c4_ff / 2) / (c1_ff / 1) - 1) * 100
 let ratio_error_pct = error_c4_pct
 print c1_ff c4_ff error_c4_pct ratio_error_pct

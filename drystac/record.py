@@ -1,6 +1,7 @@
 """Cell records: what a generator claims about its fingers, centroids, rings and pins."""
 
 import json
+import math
 from pathlib import Path
 
 NUMBER = (int, float)
@@ -65,10 +66,14 @@ def save(path, record):
 
 
 def _box(value, where):
-    if not (isinstance(value, list) and len(value) == 4 and all(isinstance(v, (int, float)) for v in value)):
-        raise RecordError(f"{where}: a box is four numbers in um, not {value!r}")
+    if not (isinstance(value, list) and len(value) == 4 and all(finite(v) for v in value)):
+        raise RecordError(f"{where}: a box is four finite numbers in um, not {value!r}")
     if value[0] >= value[2] or value[1] >= value[3]:
         raise RecordError(f"{where}: box {value} is empty or reversed")
+
+
+def finite(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
 def _fields(entry, keys, where):
@@ -116,7 +121,8 @@ def validate(record, path="record"):
     for index, ring in enumerate(record["rings"]):
         where = f"{path}: ring {index}"
         _fields(ring, RING_KEYS, where)
-        if ring["width_um"] <= 0 or ring["contact_pitch_um"] <= 0:
+        if not (finite(ring["width_um"]) and finite(ring["contact_pitch_um"])) or \
+                ring["width_um"] <= 0 or ring["contact_pitch_um"] <= 0:
             raise RecordError(f"{where}: width and contact pitch must be above zero")
         if ring["kind"] not in RING_KINDS:
             raise RecordError(f"{where}: unknown kind {ring['kind']!r}")

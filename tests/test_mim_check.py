@@ -2,13 +2,12 @@ import json
 import shutil
 import subprocess
 import sys
-from collections import namedtuple
-from contextlib import contextmanager
 
 import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
+from test_layout_probes import Case, layer, opened, reshape
 from drystac import pdk
 from drystac.checks import layout_rules as rules
 from drystac.checks.layout_rules import Array, Facts, Plate
@@ -20,8 +19,7 @@ BANK = "mim_array_w6_l6_BASEx20_B0x1_B1x2_B2x4_B3x8"
 SMALL = "mim_array_w2_l2_C1x1_C2x1"  # doubled to 2:2
 CELLS = (PAIR, BANK, SMALL)
 FAULT = ROOT / "tests" / "faults" / "mim_dummy_deleted.patch"
-
-Case = namedtuple("Case", "gds record cell")
+USUAL = ROOT / "tests" / "cases" / "mim_usual" / "usual_routing.patch"
 
 
 @pytest.fixture(scope="session")
@@ -39,33 +37,6 @@ def copied(arrays, tmp_path, cell=PAIR):
     return Case(tmp_path / "gds" / f"{cell}.gds", tmp_path / "records" / f"{cell}.json", cell)
 
 
-def layer(layout, key):
-    return layout.layer(*pdk.LAYERS[key])
-
-
-@contextmanager
-def opened(case):
-    layout = kdb.Layout()
-    layout.read(str(case.gds))
-    yield layout, layout.top_cell()
-    layout.write(str(case.gds))
-
-
-def reshape(case, key, cut=(), add=()):
-    """Cut and add boxes in dbu on one layer; returns its merged shapes before and after."""
-    with opened(case) as (layout, top):
-        shapes = top.shapes(layer(layout, key))
-        before = kdb.Region(shapes).merged()
-        after = before.dup()
-        for box in cut:
-            after -= kdb.Region(kdb.Box(*box))
-        for box in add:
-            after += kdb.Region(kdb.Box(*box))
-        after.merge()
-        shapes.clear()
-        shapes.insert(after)
-    assert not (after ^ before).is_empty(), f"{key} is unchanged"
-    return before, after
 
 
 def record(case):
@@ -139,6 +110,10 @@ def shift_unit(case, index, dx, dy=0):
         unit["box"] = [round(x1 + dx / 1000, 3), round(y1 + dy / 1000, 3), round(x2 + dx / 1000, 3),
                        round(y2 + dy / 1000, 3)]
         unit["centre"] = [round(unit["centre"][0] + dx / 1000, 3), round(unit["centre"][1] + dy / 1000, 3)]
+        if unit["capacitor"] in data["centroids"]:
+            centres = [u["centre"] for u in data["mim_units"] if u["capacitor"] == unit["capacitor"]]
+            data["centroids"][unit["capacitor"]] = [round(sum(c[axis] for c in centres) / len(centres), 6)
+                                                    for axis in (0, 1)]
     rewrite(case, change)
 
 
@@ -155,6 +130,12 @@ def stretch_stub(case, index, extra):
         reshape(case, "met4", add=[(stub[0], stub[1] - extra, stub[2], stub[1])])
     else:
         reshape(case, "met4", cut=[(stub[0], stub[1], stub[2], stub[1] - extra)])
+
+
+def redraw_stub(case, index, wider=0, longer=0, dx=0):
+    """Draw a unit's stub again as one rectangle, wider on its right, longer at its far end and moved along x."""
+    _, stub, _ = geometry(case, index)
+    reshape(case, "met4", cut=[stub], add=[(stub[0] + dx, stub[1] - longer, stub[2] + dx + wider, stub[3])])
 
 
 def stub_via(case, index):
@@ -200,14 +181,20 @@ def test_dummy_cut_from_its_track_fails_dummies(arrays, tmp_path):
     assert verdict(case, "dummies") == "FAIL"
 
 
-def test_fault_patch_is_caught(arrays, tmp_path):
+def patched_check(tmp_path, patch, cell):
+    """Build the cell from a copy of drystac/ with the patch applied, and check it there."""
     tree = tmp_path / "tree"
     shutil.copytree(ROOT / "drystac", tree / "drystac", ignore=shutil.ignore_patterns("__pycache__"))
-    subprocess.run(["git", "apply", str(FAULT)], cwd=tree, check=True)
-    assert "drawn = not" in (tree / "drystac" / "primitives" / "mim_array.py").read_text()
+    subprocess.run(["git", "apply", str(patch)], cwd=tree, check=True)
     command = [sys.executable, "-m", "drystac"]
-    subprocess.run(command + ["build", PAIR, "--build", "out"], cwd=tree, check=True, capture_output=True)
-    found = subprocess.run(command + ["check", PAIR, "--build", "out"], cwd=tree, capture_output=True, text=True)
+    subprocess.run(command + ["build", cell, "--build", "out"], cwd=tree, check=True, capture_output=True)
+    found = subprocess.run(command + ["check", cell, "--build", "out"], cwd=tree, capture_output=True, text=True)
+    return tree, found
+
+
+def test_fault_patch_is_caught(tmp_path):
+    tree, found = patched_check(tmp_path, FAULT, PAIR)
+    assert "drawn = not" in (tree / "drystac" / "primitives" / "mim_array.py").read_text()
     assert found.returncode == 1
     assert f"{PAIR} dummies FAIL" in found.stdout
 
@@ -236,6 +223,128 @@ def test_longest_and_shortest_route_in_either_order(arrays, tmp_path, order):
     route = record(case)["route_um"]
     assert f"longest {route + 0.01:.3f} um at {centre_text(case, longer)}" in line.text
     assert f"shortest {route - 0.01:.3f} um at {centre_text(case, shorter)}" in line.text
+
+
+@pytest.mark.parametrize("wider, expected", [(5, "PASS"), (10, "FAIL")])
+def test_stub_widened_by_one_and_two_grid_steps(arrays, tmp_path, wider, expected):
+    case = copied(arrays, tmp_path)
+    (index, _) = units_of(case, "C4")
+    redraw_stub(case, index, wider=wider)
+    lines = checked(case)
+    assert lines["routes"].verdict == expected
+    assert f"widest {(STUB + wider) / 1000:.3f} um at {centre_text(case, index)}" in lines["routes"].text
+    assert ("stubs differ in width" in lines["routes"].text) == (expected == "FAIL")
+    assert lines["units"].verdict == "PASS"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_widest_and_narrowest_stub_in_either_order(arrays, tmp_path, order):
+    case = copied(arrays, tmp_path)
+    wider, narrower = units_of(case, "C4")[::order]
+    redraw_stub(case, wider, wider=10)
+    redraw_stub(case, narrower, wider=-10)
+    line = checked(case)["routes"]
+    assert line.verdict == "FAIL" and "stubs differ in width by 0.020 um" in line.text
+    assert f"widest 0.410 um at {centre_text(case, wider)}" in line.text
+    assert f"narrowest 0.390 um at {centre_text(case, narrower)}" in line.text
+
+
+# A stub 5 nm wider reaches the area limit exactly, one grid step along its length. The same stub 5 nm longer
+# keeps its width and its route within one grid step each, and its area is then over the limit.
+@pytest.mark.parametrize("longer, expected", [(0, "PASS"), (5, "FAIL")])
+def test_stub_area_at_and_past_one_grid_step_along_its_length(arrays, tmp_path, longer, expected):
+    case = copied(arrays, tmp_path)
+    (index,) = units_of(case, "C1")
+    redraw_stub(case, index, wider=5, longer=longer)
+    line = checked(case)["routes"]
+    assert line.verdict == expected
+    assert ("stub areas differ" in line.text) == (expected == "FAIL")
+    assert "stubs differ in width" not in line.text and "routes differ" not in line.text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_and_smallest_stub_area_in_either_order(arrays, tmp_path, order):
+    case = copied(arrays, tmp_path)
+    larger, smaller = units_of(case, "C4")[::order]
+    redraw_stub(case, larger, wider=5)
+    redraw_stub(case, smaller, longer=-5)
+    route = pdk.to_dbu(record(case)["route_um"])
+    line = checked(case)["routes"]
+    assert line.verdict == "FAIL" and "stub areas differ by 0.0247 um2" in line.text
+    assert f"largest {(STUB + 5) * route / 1e6:.4f} um2 at {centre_text(case, larger)}" in line.text
+    assert f"smallest {STUB * (route - 5) / 1e6:.4f} um2 at {centre_text(case, smaller)}" in line.text
+
+
+def test_l_shaped_stub_of_the_same_reach_fails_routes(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    (index,) = units_of(case, "C1")
+    _, stub, _ = geometry(case, index)
+    reshape(case, "met4", add=[(stub[2], stub[1], stub[2] + 600, stub[1] + STUB)])
+    lines = checked(case)
+    assert lines["routes"].verdict == "FAIL" and "as one piece that is not a rectangle" in lines["routes"].text
+    assert "routes differ" not in lines["routes"].text
+    assert lines["units"].verdict == "PASS"
+
+
+@pytest.mark.parametrize("dx, expected", [(5, "PASS"), (10, "FAIL")])
+def test_stub_moved_along_its_edge_by_one_and_two_grid_steps(arrays, tmp_path, dx, expected):
+    case = copied(arrays, tmp_path)
+    (index,) = units_of(case, "C1")
+    redraw_stub(case, index, dx=dx)
+    line = checked(case)["routes"]
+    assert line.verdict == expected
+    if expected == "PASS":
+        assert f"+0.000 to +{dx / 1000:.3f} um from the centre" in line.text
+    else:
+        assert f"offsets from the plate centre that differ by {dx / 1000:.3f} um" in line.text
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stub_offsets_in_either_order(arrays, tmp_path, order):
+    case = copied(arrays, tmp_path)
+    right, left = units_of(case, "C4")[::order]
+    redraw_stub(case, right, dx=10)
+    redraw_stub(case, left, dx=-10)
+    line = checked(case)["routes"]
+    assert line.verdict == "FAIL" and "differ by 0.020 um" in line.text
+    assert f"most +0.010 um at {centre_text(case, right)}" in line.text
+    assert f"least -0.010 um at {centre_text(case, left)}" in line.text
+
+
+def test_stub_off_another_edge_fails_routes(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    assert record(case)["mim_units"][5]["col"] == 0
+    box, stub, _ = geometry(case, 5)
+    middle = (box[1] + box[3]) // 2
+    reshape(case, "met4", cut=[stub], add=[(box[0] - (stub[3] - stub[1]), middle - STUB // 2, box[0],
+                                            middle + STUB // 2)])
+    line = checked(case)["routes"]
+    assert line.verdict == "FAIL"
+    assert f"unit at {centre_text(case, 5)} has its stub off the left edge, 14 others off the bottom edge" in line.text
+
+
+# The usual routing stops every stub on its own track, so the stubs of one row differ in length.
+def test_usual_routing_fails_routes_alone(tmp_path):
+    _, found = patched_check(tmp_path, USUAL, BANK)
+    assert found.returncode == 1
+    verdicts = {}
+    for text in found.stdout.splitlines():
+        if text.startswith(f"{BANK} "):
+            statement, verdict = text.split(":")[0].split()[1:]
+            verdicts[statement] = verdict
+    assert list(verdicts) == list(rules.MIM_STATEMENTS)
+    assert verdicts.pop("routes") == "FAIL" and verdicts.pop("spacing") == "N/A"
+    assert set(verdicts.values()) == {"PASS"}, found.stdout
+
+
+@pytest.mark.xfail(strict=True, reason="the via3 under each plate are not counted, so a plate with half of them "
+                                      "passes every statement")
+def test_plate_with_half_its_via3_fails_routes(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    (index,) = units_of(case, "C1")
+    box, _, _ = geometry(case, index)
+    reshape(case, "via3", cut=[(box[0], box[1], (box[0] + box[2]) // 2, box[3])])
+    assert verdict(case, "routes") == "FAIL"
 
 
 def test_second_via_on_a_stub_fails_routes(arrays, tmp_path):
@@ -296,11 +405,15 @@ def plates(pattern, names, size=(1000, 2000), pitch=(2000, 4000)):
     return found
 
 
+def drawn_centroids(drawn, names):
+    return {name: rules.mean([plate.centre for plate in drawn if plate.capacitor == name]) for name in names.values()}
+
+
 def centroid_line(pattern, names=None):
     names = names or {"A": "C1", "B": "C4"}
-    array = Array(rules.array_rows(pattern), names, (1000, 2000), [])
-    return rules.check_array_centroid(Facts([], [], [], [], plates=plates(pattern, names)), {"pattern": pattern},
-                                      array)
+    drawn = plates(pattern, names)
+    array = Array(rules.array_rows(pattern), names, (1000, 2000), [], drawn_centroids(drawn, names))
+    return rules.check_array_centroid(Facts([], [], [], [], plates=drawn), {"pattern": pattern}, array)
 
 
 def test_pattern_on_the_centre_passes():
@@ -317,13 +430,79 @@ def test_off_centre_pattern_drawn_as_written_fails(pattern, apart):
 
 def test_slot_drawn_unlike_its_pattern_fails():
     names = {"A": "C1", "B": "C4"}
-    array = Array(rules.array_rows("ddddd/dBABd/ddddd"), names, (1000, 2000), [])
     drawn = plates("ddddd/dBBAd/ddddd", names)
+    array = Array(rules.array_rows("ddddd/dBABd/ddddd"), names, (1000, 2000), [], drawn_centroids(drawn, names))
     line = rules.check_array_centroid(Facts([], [], [], [], plates=drawn), {"pattern": "ddddd/dBABd/ddddd"}, array)
     assert line.verdict == "FAIL" and "row 1 column 2 holds B where the pattern gives A" in line.text
 
 
+def move_claim(name, dx=0, dy=0):
+    def change(data):
+        x, y = data["centroids"][name]
+        data["centroids"][name] = [round(x + dx / 1000, 6), round(y + dy / 1000, 6)]
+    return change
+
+
+@pytest.mark.parametrize("dx, dy, expected", [(5, 0, "PASS"), (10, 0, "FAIL"), (0, -5, "PASS"), (0, -10, "FAIL")])
+def test_record_centroid_one_and_two_grid_steps_off(arrays, tmp_path, dx, dy, expected):
+    case = copied(arrays, tmp_path, BANK)
+    x, y = record(case)["centroids"]["B3"]
+    rewrite(case, move_claim("B3", dx, dy))
+    line = checked(case)["centroid"]
+    assert line.verdict == expected
+    if expected == "PASS":
+        assert "the record's centroids within 0.005 um of the GDS, worst B3" in line.text
+    else:
+        assert (f"the record puts B3 at ({x + dx / 1000:.3f}, {y + dy / 1000:.3f}) um, the GDS at ({x:.3f}, "
+                f"{y:.3f}) um, 0.010 um off") in line.text
+
+
+@pytest.mark.parametrize("c1, c4, furthest", [(5, 2, "C1"), (2, 5, "C4")])
+def test_worst_record_centroid_in_either_order(arrays, tmp_path, c1, c4, furthest):
+    case = copied(arrays, tmp_path)
+    rewrite(case, move_claim("C1", dx=c1))
+    rewrite(case, move_claim("C4", dy=c4))
+    line = checked(case)["centroid"]
+    assert line.verdict == "PASS" and f"within 0.005 um of the GDS, worst {furthest}" in line.text
+
+
+def test_record_without_a_centroid_fails_centroid(arrays, tmp_path):
+    case = copied(arrays, tmp_path)
+    rewrite(case, lambda data: data["centroids"].pop("C4"))
+    line = checked(case)["centroid"]
+    assert line.verdict == "FAIL" and "the record gives no centroid for C4" in line.text
+
+
 # UNITS
+@pytest.mark.parametrize("field, value", [("row", 0), ("row", 2), ("col", 1), ("col", 3)])
+def test_unit_recorded_in_another_row_or_column_fails_units(arrays, tmp_path, field, value):
+    case = copied(arrays, tmp_path)
+    (index,) = units_of(case, "C1")
+    assert (record(case)["mim_units"][index]["row"], record(case)["mim_units"][index]["col"]) == (1, 2)
+    rewrite(case, set_field(("mim_units", index, field), value))
+    claimed = {"row": 1, "col": 2, field: value}
+    line = checked(case)["units"]
+    assert line.verdict == "FAIL"
+    assert (f"unit at {centre_text(case, index)} is drawn in row 1 column 2, the record says row {claimed['row']} "
+            f"column {claimed['col']}") in line.text
+
+
+@pytest.mark.parametrize("dx, dy, expected", [(5, 0, "PASS"), (-10, 0, "FAIL"), (0, 5, "PASS"), (0, 10, "FAIL")])
+def test_recorded_unit_centre_one_and_two_grid_steps_off(arrays, tmp_path, dx, dy, expected):
+    case = copied(arrays, tmp_path)
+    (index, _) = units_of(case, "C4")
+    drawn = centre_text(case, index)
+
+    def change(data):
+        x, y = data["mim_units"][index]["centre"]
+        data["mim_units"][index]["centre"] = [round(x + dx / 1000, 3), round(y + dy / 1000, 3)]
+    rewrite(case, change)
+    line = checked(case)["units"]
+    assert line.verdict == expected
+    if expected == "FAIL":
+        assert f"unit at {drawn} is recorded with its centre at {centre_text(case, index)}, 0.010 um off" in line.text
+
+
 def test_extra_capm_unit_fails_units(arrays, tmp_path):
     case = copied(arrays, tmp_path)
     box, _, _ = geometry(case, 0)
@@ -430,6 +609,10 @@ def set_field(path, value):
     (("route_um",), "long"),
     (("mim_units", 3, "route_vias"), 1.5),
     (("mim_units", 3, "centre"), ["x", 1]),
+    (("mim_units", 3, "box", 0), float("nan")),
+    (("centroids", "C1"), ["x", 1]),
+    (("centroids", "C4"), [float("nan"), 18.06]),
+    (("route_um",), float("inf")),
     (("capacitors", 0, "letter"), "AB"),
     (("capacitors", 1, "letter"), "A"),
     (("params", "w_um"), "4.2"),

@@ -70,6 +70,10 @@ def test_garbled_record_fails(tmp_path, text):
     lambda data: data["rings"][0].update(contact_pitch_um="0.5"),
     lambda data: data["rings"][0].update(contact_pitch_um=0),
     lambda data: data["rings"][0].update(group=None),
+    lambda data: data["rings"][0].update(outer=[0, 0, float("nan"), 1]),
+    lambda data: data["rings"][0].update(contact_pitch_um=float("nan")),
+    lambda data: data["rings"][0].update(width_um=float("inf")),
+    lambda data: data["fingers"][0].update(box=[0, 0, float("inf"), 1]),
 ])
 def test_damaged_record_fails(saved, damage):
     data = json.loads(saved.read_text())
@@ -106,3 +110,38 @@ def test_damaged_mirror_record_fails(mirror_record, damage):
     damage(mirror_record)
     with pytest.raises(record.RecordError):
         record.validate(mirror_record)
+
+
+# MIM RECORDS
+@pytest.fixture
+def mim_record():
+    from drystac.primitives import mim_array
+    return mim_array.build(2, 2, [("C1", 1), ("C4", 2)]).record
+
+
+def test_mim_record_validates(mim_record):
+    assert record.validate(mim_record)["bottom_net"] == "BOT"
+
+
+@pytest.mark.parametrize("damage", [
+    lambda data: data.pop("mim_units"),
+    lambda data: data.pop("doubled"),
+    lambda data: data.update(doubled="no"),
+    lambda data: data.update(route_um="4.5"),
+    lambda data: data["grid"].update(rows=2),
+    lambda data: data["grid"].pop("pitch_x_um"),
+    lambda data: data.update(capacitors=data["capacitors"][:1]),
+    lambda data: data["capacitors"][1].update(name="C1"),
+    lambda data: data["capacitors"][0].update(units=0),
+    lambda data: data["mim_units"][0].update(capacitor="C9"),
+    lambda data: data["mim_units"][0].update(route_um=0),
+    lambda data: data["mim_units"][0].update(route_vias=0),
+    lambda data: data["mim_units"][0].update(box=[2, 2, 1, 1]),
+    lambda data: data["mim_units"][0].update(row="0"),
+    lambda data: data["trunks"][0].update(box=[0, 0, 1]),
+    lambda data: data["centroids"].update(C9=[0, 0]),
+])
+def test_damaged_mim_record_fails(mim_record, damage):
+    damage(mim_record)
+    with pytest.raises(record.RecordError):
+        record.validate(mim_record)

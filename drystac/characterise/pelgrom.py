@@ -330,8 +330,8 @@ def pair_threshold_sigma(device, w, l, samples, folder, corner="tt", kit=pdk.KIT
 
 
 # SIGN-OFF REPORT
-def report_figure(report, row, corner="tt"):
-    """The figure of a stretch sample row in report.json, held to the corner that its note names."""
+def report_entry(report, row):
+    """A row's figure in report.json and the note that sign-off wrote for it."""
     path = Path(report)
     if not path.is_file():
         raise PelgromError(f"sign-off report {path} is missing")
@@ -350,6 +350,13 @@ def report_figure(report, row, corner="tt"):
     note = next((text for text in notes if re.search(rf"\brow {re.escape(row)},", text)), None)
     if note is None:
         raise PelgromError(f"{path} has no note for row {row}, so its corner is unknown")
+    return value, note
+
+
+def report_figure(report, row, corner="tt"):
+    """The figure of a stretch sample row in report.json, held to the corner that its note names."""
+    path = Path(report)
+    value, note = report_entry(report, row)
     where = re.search(r"\) at (\w+), sigma of (\d+) samples", note)
     if not where:
         raise PelgromError(f"{path}: the note of row {row} names no corner and sample count: '{note}'")

@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -67,6 +68,7 @@ class Plate:
     pieces: int  # separate pieces of met4 that leave the box
     vias: int  # via3 outside every capm on those pieces
     capacitor: str | None = None  # a capacitor's name or DUMMY, from the nets
+    stub: tuple | None = None  # the met4 that leaves the box, when it is one rectangle
 
     @property
     def centre(self):
@@ -90,6 +92,7 @@ class Array:
     letters: dict  # pattern letter -> capacitor name
     size: tuple  # W and L of a unit in dbu
     asked: list  # [name, units] pairs of the cell's parameters
+    centroids: dict  # capacitor name -> the record's centroid in dbu
 
 
 @dataclass
@@ -109,6 +112,14 @@ def um_point(point):
 
 def um_box(box):
     return "(" + ", ".join(um(v) for v in box) + ")"
+
+
+def um_area(value):
+    return f"{value / 1e6:.4f}"
+
+
+def um_offset(value):
+    return f"{value / 1000:+.3f}"
 
 
 def shown(misses):
@@ -220,11 +231,30 @@ def array_claims(data):
             raise InputError(f"capacitor {capacitor['name']} has the letter {letter!r}, not an upper-case "
                              "letter of its own")
         letters[letter] = capacitor["name"]
+    if not math.isfinite(data["route_um"]):
+        raise InputError(f"the record's route_um is {data['route_um']!r}, not a length in um")
     for index, unit in enumerate(data["mim_units"]):
-        centre = unit["centre"]
-        if len(centre) != 2 or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in centre):
-            raise InputError(f"MIM unit {index} has the centre {centre!r}, not two numbers in um")
-    return Array(array_rows(data["pattern"]), letters, tuple(pdk.to_dbu(v) for v in size), asked)
+        if not is_point(unit["centre"]):
+            raise InputError(f"MIM unit {index} has the centre {unit['centre']!r}, not two numbers in um")
+        if not all(math.isfinite(value) for value in unit["box"] + [unit["route_um"]]):
+            raise InputError(f"MIM unit {index} has the box {unit['box']!r} and route {unit['route_um']!r}, "
+                             "not finite numbers in um")
+    for name, point in data["centroids"].items():
+        if not is_point(point):
+            raise InputError(f"the record's centroid of {name} is {point!r}, not two numbers in um")
+    centroids = {name: dbu_point(point) for name, point in data["centroids"].items()}
+    return Array(array_rows(data["pattern"]), letters, tuple(pdk.to_dbu(v) for v in size), asked, centroids)
+
+
+def is_point(value):
+    """Two finite numbers; a NaN would compare as within every tolerance."""
+    return isinstance(value, list) and len(value) == 2 and all(
+        isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in value)
+
+
+def dbu_point(point):
+    """A point in um from the record, in dbu; kept to 0.001 dbu so that 0.005 um reads as exactly one grid step."""
+    return tuple(round(v / pdk.DBU_UM, 3) for v in point)
 
 
 # GDS FACTS
@@ -313,11 +343,17 @@ def extract(layout, top):
         box = polygon.bbox()
         inner = polygon.decompose_trapezoids()[0].bbox().center()
         stub = stubs.interacting(kdb.Region(polygon))
+        pieces = list(stub.each())
         reach = [max(box.bottom - b.bottom, b.top - box.top, box.left - b.left, b.right - box.right)
-                 for b in (piece.bbox() for piece in stub.each())]
+                 for b in (piece.bbox() for piece in pieces)]
+        shape = None
+        if len(pieces) == 1 and pieces[0].is_box():
+            piece = pieces[0].bbox()
+            shape = (piece.left, piece.bottom, piece.right, piece.top)
         plates.append(Plate((box.left, box.bottom, box.right, box.top), polygon.is_box(),
                             net("capm", inner.x, inner.y), net("met3", inner.x, inner.y),
-                            max(reach) if reach else None, len(reach), free_vias.interacting(stub).count()))
+                            max(reach) if reach else None, len(reach), free_vias.interacting(stub).count(),
+                            stub=shape))
     plates.sort(key=lambda plate: (-plate.box[3], plate.box[0]))
     return Facts(channels, loops, open_taps, diffusions, split, plates)
 
@@ -456,25 +492,31 @@ def bands(plates, axis):
     return [members for _, members in found]
 
 
-def plate_grid(plates):
-    """Rows (top first) and columns of the drawn units; returns (rows, cols, {(row, col): plate}, misses)."""
+def grid_places(plates):
+    """Rows (top first) and columns of the drawn units; returns (rows, cols, {id(plate): (row, col)})."""
     rows = bands(plates, 1)[::-1]
     cols = bands(plates, 0)
     where = {}
     for index, members in enumerate(rows):
         for plate in members:
-            where[id(plate)] = [index]
+            where[id(plate)] = (index,)
     for index, members in enumerate(cols):
         for plate in members:
-            where[id(plate)].append(index)
+            where[id(plate)] += (index,)
+    return len(rows), len(cols), where
+
+
+def plate_grid(plates):
+    """Rows (top first) and columns of the drawn units; returns (rows, cols, {(row, col): plate}, misses)."""
+    count_rows, count_cols, where = grid_places(plates)
     slots, misses = {}, []
     for plate in plates:
-        slot = tuple(where[id(plate)])
+        slot = where[id(plate)]
         if slot in slots:
             misses.append(f"units at {um_point(slots[slot].centre)} and {um_point(plate.centre)} share "
                           f"row {slot[0]} column {slot[1]} of the grid")
         slots.setdefault(slot, plate)
-    return len(rows), len(cols), slots, misses
+    return count_rows, count_cols, slots, misses
 
 
 def array_offsets(patterns):
@@ -774,6 +816,7 @@ def check_units(facts, data, array):
     misses += [f"capacitor {name} has no pin in the record" for name in names if name not in data["pins"]]
 
     tally = {}
+    _, _, places = grid_places(facts.plates)
     for plate in facts.plates:
         where = plate_name(plate)
         width, length = plate.box[2] - plate.box[0], plate.box[3] - plate.box[1]
@@ -792,6 +835,8 @@ def check_units(facts, data, array):
                           f"{entry['capacitor']}")
         if entry is None:
             misses.append(f"capm {um_box(plate.box)} is not in the record")
+        else:
+            misses += place_misses(plate, entry, places[id(plate)])
         if plate.bottom != data["bottom_net"]:
             misses.append(f"{where} has its bottom plate on {bottom}, not {data['bottom_net']}")
         tally[plate.capacitor] = tally.get(plate.capacitor, 0) + 1
@@ -819,8 +864,22 @@ def check_units(facts, data, array):
     text = f"{len(facts.plates)} units, {len(listed)} recorded"
     if misses:
         return Line("units", "FAIL", f"{text}: {shown(misses)}")
-    return Line("units", "PASS", f"{text}, each {um(array.size[0])} by {um(array.size[1])} um and on its "
-                                 f"recorded net: {counts}")
+    return Line("units", "PASS", f"{text}, each {um(array.size[0])} by {um(array.size[1])} um, on its recorded "
+                                 f"net and at its recorded row, column and centre: {counts}")
+
+
+def place_misses(plate, entry, slot):
+    """The record's row, column and centre of a unit against the drawn grid and capm."""
+    misses = []
+    where = plate_name(plate)
+    if (entry["row"], entry["col"]) != slot:
+        misses.append(f"{where} is drawn in row {slot[0]} column {slot[1]}, the record says row {entry['row']} "
+                      f"column {entry['col']}")
+    claimed = dbu_point(entry["centre"])
+    if centroid_error(plate.centre, claimed) > GRID:
+        misses.append(f"{where} is recorded with its centre at {um_point(claimed)}, "
+                      f"{um(centroid_error(plate.centre, claimed))} um off")
+    return misses
 
 
 def check_array_centroid(facts, data, array):
@@ -859,6 +918,18 @@ def check_array_centroid(facts, data, array):
              if abs(x) > 1e-9 or abs(y) > 1e-9]
     if apart:
         misses.append(f"pattern {data['pattern']} puts {', '.join(apart)} pitch from the centre of the array")
+
+    # the record's centroids against the drawn ones
+    claims = {}
+    for name, (actual, _) in found.items():
+        if name not in array.centroids:
+            misses.append(f"the record gives no centroid for {name}")
+            continue
+        claims[name] = centroid_error(actual, array.centroids[name])
+        if claims[name] > GRID:
+            misses.append(f"the record puts {name} at {um_point(array.centroids[name])} um, the GDS at "
+                          f"{um_point(actual)} um, {um(claims[name])} um off")
+
     if not errors:
         return Line("centroid", "FAIL", shown(misses or ["the GDS holds no unit of a capacitor"]))
     name = worst(errors)
@@ -866,6 +937,9 @@ def check_array_centroid(facts, data, array):
     text = f"worst {name} at {um_point(actual)} um against {um_point(expected)} um, {um(errors[name])} um off"
     if not apart:
         text += f"; pattern {data['pattern']} puts every capacitor on the centre"
+    if claims:
+        furthest = worst(claims)
+        text += f"; the record's centroids within {um(claims[furthest])} um of the GDS, worst {furthest}"
     if errors[name] > GRID:
         misses.insert(0, text)
     if misses:
@@ -902,13 +976,46 @@ def check_array_dummies(facts, data):
     return Line("dummies", "PASS", f"{text}, every edge slot of the {count_rows} by {count_cols} grid holds one")
 
 
+@dataclass
+class Stub:
+    edge: str  # side of the plate it leaves
+    width: int
+    length: int
+    offset: float  # from the plate's centre along that side, dbu
+
+    @property
+    def area(self):
+        return self.width * self.length
+
+
+def stub_shape(plate):
+    """Where and how a rectangular stub leaves its plate; None when it meets the plate at a corner only."""
+    x1, y1, x2, y2 = plate.stub
+    left, bottom, right, top = plate.box
+    edges = [edge for edge, beyond in (("bottom", y2 <= bottom), ("top", y1 >= top), ("left", x2 <= left),
+                                       ("right", x1 >= right)) if beyond]
+    if len(edges) != 1:
+        return None
+    if edges[0] in ("bottom", "top"):
+        return Stub(edges[0], x2 - x1, y2 - y1, (x1 + x2 - left - right) / 2)
+    return Stub(edges[0], y2 - y1, x2 - x1, (y1 + y2 - bottom - top) / 2)
+
+
+def spread(values, name, show=um, unit="um"):
+    """The largest and the smallest value with the unit of each, by box; returns (text, difference)."""
+    high = worst(values)
+    low = min(values, key=lambda key: values[key])
+    return (f"{name[0]} {show(values[high])} {unit} at {um_point(centre_of(high))}, {name[1]} {show(values[low])} "
+            f"{unit} at {um_point(centre_of(low))}"), values[high] - values[low]
+
+
 def check_routes(facts, data):
     if not facts.plates:
         return Line("routes", "FAIL", "the GDS holds no MIM unit")
     listed = recorded_units(data)
     claimed = pdk.to_dbu(data["route_um"])
     shared = {unit["route_vias"] for unit in data["mim_units"]}
-    found, misses = {}, []
+    found, stubs, misses = {}, {}, []
     for plate in facts.plates:
         where = plate_name(plate)
         if plate.route is None:
@@ -917,6 +1024,12 @@ def check_routes(facts, data):
         found[plate.box] = plate.route
         if plate.pieces > 1:
             misses.append(f"met4 leaves the {where} in {plate.pieces} pieces")
+        elif plate.stub is None:
+            misses.append(f"met4 leaves the {where} as one piece that is not a rectangle")
+        elif stub_shape(plate) is None:
+            misses.append(f"met4 leaves the {where} at a corner of its plate")
+        else:
+            stubs[plate.box] = stub_shape(plate)
         entry = listed.get(plate.box)
         lengths = {claimed} | ({pdk.to_dbu(entry["route_um"])} if entry else set())
         for length in sorted(lengths):
@@ -927,16 +1040,45 @@ def check_routes(facts, data):
             misses.append(f"{where} has {plate.vias} via3 on its route, the record {vias}")
     if not found:
         return Line("routes", "FAIL", shown(misses))
-    longest = worst(found)
-    shortest = min(found, key=lambda box: found[box])
-    text = (f"longest {um(found[longest])} um at {um_point(centre_of(longest))}, shortest {um(found[shortest])} um "
-            f"at {um_point(centre_of(shortest))}, the record {um(claimed)} um")
-    if found[longest] - found[shortest] > GRID:
-        misses.insert(0, f"routes differ by {um(found[longest] - found[shortest])} um: {text}")
+    lengths, difference = spread(found, ("longest", "shortest"))
+    text = f"{lengths}, the record {um(claimed)} um"
+    apart = []
+    if difference > GRID:
+        apart.append(f"routes differ by {um(difference)} um: {text}")
+
+    # every rectangular stub against the others: width, area, edge and offset
+    shape = ""
+    if stubs:
+        widths, difference = spread({box: stub.width for box, stub in stubs.items()}, ("widest", "narrowest"))
+        if difference > GRID:
+            apart.append(f"stubs differ in width by {um(difference)} um: {widths}")
+        shortest = min(stub.length for stub in stubs.values())
+        areas, difference = spread({box: stub.area for box, stub in stubs.items()}, ("largest", "smallest"),
+                                   um_area, "um2")
+        if difference > GRID * shortest:
+            apart.append(f"stub areas differ by {um_area(difference)} um2, more than one grid step along the "
+                         f"shortest stub: {areas}")
+        counts = {}
+        for stub in stubs.values():
+            counts[stub.edge] = counts.get(stub.edge, 0) + 1
+        edge = worst(counts)
+        for box, stub in stubs.items():
+            if stub.edge != edge:
+                apart.append(f"unit at {um_point(centre_of(box))} has its stub off the {stub.edge} edge, "
+                             f"{counts[edge]} others off the {edge} edge")
+        offsets, difference = spread({box: stub.offset for box, stub in stubs.items() if stub.edge == edge},
+                                     ("most", "least"), um_offset)
+        if difference > GRID:
+            apart.append(f"stubs leave the {edge} edge at offsets from the plate centre that differ by "
+                         f"{um(difference)} um: {offsets}")
+        places = sorted({stub.offset for stub in stubs.values()})
+        at = um_offset(places[0]) if len(places) == 1 else f"{um_offset(places[0])} to {um_offset(places[-1])}"
+        shape = f"; {widths}; each one rectangle off the {edge} edge of its plate, {at} um from the centre,"
+    misses = apart + misses
     if misses:
         return Line("routes", "FAIL", shown(misses))
     vias = sorted({plate.vias for plate in facts.plates})
-    return Line("routes", "PASS", f"{text}, {' or '.join(str(v) for v in vias)} via3 each")
+    return Line("routes", "PASS", f"{text}{shape} with {' or '.join(str(v) for v in vias)} via3")
 
 
 def centre_of(box):

@@ -149,10 +149,10 @@ differently.
 
 | Statement | Holds for a MIM array when |
 |---|---|
-| units | every capm is a unit of the cell's W and L at a recorded place, on the top-plate net of its recorded capacitor (a dummy has both plates on one net), every recorded unit is drawn, no top plate is on a net that the record does not list, and each capacitor has the units that its record and parameters give |
-| centroid | each capacitor's centroid lies within one grid step of where the pattern puts it on the drawn grid, and the pattern puts every capacitor on the centre |
+| units | every capm is a unit of the cell's W and L at a recorded place, row, column and centre, on the top-plate net of its recorded capacitor (a dummy has both plates on one net), every recorded unit is drawn, no top plate is on a net that the record does not list, and each capacitor has the units that its record and parameters give |
+| centroid | each capacitor's centroid lies within one grid step of where the pattern puts it on the drawn grid and of the record's, and the pattern puts every capacitor on the centre |
 | dummies | every slot of the outer rows and columns holds a dummy, every recorded dummy is drawn, and all dummies share one net |
-| routes | every unit's met4 stub reaches the record's route length past its plate within one grid step, all stubs within one grid step of each other, each with the recorded number of via3 |
+| routes | every unit's met4 stub is one rectangle that reaches the record's route length past its plate, and all stubs leave the same edge of their plates at the same offset with the same length, width and area, each within one grid step, and with the recorded number of via3 |
 
 How each fact is taken from the GDS is described in `doc/layout_rules.md`. Six planted faults in
 `tests/faults/` (a dummy deleted, a pair off its centroid, a ring opened, a ring butted to its pair, a mirror

@@ -87,9 +87,10 @@ centroid, orientation and dummy lines are N/A.
 
 A MIM array is judged on the statements channels, units, centroid, dummies, routes, ring and spacing, in that
 order. Its record gives the pattern with `d` for a dummy and one upper-case letter per capacitor, the
-capacitors with their letters and units, the grid, the common stub length `route_um` and one entry per unit in
-`mim_units`. A record whose fields of these are missing or of the wrong type, a pattern that is not rows of
-equal length, or two capacitors with one letter fail as input.
+capacitors with their letters and units, each capacitor's centroid, the grid, the common stub length
+`route_um` and one entry per unit in `mim_units`. A record whose fields of these are missing or of the wrong
+type fails as input, and so do a centroid or unit centre that is not two finite numbers, a box or route length
+that is not finite, a pattern that is not rows of equal length, and two capacitors with one letter.
 
 The facts are taken from the GDS as follows.
 
@@ -102,13 +103,18 @@ The facts are taken from the GDS as follows.
   column. Rows and columns make the drawn grid.
 - A unit's route is the met4 that touches its capm box once every capm has been cut away. Its length is how
   far that met4 reaches past the box, and its vias are the via3 outside every capm that touch it.
+- A route that is one rectangle is a stub. Its edge is the side of the plate it lies beyond, its width is
+  taken along that edge and its length away from it, and its offset is the distance from the centre of the
+  plate's edge to the centre of the stub's width.
 
 Every capm must be a rectangle of exactly the W (along x) and L of the cell's parameters, lie at a box of
 `mim_units` and carry the capacitor or dummy that the entry names. Every recorded unit must be drawn and every
 bottom plate must be on the record's `bottom_net`. A unit on an unlabelled net, or on a net that is no
 capacitor of the record, fails, and so does a label that lands on two unconnected pieces. Each capacitor must
 be a pin of the record and have as many units as the record's `units` and as its parameters give, twice
-them where the record says `doubled`, which must hold exactly when more than one count is odd.
+them where the record says `doubled`, which must hold exactly when more than one count is odd. Each entry's
+`row` and `col` must be the drawn row and column of its capm, and its `centre` must lie within one grid step
+(5 nm) of the capm's centre in x and in y.
 
 The centroid is judged against the pattern string, as for the pairs, but with slot places taken from the whole
 grid. Columns are spaced evenly between the mean x of the first and of the last column, and rows evenly
@@ -118,21 +124,39 @@ mean of its pattern slots, and the mean of its drawn units must lie within one g
 in y. The pattern itself must put every capacitor on the centre of the slots in both x and y, so a generator
 that writes an off-centre pattern and draws it faithfully still fails. The pattern must have the drawn grid's
 rows and columns and name exactly the record's capacitors, and a slot that holds a capacitor in the pattern
-or in the GDS must hold the same capacitor in the other.
+or in the GDS must hold the same capacitor in the other. The record's `centroids` must give every capacitor a
+point within one grid step of the mean of its drawn units in x and in y, so a record that follows the pattern
+and not the drawing fails as well.
 
 Every slot of the outer rows and columns must hold a dummy, every recorded dummy must be drawn as one, and
 all dummies must share one net. The drawn grid must have the rows and columns of the record's `grid`.
 
-Each route must lie within one grid step of the record's `route_um` and of its own entry's `route_um`, the
-longest and the shortest route may differ by one grid step at most, and each must leave its plate as one piece
-of met4 with the entry's `route_vias` via3 on it. The channels statement is the one for the pairs, so an array
-must hold no channel and its record must list none. The ring statement treats MIM units as it treats channels,
-so a ring that names a group must surround every capm, and a cell with units needs a ring. An array has no
-diffusion, so its spacing line is N/A.
+Every unit must have the same route. Each route must lie within one grid step of the record's `route_um` and
+of its own entry's `route_um`, and must leave its plate as one rectangle of met4 with the entry's `route_vias`
+via3 on it. A route in two pieces, one that is not a rectangle (a stub bent within the same reach) and one that
+meets its plate only at a corner fail. The stubs are then held to each other as follows.
+
+| Quantity | Largest minus smallest, at most |
+|---|---|
+| length | one grid step |
+| width | one grid step |
+| area | one grid step times the length of the shortest stub |
+| offset, among the stubs on the most common edge | one grid step |
+
+Every stub must leave the same edge as most of the others. The area limit is reached by a stub one grid step
+wider than the rest, so a stub one step wider and one step longer passes the width and length rules and fails
+on its area. The PASS line names the longest, shortest, widest and narrowest stub and the range of offsets.
+
+The channels statement is the one for the pairs, so an array must hold no channel and its record must list
+none. The ring statement treats MIM units as it treats channels, so a ring that names a group must surround
+every capm, and a cell with units needs a ring. An array has no diffusion, so its spacing line is N/A.
 
 The planted fault `tests/faults/mim_dummy_deleted.patch` leaves the middle dummy of the bottom row undrawn
 while the record keeps it. `tests/test_mim_check.py` applies it to a copy of `drystac/`, builds
-`mim_array_w4p2_l4p2_C1x1_C4x2` there and expects `dummies FAIL`.
+`mim_array_w4p2_l4p2_C1x1_C4x2` there and expects `dummies FAIL`. It applies the comparison case
+`tests/cases/mim_usual/usual_routing.patch` in the same way, which stops every stub on its own track, builds
+`mim_array_w6_l6_BASEx20_B0x1_B1x2_B2x4_B3x8` and expects `routes FAIL` with every other statement of the cell
+passing (spacing N/A).
 
 ## Not covered
 
@@ -144,11 +168,12 @@ Two results follow from the statements as written. A single finger of ABBA with 
 move by up to 20 nm in a record that follows it before its group's centroid leaves the one-step tolerance.
 Orientation is judged on shares, so one A finger and one B finger flipped the same way still pass.
 
-A MIM route is measured by how far its met4 reaches past the plate, so a stub drawn wider than the others,
-or bent within the same reach, still passes. The whole stub is held to `route_um`, and not the met4 from
-the plate down to its via3, which lands on its own capacitor's track and so sits at a different depth for
-each capacitor. The record's centroids, trunks and rows, and each unit's row, column and centre, are not
-compared with the GDS.
+The whole MIM stub is held to `route_um`, and not the met4 from the plate down to its via3, which lands on its
+own capacitor's track and so sits at a different depth for each capacitor. Where the via3 lies on the stub,
+and the number of via3 under each plate, are not compared between units. The stubs are held to each other and
+not to a drawn width, so every stub drawn 1 um wide still passes. Metal that runs near a stub without touching
+it is not seen, so a trunk or a foreign wire that couples to some stubs more than to others passes. The
+record's `rows`, `trunks`, pins and grid pitches are not compared with the GDS.
 
 ## Tests
 
@@ -164,12 +189,21 @@ denies its doubling and a cascode inner node cut from its rail, and expects the 
 belongs to to fail.
 
 `tests/test_mim_check.py` builds the three MIM arrays of the sign-off list once per session and damages
-copies. A stub lengthened by 5 nm passes and by 10 nm fails, a unit or the bank's middle row moved by 5 nm
-passes the centroid and by 10 nm fails, and the longest and shortest route and the worst capacitor are each
-found in either order. A deleted dummy, a dummy or a top plate cut from its track, an extra capm, a capm 5 nm
-short, two capacitors shorted, a second via3 on a stub, a record that denies its doubling and an off-centre
-pattern drawn as written all fail, and so do a missing or garbled GDS or record and wrongly typed MIM fields,
-as input.
+copies. Each limit is tried one grid step inside and one step past it:
+
+- a stub lengthened, widened or moved along its edge by 5 nm passes and by 10 nm fails,
+- a stub 5 nm wider passes the area rule and 5 nm wider and 5 nm longer fails it,
+- a unit or the bank's middle row moved by 5 nm passes the centroid and by 10 nm fails,
+- a recorded centroid or unit centre 5 nm off passes and 10 nm off fails, in x and in y.
+
+The longest and shortest route, the widest and narrowest stub, the largest and smallest stub area, the
+largest and smallest offset, the worst capacitor and the worst recorded centroid are each found in either
+order. An L-shaped stub of the same reach, a stub off the left edge of its plate, a unit recorded in another
+row or column and a record without a centroid fail. So do a deleted dummy, a dummy or a top plate cut from its
+track, an extra capm, a capm 5 nm short, two capacitors shorted, a second via3 on a stub, a record that denies
+its doubling and an off-centre pattern drawn as written. A missing or garbled GDS or record, wrongly typed MIM
+fields and a NaN or infinite number in them fail as input. A plate with half of its via3 removed still passes
+every statement, and stays in the file as an expected failure (xfail) until the plate vias are counted.
 
 ## Planted faults
 
