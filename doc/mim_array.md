@@ -70,7 +70,8 @@ them. A full-length stub crosses every trunk of its channel, and the coupling to
 capacitor's value. In these arrays the smallest capacitor's track is the first in its channel, so its usual
 stub crosses no other trunk at all. Either way the stub is the smaller term. The larger one is the shared trunk and bus, which
 does not scale with the unit count. B0 has one unit at the centre and a trunk of half the array's width, and the
-extracted netlist gives it 3.0 fF to B1, 4.7 fF to BOT and 1.7 fF to VSS against a 75.6 fF unit. The errors are
+extracted netlist of `make test` gives it 2.1 fF to B1, 5.3 fF to BOT and 1.8 fF to VSS against a 75.6 fF
+unit, and the 1:2 pair's C1 gets 2.9 fF to BOT and 1.7 fF to C4 against 37.8 fF. The errors are
 systematic and move little with the corner, so the filter's nominal and its trim steps must carry them, as the
 plan asks of the banks' own parasitics.
 

@@ -36,7 +36,7 @@ Each value is the file's nominal term plus `corner_factor` (1) times its corner 
 multiplied by `MC_PR_SWITCH`, which is 0 in every deck used here.
 
 Sign-off's own decks show which file it loads. The `run.sp` written by
-`signoff sim build/h2/h2mim.toml mim_pair --corner ss --schematic` includes `parameters_cap_high.spice`, and the
+`signoff sim signoff/drystac.toml mim_pair --corner ss --schematic` includes `parameters_cap_high.spice`, and the
 decks of `mim_small` at ff and tt include `parameters_cap_low.spice` and `parameters_cap_nom.spice`. A sampled
 run at ss (`--samples 2`) sets `MC_MM_SWITCH=1` with the same file. Note that the kit's own `ss` and `ff` library sections load
 `parameters_cap_nom.spice`, so `.lib sky130.lib.spice ss` does not give sign-off's ss capacitance. Our decks use
@@ -57,12 +57,10 @@ count and leaves the ratio alone.
 ## Unit capacitance against ngspice
 
 We simulated the units twice on the kit's combined models. The single-unit deck is
-`mim.simulated_units([(2, 2), (4.2, 4.2), (6, 6)], CORNER, "build/h2/units_CORNER")`, one kit capacitor of each
+`mim.simulated_units([(2, 2), (4.2, 4.2), (6, 6)], CORNER, FOLDER)`, one kit capacitor of each
 size driven by its own AC source at 1 MHz in one ngspice process per corner (0.26 to 0.29 core-seconds). The
-bench figures are `signoff sim build/h2/h2mim.toml BENCH --corner CORNER --schematic` on the schematic netlists
-(`mim_bank` with `--samples 0`), divided by the capacitor's unit count. `build/h2/h2mim.toml` is a copy of
-`build/scratch/mimtry.toml` under its own name, with the sigma rows of `mim_pair` and `mim_small` added as in
-`signoff/drystac.toml`.
+bench figures are `signoff sim signoff/drystac.toml BENCH --corner CORNER --schematic --samples 0` on the
+schematic netlists, divided by the capacitor's unit count.
 
 | Unit | Corner | Hand | Single-unit deck | Bench on the schematic |
 |---|---|---|---|---|
@@ -92,7 +90,7 @@ sigma = sigma_unit x sqrt(1/n_k + 1/n_1).
 | 6 x 6 um | 0.0764 % | 0.0753 % | 0.0776 % |
 
 The Monte Carlo is `mim.ratio_monte_carlo` on `build/spice/CELL.spice` with 50 seeds and 50 copies, one process
-per cell and corner (scratch script `build/h2/mc_all.py`). The deck holds 50 independent copies of the schematic
+per cell and corner (`python3 tests/cases/mim_mc/monte_carlo.py`, which writes `build/mim_mc/results.json`). The deck holds 50 independent copies of the schematic
 array, with only the two capacitors of the figure driven. A `while` loop sets seeds 1 to 50 with `setseed`,
 redraws every unit with `reset` and runs one AC point, which gives 2500 samples and a sigma known to about 1.4 %.
 A `.option seed` line can't be used, because ngspice applies it again at every reset and every seed then gives
@@ -110,9 +108,9 @@ of `mim_pair` at tt with 200 seeds and 100 copies (20000 samples) gave 0.13235 %
 core-seconds, as the loop's cost grows faster than its sample count. `test_ratio_monte_carlo_agrees` runs the
 2500-sample `mim_pair` case at tt in about 5 core-seconds and holds it to 5 % of the estimate.
 
-Sign-off's own sampling runs one ngspice process per sample. `signoff sim build/h2/h2mim.toml mim_bank
---schematic --corner CORNER` with its 40 samples took about 13 core-seconds a corner and gave 0.0714, 0.0704 and
-0.0726 % at tt, ss and ff, which is 0.91 of the estimate and inside the 40-sample band below. 2500 samples that
+Sign-off's own sampling runs one ngspice process per sample. `signoff sim signoff/drystac.toml mim_bank
+--schematic --corner CORNER` with its 40 samples took about 12 core-seconds a corner and gave 0.0714, 0.0703 and
+0.0725 % at tt, ss and ff, which is 0.91 of the estimate and inside the 40-sample band below. 2500 samples that
 way would cost about 13 core-minutes.
 
 ## Extracted arrays
@@ -122,7 +120,7 @@ mismatch. Only the units' share f = n u / C of a capacitor's total C moves, and 
 capacitors per unit scales the error, so the estimate becomes
 sigma = R x sigma_unit x sqrt(f_k² / n_k + f_1² / n_1) (`mim.wired_ratio_sigma_pct`). The wiring of each
 capacitor is its tt value in the report less its units at tt, and it is taken as the same at ss and ff. In a
-scratch run of the extracted 2 um array (`signoff sim build/h2/h2mim.toml mim_small --corner tt --samples 0`,
+run of the extracted 2 um array (`signoff sim signoff/drystac.toml mim_small --corner tt --samples 0`,
 C1 24.389 fF and C2 24.574 fF, each holding 18.49 fF of units) the shares are 0.76 and 0.75, and the plain
 estimate is 1.31 times the one with wiring.
 
@@ -135,35 +133,37 @@ report, a row or its note is missing, or when a row is reported at a corner othe
 | `test_signed_off_error` | the nominal error row equals, within 1e-3 %, the error computed from the capacitor rows at tt (for `mim_bank` the largest in magnitude) |
 | `test_signed_off_sigma` | the 40-sample sigma at tt lies between 0.716 and 1.296 times the estimate with wiring, the 99 % chi-square interval of a sigma of 40 samples, and its values over the corners lie within that band of the lowest and highest corner estimate |
 
-Sign-off figures on the extracted arrays (**to be filled from make test**):
+The figures below are sign-off's on the extracted arrays, from `make test` at commit 5703533 on 2026-12-25
+(`signoff run signoff/drystac.toml`, read from `build/signoff/drystac/spec/values.csv`). The estimate with
+wiring takes the capacitor rows at tt.
 
 | Row | tt | ss | ff | Estimate with wiring, tt |
 |---|---|---|---|---|
-| `mim_pair_c1` | to be filled from make test | | | |
-| `mim_pair_c4` | to be filled from make test | | | |
-| `mim_pair_error` | to be filled from make test | | | |
-| `mim_pair_sigma`, 40 samples | to be filled from make test | | | to be filled from make test |
-| `mim_bank_base` | to be filled from make test | | | |
-| `mim_bank_b0` | to be filled from make test | | | |
-| `mim_bank_b1` | to be filled from make test | | | |
-| `mim_bank_b2` | to be filled from make test | | | |
-| `mim_bank_b3` | to be filled from make test | | | |
-| `mim_bank_error` | to be filled from make test | | | |
-| `mim_bank_sigma`, 40 samples | to be filled from make test | | | to be filled from make test |
-| `mim_small_c1` | to be filled from make test | | | |
-| `mim_small_c2` | to be filled from make test | | | |
-| `mim_small_error` | to be filled from make test | | | |
-| `mim_small_sigma`, 40 samples | to be filled from make test | | | to be filled from make test |
+| `mim_pair_c1` | 43.09 fF | 49.30 fF | 37.47 fF | |
+| `mim_pair_c4` | 84.78 fF | 97.22 fF | 73.55 fF | |
+| `mim_pair_error` | -1.615 % | -1.411 % | -1.857 % | |
+| `mim_pair_sigma`, 40 samples | 0.1189 % | 0.1185 % | 0.1188 % | 0.1150 % (measured over estimate 1.034) |
+| `mim_bank_base` | 1638.0 fF | 1864.5 fF | 1430.3 fF | |
+| `mim_bank_b0` | 85.39 fF | 96.71 fF | 75.00 fF | |
+| `mim_bank_b1` | 167.70 fF | 190.35 fF | 146.93 fF | |
+| `mim_bank_b2` | 329.50 fF | 374.80 fF | 287.96 fF | |
+| `mim_bank_b3` | 655.78 fF | 746.38 fF | 572.70 fF | |
+| `mim_bank_error` | 4.258 % | 3.741 % | 4.876 % | |
+| `mim_bank_sigma`, 40 samples | 0.0731 % | 0.0727 % | 0.0734 % | 0.0725 % (1.008) |
+| `mim_small_c1` | 24.39 fF | 28.38 fF | 20.93 fF | |
+| `mim_small_c2` | 24.57 fF | 28.56 fF | 21.12 fF | |
+| `mim_small_error` | 0.760 % | 0.653 % | 0.885 % | |
+| `mim_small_sigma`, 40 samples | 0.1427 % | 0.1427 % | 0.1415 % | 0.1664 % (0.858) |
+
+The extracted capacitors hold 5 to 8 fF of wiring per 38 to 76 fF unit beside the MIM itself, which is why
+the bank's per-unit values exceed the hand unit. The nominal errors are the wiring's, discussed in
+`doc/mim_array.md`. All three sigmas lie inside the 40-sample band of their estimates.
 
 ## Not done
 
-- The benches pass each value through a string of six significant digits (`set c1 = "$&c"`), so a nominal
-  error below about 3e-4 % is not resolved. On the schematic, where C4 is exactly twice C1, `signoff sim
-  build/h2/h2mim.toml mim_pair --corner ff --schematic` printed `error_c4_pct` = 0.00016 %, and `mim_bank` at ff
-  printed 0.00038 % for B2.
 - The Monte Carlo and the estimate cover the mismatch term of the kit's model only. Process spread
   (`MC_PR_SWITCH`) is not run, and the model has no voltage or temperature coefficient.
 - The bank's sigma row covers B0 against BASE. B1 to B3 have the same estimate form with more units.
 - The wiring is taken from the report at tt and assumed the same at ss and ff. This holds while the extracted
-  wiring is plain capacitors, as in `cells.spice` of `build/signoff/mimtry.sim.mim_pair/spec/mim_pair/tt`.
+  wiring is plain capacitors, as in the extracted netlists under `build/signoff/drystac/netlists/`.
 - Every corner uses the same seeds, both here and in sign-off, so the three sigmas of a row are not independent.
