@@ -9,12 +9,14 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 |---|---|---|
 | Pair cells (3 sizes of ABBA, ABAB and centroid pairs, nfet and pfet) | 18 | KLayout DRC, Magic DRC, LVS and extraction each |
 | Mirror cells (3 sizes of simple and cascode mirrors, nfet and pfet) | 12 | the same |
+| MIM arrays (a 1:2 pair, a bank of 20, 1, 2, 4 and 8, and the smallest) | 3 | the same |
 | Single MOS cells | 3 | the same |
 | Guard ring cells | 3 | KLayout DRC, Magic DRC and extraction (LVS refuses a cell with no device) |
-| Benches times corners | 6 | the two mirror benches at tt, ss and ff |
-| Mismatch samples | 240 | the two mirror benches, 40 samples at each of tt, ss and ff |
+| Benches times corners | 15 | the two mirror and three MIM benches at tt, ss and ff |
+| Mismatch samples | 600 | the two mirror and three MIM benches, 40 samples at each of tt, ss and ff |
 | Pelgrom tests | 207 | six operating points and a 200-sample Monte Carlo of two nfets in pytest |
-| Planted fault copies | 5 | one cell rebuilt and held to the layout rule check each |
+| MIM tests | 2504 | three one-unit decks and a 2500-sample Monte Carlo of the 1:2 pair in one ngspice process |
+| Planted fault copies | 6 | one cell rebuilt and held to the layout rule check each |
 
 ## Measured
 
@@ -24,3 +26,4 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Lock copy and review table | the same | 16 s | 22 s |
 | Layout rule check and its four faults | the same | 15 s | 24 s |
 | Mirrors, their fault and benches | the same | 64 s | 95 s |
+| MIM arrays, their fault, benches and check | the same, with the Python packages already installed | 172 s | 267 s |
