@@ -26,4 +26,4 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Lock copy and review table | the same | 16 s | 22 s |
 | Layout rule check and its four faults | the same | 15 s | 24 s |
 | Mirrors, their fault and benches | the same | 64 s | 95 s |
-| MIM arrays, their fault, benches and check | the same, with the Python packages already installed | 172 s | 267 s |
+| MIM arrays, their fault, benches and check | the same | 172 s | 267 s |
