@@ -9,7 +9,7 @@ from drystac.checks import layout_rules
 from drystac.devices import ParameterError
 from drystac.layout import DrawError
 from drystac.primitives import (diffpair_centroid, diffpair_interdigitated, guard_ring, mim_array, mirror_cascode,
-                                mirror_simple, mos, parse_number)
+                                mirror_simple, mos, parse_number, res_array)
 from drystac.record import RecordError
 
 NAME_PATTERNS = (
@@ -32,8 +32,12 @@ NAME_PATTERNS = (
     (mim_array, re.compile(
         r"mim_array_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)(?P<capacitors>(?:_[A-Z][A-Z0-9]*x\d+)+)"
         r"(?:_p(?P<pitch>[0-9p]+))?")),
+    (res_array, re.compile(
+        r"res_array_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)(?P<resistors>(?:_[A-Z][A-Z0-9]*x\d+(?:x\d+)?)+)"
+        r"(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
 )
 CAPACITOR = re.compile(r"_([A-Z][A-Z0-9]*)x(\d+)")
+RESISTOR = re.compile(r"_([A-Z][A-Z0-9]*)x(\d+)(?:x(\d+))?")
 
 
 def size(text):
@@ -60,6 +64,9 @@ def from_name(name, kit=pdk.KIT):
                 kwargs[key] = value.upper()
             elif key == "capacitors":
                 kwargs[key] = [(cap, int(units)) for cap, units in CAPACITOR.findall(value)]
+            elif key == "resistors":
+                kwargs[key] = [(res, int(series), int(parallel)) if parallel else (res, int(series))
+                               for res, series, parallel in RESISTOR.findall(value)]
             else:
                 kwargs[key] = value
         cell = module.build(**kwargs)
@@ -67,7 +74,7 @@ def from_name(name, kit=pdk.KIT):
             raise ParameterError(f"'{name}' is not a canonical cell name; its parameters name it '{cell.name}'")
         return cell
     raise ParameterError(f"'{name}' names no primitive: a cell name begins with diffpair_interdigitated_, "
-                         "diffpair_centroid_, mirror_simple_, mirror_cascode_, mim_array_, guard_ring_ or mos_")
+                         "diffpair_centroid_, mirror_simple_, mirror_cascode_, mim_array_, res_array_, guard_ring_ or mos_")
 
 
 def from_arguments(args):
@@ -87,6 +94,8 @@ def from_arguments(args):
         return guard_ring.build(args.kind, args.w, args.h, args.pitch, args.kit)
     if args.primitive == "mim_array":
         return mim_array.build(args.w, args.l, capacitor_list(args.capacitors), args.pitch, args.kit)
+    if args.primitive == "res_array":
+        return res_array.build(args.w, args.l, resistor_list(args.resistors), args.dummies, args.pitch, args.kit)
     raise ParameterError(f"unknown primitive '{args.primitive}'")
 
 
@@ -104,6 +113,15 @@ def capacitor_list(text):
         raise ParameterError(f"capacitors are written NAME:UNITS,NAME:UNITS in upper case and whole numbers, "
                              f"such as C1:1,C4:2, not {text!r}")
     return [(match[1], int(match[2])) for match in found]
+
+
+def resistor_list(text):
+    entries = (text or "").split(",")
+    found = [re.fullmatch(r"([A-Z][A-Z0-9]*):(\d+)(?:x(\d+))?", entry.strip()) for entry in entries]
+    if not text or not all(found):
+        raise ParameterError(f"resistors are written NAME:SERIES or NAME:SERIESxPARALLEL, split by commas, in upper "
+                             f"case and whole numbers, such as R2:2,R3:2,R5:4, not {text!r}")
+    return [(m[1], int(m[2]), int(m[3])) if m[3] else (m[1], int(m[2])) for m in found]
 
 
 def config_cells(path):
@@ -136,7 +154,8 @@ def parser():
     build.add_argument("names", nargs="*", help="cell names such as diffpair_centroid_nfet_w4_l1_f4")
     build.add_argument("--config", help="build every cell that this sign-off configuration lists")
     build.add_argument("--primitive", choices=["diffpair_interdigitated", "diffpair_centroid", "mirror_simple",
-                                               "mirror_cascode", "mim_array", "guard_ring", "mos"])
+                                               "mirror_cascode", "mim_array", "res_array", "guard_ring",
+                                               "mos"])
     build.add_argument("--device", default="nfet", help="nfet or pfet")
     build.add_argument("--w", type=number, help="finger or MIM unit width, or the ring's inner width, in um")
     build.add_argument("--l", type=number, help="finger or MIM unit length in um")
@@ -144,6 +163,7 @@ def parser():
     build.add_argument("--fingers", type=int, help="fingers per device, or per unit of a mirror")
     build.add_argument("--ratio", help="a mirror's reference to output units, M:N")
     build.add_argument("--capacitors", help="a MIM array's capacitors and their units, NAME:UNITS,NAME:UNITS")
+    build.add_argument("--resistors", help="a resistor array's resistors, NAME:SERIES[xPARALLEL],...")
     build.add_argument("--rows", type=int, default=1, help="a mirror's rows, 1 or 2")
     build.add_argument("--pattern", default="ABBA", help="ABBA or ABAB")
     build.add_argument("--dummies", type=int, default=1, help="dummy fingers at each row end")

@@ -61,6 +61,8 @@ LAYERS = {
     "met4.pin": (71, 16),
     "met4.label": (71, 5),
     "capm": (89, 44),
+    "poly.res": (66, 13),
+    "urpm": (79, 20),
 }
 
 
@@ -166,6 +168,11 @@ MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 # The kit's Magic device generator offers this MIM from 2 to 30 um a side (wmin, lmin, wmax, lmax).
 MIM_MIN_UM = 2.0
 MIM_MAX_UM = 30.0
+RES_XHIGH_MODEL = "sky130_fd_pr__res_xhigh_po"
+# The kit's fixed widths of res_xhigh_po, each a model of its own. Magic takes the body as the poly.res marker
+# less 0.08 um at each end and holds it to poly.1a (0.35 um), so a segment is at least 0.51 um long.
+RES_XHIGH_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+RES_MIN_L_UM = 0.51
 MOS_MIN_W_UM = RULES["mos_width"].value
 MOS_MIN_L_UM = RULES["poly_width"].value
 

@@ -17,6 +17,12 @@ CAPACITOR_KEYS = {"name": str, "letter": str, "units": int}
 MIM_UNIT_KEYS = {"row": int, "col": int, "capacitor": str, "box": list, "centre": list, "route_um": NUMBER,
                  "route_vias": int}
 TRUNK_KEYS = {"capacitor": str, "row": int, "box": list}
+RES_KEYS = {"resistors": list, "doubling": str, "strap_um": NUMBER, "segments": list, "straps": list,
+            "tracks": list}
+RESISTOR_KEYS = {"name": str, "letter": str, "series": int, "parallel": int, "segments": int}
+SEGMENT_KEYS = {"index": int, "resistor": str, "box": list, "centre": list, "a_end": str, "string": int,
+                "place": int}
+STRAP_KEYS = {"segment": int, "end": str, "net": str, "box": list, "length_um": NUMBER, "vias": int}
 GRID_KEYS = {"rows": int, "cols": int, "pitch_x_um": NUMBER, "pitch_y_um": NUMBER}
 ROLES = ("A", "B", "reference", "output", "reference_cascode", "output_cascode", "dummy")
 ORIENTATIONS = ("source_left", "source_right", "shorted")
@@ -99,7 +105,8 @@ def validate(record, path="record"):
             raise RecordError(f"{where}: unknown orientation {finger['orientation']!r}")
         _box(finger["box"], where)
     mim = record["primitive"] == "mim_array" or any(key in record for key in MIM_KEYS if key != "doubling")
-    if not mim and (any(key in record for key in MIRROR_KEYS) or "doubled" in record):
+    res = record["primitive"] == "res_array" or any(key in record for key in RES_KEYS if key != "doubling")
+    if not (mim or res) and (any(key in record for key in MIRROR_KEYS) or "doubled" in record):
         _fields(record, MIRROR_KEYS, path)
         if not isinstance(record.get("doubled"), bool):
             raise RecordError(f"{path}: 'doubled' must be true or false")
@@ -114,7 +121,7 @@ def validate(record, path="record"):
         for role, count in record["units_per_device"].items():
             if role not in ROLES or not isinstance(count, int) or isinstance(count, bool) or count < 1:
                 raise RecordError(f"{path}: units_per_device gives {role!r} {count!r}")
-    groups = validate_mim(record, path) if mim else ROLES
+    groups = validate_mim(record, path) if mim else validate_res(record, path) if res else ROLES
     for role, point in record["centroids"].items():
         if role not in groups or not (isinstance(point, list) and len(point) == 2):
             raise RecordError(f"{path}: centroid {role!r} is not a point of a known group")
@@ -163,6 +170,46 @@ def validate_mim(record, path):
     for index, trunk in enumerate(record["trunks"]):
         _fields(trunk, TRUNK_KEYS, f"{path}: trunk {index}")
         _box(trunk["box"], f"{path}: trunk {index}")
+    return tuple(names)
+
+
+def validate_res(record, path):
+    """Fields of a resistor segment array; returns the resistor names, the groups its centroids may name."""
+    _fields(record, RES_KEYS, path)
+    if not isinstance(record.get("doubled"), bool):
+        raise RecordError(f"{path}: 'doubled' must be true or false")
+    names = []
+    for index, resistor in enumerate(record["resistors"]):
+        where = f"{path}: resistor {index}"
+        _fields(resistor, RESISTOR_KEYS, where)
+        if min(resistor["series"], resistor["parallel"]) < 1 or resistor["name"] in names or \
+                resistor["segments"] != resistor["series"] * resistor["parallel"]:
+            raise RecordError(f"{where}: {resistor['name']!r} with {resistor['series']} in series, "
+                              f"{resistor['parallel']} in parallel and {resistor['segments']} segments")
+        names.append(resistor["name"])
+    if len(names) < 2:
+        raise RecordError(f"{path}: an array lists at least two resistors")
+    if not finite(record["strap_um"]) or record["strap_um"] <= 0:
+        raise RecordError(f"{path}: strap_um must be a length above zero")
+    for index, segment in enumerate(record["segments"]):
+        where = f"{path}: segment {index}"
+        _fields(segment, SEGMENT_KEYS, where)
+        if segment["resistor"] not in names and segment["resistor"] != "dummy":
+            raise RecordError(f"{where}: unknown resistor {segment['resistor']!r}")
+        if segment["a_end"] not in ("top", "bottom", ""):
+            raise RecordError(f"{where}: a_end is {segment['a_end']!r}, not top or bottom")
+        _box(segment["box"], where)
+    for index, strap in enumerate(record["straps"]):
+        where = f"{path}: strap {index}"
+        _fields(strap, STRAP_KEYS, where)
+        if strap["end"] not in ("top", "bottom") or not finite(strap["length_um"]) or strap["length_um"] <= 0 or \
+                strap["vias"] < 1:
+            raise RecordError(f"{where}: end {strap['end']!r}, length {strap['length_um']!r}, vias {strap['vias']!r}")
+        _box(strap["box"], where)
+    for index, track in enumerate(record["tracks"]):
+        if not isinstance(track, dict) or not isinstance(track.get("net"), str):
+            raise RecordError(f"{path}: track {index} names no net")
+        _box(track.get("box"), f"{path}: track {index}")
     return tuple(names)
 
 

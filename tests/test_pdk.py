@@ -52,7 +52,10 @@ def kit_layers():
 
 
 def kit_layer_name(name):
-    return name if "." in name else f"{name}.drawing"
+    # The layer properties name a few layers without a purpose, urpm among them.
+    if "." in name or name in kit_layers():
+        return name
+    return f"{name}.drawing"
 
 
 @pytest.mark.parametrize("name", sorted(pdk.LAYERS))

@@ -27,7 +27,7 @@ class Cell:
             partial = path.with_name("partial." + path.name)
             if content is None:
                 for layer in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2",
-                              "met3", "via3", "met4", "capm", "nsdm", "psdm", "npc", "nwell"):
+                              "met3", "via3", "met4", "capm", "nsdm", "psdm", "npc", "nwell", "urpm"):
                     self.canvas.merged(layer)
                 self.canvas.layout.write(str(partial))
             elif isinstance(content, dict):
