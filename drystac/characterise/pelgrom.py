@@ -88,8 +88,9 @@ def subckt_parameters(path, model):
     return parameters, device["delvto"]
 
 
-def evaluate(expression, names, where):
-    """A model expression of numbers, names, + - * / ** and sqrt; any other form is refused."""
+def evaluate(expression, names, where, functions=None):
+    """A model expression of numbers, names, + - * / ** and the named functions (sqrt alone by default)."""
+    functions = functions or {"sqrt": math.sqrt}
     try:
         tree = ast.parse(expression.replace("^", "**"), mode="eval")
     except SyntaxError as error:
@@ -106,12 +107,15 @@ def evaluate(expression, names, where):
             return OPERATORS[type(node.op)](value(node.left), value(node.right))
         if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
             return -value(node.operand) if isinstance(node.op, ast.USub) else value(node.operand)
-        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id == "sqrt"
-                and len(node.args) == 1):
-            return math.sqrt(value(node.args[0]))
+        if (isinstance(node, ast.Call) and isinstance(node.func, ast.Name) and node.func.id in functions
+                and node.args and not node.keywords):
+            return float(functions[node.func.id](*(value(argument) for argument in node.args)))
         raise PelgromError(f"{where}: unexpected form in '{expression}'")
 
-    return value(tree)
+    try:
+        return value(tree)
+    except (ValueError, ZeroDivisionError, OverflowError, TypeError) as error:
+        raise PelgromError(f"{where}: '{expression}' can't be evaluated ({error})") from None
 
 
 def threshold_sigma(device, w, l, folder=None):

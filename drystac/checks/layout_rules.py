@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import klayout.db as kdb
@@ -16,15 +16,17 @@ PARTNERS = {"A": "pair", "B": "pair", "reference": "mirror", "output": "mirror",
 APART = ("ABAB",)  # the one pattern that puts its groups a pitch apart by design
 STATEMENTS = ("channels", "centroid", "orientation", "dummies", "ring", "spacing")
 MIM_STATEMENTS = ("channels", "units", "centroid", "dummies", "routes", "ring", "spacing")
+RES_STATEMENTS = ("channels", "segments", "centroid", "dummies", "straps", "ring", "spacing")
 CONDUCTORS = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "met3", "via3", "met4", "capm")
-DERIVED = ("sd", "plate_via", "metal_via")
-CONNECTIONS = (("sd", "licon1"), ("tap", "licon1"), ("poly", "licon1"), ("licon1", "li1"), ("li1", "mcon"),
+DERIVED = ("sd", "head_poly", "plate_via", "metal_via")
+CONNECTIONS = (("sd", "licon1"), ("tap", "licon1"), ("head_poly", "licon1"), ("licon1", "li1"), ("li1", "mcon"),
                ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met3", "metal_via"), ("metal_via", "met4"),
                ("capm", "plate_via"), ("plate_via", "met4"))
 LABELS = {"li1.label": "li1", "met1.label": "met1", "met2.label": "met2", "met3.label": "met3",
           "met4.label": "met4"}
 DUMMY = "dummy"
 SHOWN = 3  # misses printed in full on one line
+ENDS = ("top", "bottom")
 
 
 class InputError(ValueError):
@@ -77,6 +79,37 @@ class Plate:
 
 
 @dataclass
+class Head:
+    net: str | None = None  # of the poly outside the marker
+    reach: int = 0  # poly past the marker
+    pieces: int = 0  # pieces of met1 that leave the poly end
+    strap: tuple | None = None  # that met1, when it is one rectangle
+    length: int | None = None  # how far the met1 reaches past the poly end
+    width: int | None = None
+    landings: list = field(default_factory=list)  # net of the met2 under each via1 on the strap, None for none
+
+
+@dataclass
+class Segment:
+    box: tuple  # poly.res marker, dbu
+    rectangular: bool
+    on_poly: bool  # the marker lies wholly on poly
+    strips: int = 0  # poly shapes under the marker
+    strip: tuple | None = None  # the poly under the marker, when there is exactly one
+    strip_rectangular: bool = False
+    heads: dict = field(default_factory=dict)  # top and bottom
+    resistor: str | None = None  # a resistor's name or DUMMY, from the nets
+    string: int | None = None  # drawn strings of one resistor, numbered left to right by their first segment
+    place: int | None = None  # from terminal A along its string
+    a_end: str = ""
+
+    @property
+    def centre(self):
+        x1, y1, x2, y2 = self.box
+        return (x1 + x2) / 2, (y1 + y2) / 2
+
+
+@dataclass
 class Facts:
     channels: list
     loops: list
@@ -84,6 +117,7 @@ class Facts:
     diffusions: list  # bounding boxes of merged diffusion shapes
     split: dict = None  # label -> number of unconnected nets it names
     plates: tuple = ()  # MIM units, one per capm shape
+    segments: tuple = ()  # resistor segments, one per poly.res shape, left to right
 
 
 @dataclass
@@ -93,6 +127,16 @@ class Array:
     size: tuple  # W and L of a unit in dbu
     asked: list  # [name, units] pairs of the cell's parameters
     centroids: dict  # capacitor name -> the record's centroid in dbu
+
+
+@dataclass
+class Bank:
+    pattern: str  # one row, d for a dummy
+    letters: dict  # pattern letter -> resistor name
+    size: tuple  # W across and L along the strip, dbu
+    asked: list  # [name, series, parallel] of the cell's parameters
+    dummies: int  # per row end, from the parameters
+    centroids: dict  # resistor name -> the record's centroid in dbu
 
 
 @dataclass
@@ -246,10 +290,54 @@ def array_claims(data):
     return Array(array_rows(data["pattern"]), letters, tuple(pdk.to_dbu(v) for v in size), asked, centroids)
 
 
+def is_resistors(data):
+    return data["primitive"] == "res_array" or "segments" in data
+
+
+def res_claims(data):
+    """What a resistor array's record claims, with every field the check reads held to its type."""
+    params = data["params"]
+    size = [params.get(key) for key in ("w_um", "l_um")]
+    if not all(size_um(value) for value in size):
+        raise InputError(f"the record's params give W {size[0]!r} and L {size[1]!r}, not two sizes in um")
+    asked = params.get("resistors")
+    if not isinstance(asked, list) or not all(
+            isinstance(entry, list) and len(entry) in (2, 3) and isinstance(entry[0], str)
+            and all(whole(count) and count >= 1 for count in entry[1:]) for entry in asked):
+        raise InputError(f"the record's params give the resistors {asked!r}, not [name, series] or "
+                         "[name, series, parallel] lists")
+    dummies = params.get("dummies")
+    if not whole(dummies) or dummies < 1:
+        raise InputError(f"the record's params give {dummies!r} dummies, not a whole number from 1")
+    letters = {}
+    for resistor in data["resistors"]:
+        letter = resistor["letter"]
+        if len(letter) != 1 or not "A" <= letter <= "Z" or letter in letters:
+            raise InputError(f"resistor {resistor['name']} has the letter {letter!r}, not an upper-case "
+                             "letter of its own")
+        letters[letter] = resistor["name"]
+    pattern = data["pattern"]
+    if not pattern or any(not ("A" <= letter <= "Z" or letter == "d") for letter in pattern):
+        raise InputError(f"pattern {pattern!r} is not one row of d and resistor letters")
+    for index, segment in enumerate(data["segments"]):
+        if not is_point(segment["centre"]):
+            raise InputError(f"resistor segment {index} has the centre {segment['centre']!r}, not two numbers in um")
+    for name, point in data["centroids"].items():
+        if not is_point(point):
+            raise InputError(f"the record's centroid of {name} is {point!r}, not two numbers in um")
+    centroids = {name: dbu_point(point) for name, point in data["centroids"].items()}
+    asked = [[entry[0], entry[1], entry[2] if len(entry) == 3 else 1] for entry in asked]
+    return Bank(pattern, letters, tuple(pdk.to_dbu(v) for v in size), asked, dummies, centroids)
+
+
 def is_point(value):
     """Two finite numbers; a NaN would compare as within every tolerance."""
     return isinstance(value, list) and len(value) == 2 and all(
         isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in value)
+
+
+def dbu_box(box):
+    return tuple(pdk.to_dbu(v) for v in box)
 
 
 def dbu_point(point):
@@ -260,8 +348,11 @@ def dbu_point(point):
 # GDS FACTS
 def extract(layout, top):
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    layers = {key: l2n.make_layer(layout.layer(*pdk.LAYERS[key]), key) for key in CONDUCTORS}
+    layers = {key: l2n.make_layer(layout.layer(*pdk.LAYERS[key]), key) for key in CONDUCTORS + ("poly.res",)}
     layers["sd"] = layers["diff"] - layers["poly"]
+
+    # Poly under poly.res is a resistor body, so only the heads outside the marker join a net.
+    layers["head_poly"] = layers["poly"] - layers["poly.res"]
 
     # A via3 on capm reaches the top plate and never the met3 of the bottom plate under it.
     layers["plate_via"] = layers["via3"] & layers["capm"]
@@ -269,7 +360,7 @@ def extract(layout, top):
     for key in DERIVED:
         l2n.register(layers[key], key)
     for key in CONDUCTORS + DERIVED:
-        if key not in ("diff", "via3"):
+        if key not in ("diff", "poly", "via3"):
             l2n.connect(layers[key])
     for lower, upper in CONNECTIONS:
         l2n.connect(layers[lower], layers[upper])
@@ -304,7 +395,7 @@ def extract(layout, top):
         if sides == (None, None):
             sides = (net("sd", xc, y1 - 1), net("sd", xc, y2 + 1))
             vertical = False
-        channels.append(Channel((x1, y1, x2, y2), polygon.is_box(), net("poly", xc, yc), sides, vertical))
+        channels.append(Channel((x1, y1, x2, y2), polygon.is_box(), net("head_poly", xc, yc), sides, vertical))
 
     loops, open_taps = [], []
     licons = region("licon1")
@@ -355,7 +446,53 @@ def extract(layout, top):
                             max(reach) if reach else None, len(reach), free_vias.interacting(stub).count(),
                             stub=shape))
     plates.sort(key=lambda plate: (-plate.box[3], plate.box[0]))
-    return Facts(channels, loops, open_taps, diffusions, split, plates)
+
+    # resistor segments, their heads and the met1 straps that leave them
+    segments = []
+    poly = region("poly")
+    loose = region("met1") - poly
+    vias = region("via")
+    for polygon in region("poly.res").each():
+        segments.append(read_segment(polygon, poly, loose, vias, net))
+    segments.sort(key=lambda segment: (segment.box[0], -segment.box[3]))
+    return Facts(channels, loops, open_taps, diffusions, split, plates, segments)
+
+
+def read_segment(polygon, poly, loose, vias, net):
+    """A poly.res marker with the poly strip under it, the net of each head and the met1 strap off each end."""
+    box = polygon.bbox()
+    marker = kdb.Region(polygon)
+    strips = list(poly.interacting(marker).each())
+    segment = Segment((box.left, box.bottom, box.right, box.top), polygon.is_box(), (marker - poly).is_empty(),
+                      len(strips))
+    if len(strips) != 1:
+        return segment
+    strip = strips[0].bbox()
+    segment.strip = (strip.left, strip.bottom, strip.right, strip.top)
+    segment.strip_rectangular = strips[0].is_box()
+    xc = (box.left + box.right) // 2
+    for end, inner, outer, sign in (("top", box.top, strip.top, 1), ("bottom", box.bottom, strip.bottom, -1)):
+        head = Head(reach=sign * (outer - inner))
+        if head.reach > 0:
+            head.net = net("head_poly", xc, (inner + outer) // 2)
+
+        # The strap is the met1 that touches the poly end from outside, across the strip's width.
+        edge = kdb.Region(kdb.Box(strip.left, outer, strip.right, outer + sign))
+        pieces = list(loose.interacting(edge).each())
+        head.pieces = len(pieces)
+        if pieces:
+            reach = [piece.bbox().top - outer if sign > 0 else outer - piece.bbox().bottom for piece in pieces]
+            head.length = max(reach)
+        if len(pieces) == 1:
+            piece = pieces[0].bbox()
+            head.width = piece.width()
+            if pieces[0].is_box():
+                head.strap = (piece.left, piece.bottom, piece.right, piece.top)
+            for via in vias.overlapping(kdb.Region(pieces[0])).each():
+                centre = via.bbox().center()
+                head.landings.append(net("met2", centre.x, centre.y))
+        segment.heads[end] = head
+    return segment
 
 
 def closed(strap):
@@ -1001,12 +1138,13 @@ def stub_shape(plate):
     return Stub(edges[0], y2 - y1, x2 - x1, (y1 + y2 - bottom - top) / 2)
 
 
-def spread(values, name, show=um, unit="um"):
+def spread(values, name, show=um, unit="um", where=None):
     """The largest and the smallest value with the unit of each, by box; returns (text, difference)."""
+    where = where or (lambda key: f"at {um_point(centre_of(key))}")
     high = worst(values)
     low = min(values, key=lambda key: values[key])
-    return (f"{name[0]} {show(values[high])} {unit} at {um_point(centre_of(high))}, {name[1]} {show(values[low])} "
-            f"{unit} at {um_point(centre_of(low))}"), values[high] - values[low]
+    return (f"{name[0]} {show(values[high])} {unit} {where(high)}, {name[1]} {show(values[low])} "
+            f"{unit} {where(low)}"), values[high] - values[low]
 
 
 def check_routes(facts, data):
@@ -1080,6 +1218,369 @@ def check_routes(facts, data):
     vias = sorted({plate.vias for plate in facts.plates})
     return Line("routes", "PASS", f"{text}{shape} with {' or '.join(str(v) for v in vias)} via3")
 
+# RESISTOR ARRAYS
+def segment_name(segment):
+    return f"segment at {um_point(segment.centre)}"
+
+
+def head_place(key):
+    box, end = key
+    return f"at the {end} head of the segment at {um_point(centre_of(box))}"
+
+
+def other_end(end):
+    return "bottom" if end == "top" else "top"
+
+
+def span_text(values):
+    low, high = min(values), max(values)
+    return um(low) if low == high else f"{um(low)} to {um(high)}"
+
+
+def name_segments(segments, names, ring_nets):
+    """Each segment's resistor, string, place and A end from the nets of its heads; returns misses.
+
+    A segment with both heads on one net is a dummy. Every string is walked from a head on NAME_A through
+    junctions that exactly two heads share, one on each of two segments, to a head on NAME_B.
+    """
+    terminals = {f"{name}_{end}" for name in names for end in "AB"}
+    carriers = {}
+    for segment in segments:
+        segment.resistor = segment.string = segment.place = None
+        segment.a_end = ""
+        for end, head in segment.heads.items():
+            carriers.setdefault(head.net, []).append((segment, end))
+        nets = {head.net for head in segment.heads.values()}
+        if len(segment.heads) == 2 and len(nets) == 1 and None not in nets:
+            segment.resistor = DUMMY
+
+    misses, seen = [], {id(segment) for segment in segments if segment.resistor == DUMMY}
+    for name in names:
+        starts = sorted((item for item in carriers.get(f"{name}_A", []) if item[0].resistor != DUMMY),
+                        key=lambda item: item[0].box[0])
+        strings = 0
+        for first, end in starts:
+            chain = [(first, end)]
+            while chain:
+                current, entry = chain[-1]
+                leaving = other_end(entry)
+                net = current.heads[leaving].net
+                if net == f"{name}_B":
+                    break
+                partners = [item for item in carriers.get(net, []) if item[0] is not current]
+                if net is None or net in terminals or net in ring_nets or len(carriers[net]) != 2 or \
+                        len(partners) != 1 or partners[0][0].resistor == DUMMY or \
+                        any(partners[0][0] is segment for segment, _ in chain):
+                    misses.append(f"the {name} string from the {end} head of the {segment_name(first)} stops at "
+                                  f"the {leaving} head of the {segment_name(current)}, on {net or 'no net'}")
+                    seen.update(id(segment) for segment, _ in chain)
+                    chain = []
+                    break
+                chain.append(partners[0])
+            for place, (segment, entry) in enumerate(chain):
+                seen.add(id(segment))
+                if segment.resistor is not None:
+                    misses.append(f"the {segment_name(segment)} lies on a string of {segment.resistor} and of {name}")
+                    continue
+                segment.resistor, segment.string, segment.place, segment.a_end = name, strings, place, entry
+            strings += bool(chain)
+
+    for segment in segments:
+        if id(segment) not in seen and len(segment.heads) == 2:
+            misses.append(f"the {segment_name(segment)} joins {segment.heads['top'].net or 'no net'} and "
+                          f"{segment.heads['bottom'].net or 'no net'}, which no string of a recorded resistor "
+                          "carries")
+    return misses
+
+
+def marker_misses(segment, size):
+    where = segment_name(segment)
+    width, length = segment.box[2] - segment.box[0], segment.box[3] - segment.box[1]
+    misses = []
+    if not segment.rectangular:
+        misses.append(f"poly.res in {um_box(segment.box)} is not a rectangle")
+    elif (width, length) != size:
+        misses.append(f"the {where} is {um(width)} across by {um(length)} um along its strip, the cell's "
+                      f"parameters give {um(size[0])} by {um(size[1])} um")
+    if not segment.on_poly:
+        misses.append(f"the poly.res of the {where} does not lie wholly on poly")
+    if segment.strip is None:
+        misses.append(f"the poly.res of the {where} lies over {segment.strips} poly shapes, not one strip")
+    elif not segment.strip_rectangular or (segment.strip[0], segment.strip[2]) != (segment.box[0], segment.box[2]):
+        misses.append(f"the poly.res of the {where} does not span the width of its poly strip "
+                      f"{um_box(segment.strip)}, or the strip is not a rectangle")
+    return misses
+
+
+def check_segments(facts, data, bank, rings, strings):
+    listed = {tuple(pdk.to_dbu(v) for v in entry["box"]): entry for entry in data["segments"]}
+    names = [resistor["name"] for resistor in data["resistors"]]
+    ring_nets = {loop.net for _, loop in rings if loop is not None}
+    misses = [f"label {name} names {count} unconnected nets" for name, count in sorted((facts.split or {}).items())]
+    misses += strings
+    if len(listed) != len(data["segments"]):
+        misses.append(f"the record lists {len(data['segments'])} segments on {len(listed)} boxes")
+    if [entry[0] for entry in bank.asked] != names:
+        misses.append(f"the record's resistors are {', '.join(names)}, its cell's parameters "
+                      f"{', '.join(entry[0] for entry in bank.asked)}")
+    rows = bands(facts.segments, 1)
+    if len(rows) > 1:
+        misses.append(f"the segments stand in {len(rows)} rows, and an array is one row")
+
+    # each marker against the parameters and the record
+    for position, segment in enumerate(facts.segments):
+        where = segment_name(segment)
+        misses += marker_misses(segment, bank.size)
+        net = segment.heads["top"].net if segment.heads else None
+        if segment.resistor == DUMMY and net not in ring_nets:
+            misses.append(f"the {where} has both heads on {net}, not on the ring's net")
+        entry = listed.get(segment.box)
+        if entry is None:
+            misses.append(f"poly.res {um_box(segment.box)} is not in the record")
+            continue
+        if entry["index"] != position:
+            misses.append(f"the {where} is segment {position} of the row, the record says {entry['index']}")
+        claimed = dbu_point(entry["centre"])
+        if centroid_error(segment.centre, claimed) > GRID:
+            misses.append(f"the {where} is recorded with its centre at {um_point(claimed)}, "
+                          f"{um(centroid_error(segment.centre, claimed))} um off")
+        if entry["resistor"] != segment.resistor:
+            heads = " and ".join(segment.heads[end].net or "no net" for end in ENDS) if segment.heads else "no net"
+            misses.append(f"the {where} is {segment.resistor or 'no resistor'} with its heads on {heads}, "
+                          f"the record says {entry['resistor']}")
+        elif segment.resistor != DUMMY and (entry["a_end"], entry["place"]) != (segment.a_end, segment.place):
+            misses.append(f"the {where} is place {segment.place} of its {segment.resistor} string with its A end "
+                          f"at the {segment.a_end}, the record says place {entry['place']} at the {entry['a_end']}")
+        elif segment.resistor == DUMMY and entry["a_end"]:
+            misses.append(f"the {where} is a dummy, and the record gives it an A end at the {entry['a_end']}")
+    drawn = {segment.box for segment in facts.segments}
+    for box, entry in listed.items():
+        if box not in drawn:
+            misses.append(f"recorded {entry['resistor']} segment {um_box(box)} has no poly.res")
+
+    # strings, counts and doubling against the record and the parameters
+    factor = 2 if data["doubled"] else 1
+    odd = sum(series * parallel % 2 for _, series, parallel in bank.asked) > 1
+    if data["doubled"] != odd:
+        misses.append(f"the record says doubled is {data['doubled']}, and the counts "
+                      f"{':'.join(str(series * parallel) for _, series, parallel in bank.asked)} give {odd}")
+    asked = {name: (series, parallel) for name, series, parallel in bank.asked}
+    tally = {}
+    for segment in facts.segments:
+        tally[segment.resistor] = tally.get(segment.resistor, 0) + 1
+    for resistor in data["resistors"]:
+        name = resistor["name"]
+        mine = [segment for segment in facts.segments if segment.resistor == name]
+        lengths = [sum(segment.string == string for segment in mine) for string in sorted({s.string for s in mine})]
+        if len(mine) != resistor["segments"]:
+            misses.append(f"the GDS has {len(mine)} {name} segments, the record claims {resistor['segments']}")
+        if name in asked:
+            series, parallel = asked[name]
+            if len(mine) != factor * series * parallel:
+                misses.append(f"the GDS has {len(mine)} {name} segments, the cell's parameters give {series} in "
+                              f"series by {parallel}{' doubled' if factor == 2 else ''}")
+            if (resistor["series"], resistor["parallel"]) != (factor * series, parallel):
+                misses.append(f"the record gives {name} {resistor['series']} in series by {resistor['parallel']}, "
+                              f"its parameters {series} by {parallel}{' doubled' if factor == 2 else ''}")
+        if lengths != [resistor["series"]] * resistor["parallel"]:
+            misses.append(f"{name} is drawn as strings of {', '.join(map(str, lengths)) or 'no'} segments, the "
+                          f"record gives {resistor['parallel']} of {resistor['series']}")
+        recorded = {}
+        for segment in mine:
+            entry = listed.get(segment.box)
+            if entry is not None:
+                recorded.setdefault(segment.string, set()).add(entry["string"])
+        numbers = [number for found in recorded.values() for number in found]
+        if any(len(found) > 1 for found in recorded.values()) or len(set(numbers)) != len(numbers):
+            misses.append(f"the strings of {name} in the GDS are not the strings of its record")
+
+    # every poly strip and every head of the same length
+    strips = {segment.box: segment.strip[3] - segment.strip[1] for segment in facts.segments if segment.strip}
+    heads = {(segment.box, end): head.reach for segment in facts.segments for end, head in segment.heads.items()}
+    text = ""
+    if strips:
+        found, difference = spread(strips, ("longest", "shortest"))
+        if difference > GRID:
+            misses.append(f"poly strips differ in length by {um(difference)} um: {found}")
+        found, difference = spread(heads, ("longest", "shortest"), where=head_place)
+        if difference > GRID:
+            misses.append(f"heads differ in length by {um(difference)} um: {found}")
+        text = f"; poly strips {span_text(strips.values())} um long, heads {span_text(heads.values())} um"
+    counts = ", ".join(f"{name} {tally.get(name, 0)}" for name in names + [DUMMY])
+    count = f"{len(facts.segments)} segments, {len(listed)} recorded"
+    if not facts.segments:
+        misses.append("the GDS holds no poly.res")
+    if misses:
+        return Line("segments", "FAIL", f"{count}: {shown(misses)}")
+    return Line("segments", "PASS", f"{count}, each {um(bank.size[0])} by {um(bank.size[1])} um on its own poly "
+                                    f"strip, at its recorded place and on the nets of its recorded string: "
+                                    f"{counts}{text}")
+
+
+def check_res_centroid(facts, data, bank):
+    named = set(bank.pattern) - {"d"}
+    if named != set(bank.letters):
+        return Line("centroid", "FAIL", f"pattern {bank.pattern!r} names the letters {', '.join(sorted(named))}, "
+                                        f"the record's resistors {', '.join(sorted(bank.letters))}")
+    letter_of = {name: letter for letter, name in bank.letters.items()}
+    wanted = bank.pattern.replace("d", "")
+    drawn = [segment for segment in facts.segments if segment.resistor in letter_of]
+    order = "".join(letter_of[segment.resistor] for segment in drawn)
+    if len(drawn) != len(wanted):
+        return Line("centroid", "FAIL", f"pattern {bank.pattern} gives {len(wanted)} resistor segments, the GDS "
+                                        f"has {len(drawn)} ({order or 'none'})")
+    misses = []
+    if order != wanted:
+        misses.append(f"the row is drawn {order} where its pattern gives {wanted}")
+
+    # expected places from the pattern and the row's first and last segment
+    first, last = drawn[0].centre[0], drawn[-1].centre[0]
+    pitch = (last - first) / (len(drawn) - 1) if len(drawn) > 1 else 0
+    y = mean([segment.centre for segment in drawn])[1]
+    found, errors, offsets = {}, {}, {}
+    for letter, name in sorted(bank.letters.items()):
+        slots = [index for index, found_letter in enumerate(wanted) if found_letter == letter]
+        offsets[name] = sum(slots) / len(slots) - (len(wanted) - 1) / 2
+        mine = [segment.centre for segment in drawn if segment.resistor == name]
+        if not mine:
+            misses.append(f"resistor {name} has no segment in the GDS")
+            continue
+        found[name] = mean(mine), mean([(first + index * pitch, y) for index in slots])
+        errors[name] = centroid_error(*found[name])
+    apart = [f"{name} {offset:+.2f}" for name, offset in offsets.items() if abs(offset) > 1e-9]
+    if apart:
+        misses.append(f"pattern {bank.pattern} puts {', '.join(apart)} pitch from the centre of the row, and no "
+                      "resistor may leave it")
+
+    # the record's centroids against the drawn ones
+    claims = {}
+    for name, (actual, _) in found.items():
+        if name not in bank.centroids:
+            misses.append(f"the record gives no centroid for {name}")
+            continue
+        claims[name] = centroid_error(actual, bank.centroids[name])
+        if claims[name] > GRID:
+            misses.append(f"the record puts {name} at {um_point(bank.centroids[name])} um, the GDS at "
+                          f"{um_point(actual)} um, {um(claims[name])} um off")
+
+    if not errors:
+        return Line("centroid", "FAIL", shown(misses))
+    name = worst(errors)
+    actual, expected = found[name]
+    text = f"worst {name} at {um_point(actual)} um against {um_point(expected)} um, {um(errors[name])} um off"
+    if not apart:
+        text += f"; pattern {bank.pattern} puts every resistor on the centre"
+    if claims:
+        furthest = worst(claims)
+        text += f"; the record's centroids within {um(claims[furthest])} um of the GDS, worst {furthest}"
+    if errors[name] > GRID:
+        misses.insert(0, text)
+    if misses:
+        return Line("centroid", "FAIL", shown(misses))
+    return Line("centroid", "PASS", text)
+
+
+def check_res_dummies(facts, data, bank, rings):
+    kinds = [segment.resistor == DUMMY for segment in facts.segments]
+    left = next((index for index, dummy in enumerate(kinds) if not dummy), len(kinds))
+    right = next((index for index, dummy in enumerate(kinds[::-1]) if not dummy), len(kinds))
+    misses = []
+    for end, count in (("left", left), ("right", right)):
+        if count < bank.dummies:
+            misses.append(f"the row ends on the {end} in {count} dummies, its parameters ask for {bank.dummies}")
+    dummies = {segment.box for segment in facts.segments if segment.resistor == DUMMY}
+    recorded = [tuple(pdk.to_dbu(v) for v in entry["box"]) for entry in data["segments"]
+                if entry["resistor"] == DUMMY]
+    for box in recorded:
+        if box not in dummies:
+            misses.append(f"recorded dummy {um_box(box)} is not a segment with both heads on one net")
+    nets = sorted({segment.heads["top"].net for segment in facts.segments if segment.resistor == DUMMY})
+    ring_nets = {loop.net for _, loop in rings if loop is not None}
+    if len(nets) > 1 or set(nets) - ring_nets:
+        misses.append(f"dummies on {', '.join(nets)}, not all on the net of the ring's tap "
+                      f"({', '.join(sorted(str(net) for net in ring_nets)) or 'no ring'})")
+    text = f"{len(dummies)} dummies on {', '.join(nets) or 'no net'}, {len(recorded)} recorded"
+    if misses:
+        return Line("dummies", "FAIL", f"{text}: {shown(misses)}")
+    return Line("dummies", "PASS", f"{text}, {left} at the left end of the row and {right} at the right, at least "
+                                   f"{bank.dummies} each")
+
+
+def check_straps(facts, data):
+    if not facts.segments:
+        return Line("straps", "FAIL", "the GDS holds no resistor segment")
+    claimed = pdk.to_dbu(data["strap_um"])
+    index = {tuple(pdk.to_dbu(v) for v in entry["box"]): entry["index"] for entry in data["segments"]}
+    entries = {(strap["segment"], strap["end"]): strap for strap in data["straps"]}
+    lengths, widths, misses = {}, {}, []
+    recorded, drawn = {}, {}  # the record's net names against the GDS nets, both ways
+    for segment in facts.segments:
+        if segment.strip is None:
+            misses.append(f"the {segment_name(segment)} has no poly strip of its own, so its straps can't be found")
+            continue
+        for end in ENDS:
+            head = segment.heads[end]
+            where = f"{end} head of the {segment_name(segment)}"
+            if not head.pieces:
+                misses.append(f"no met1 leaves the {where} past its poly end")
+                continue
+            lengths[segment.box, end] = head.length
+            if head.pieces > 1:
+                misses.append(f"met1 leaves the {where} in {head.pieces} pieces")
+            elif head.strap is None:
+                misses.append(f"met1 leaves the {where} as one piece that is not a rectangle")
+            else:
+                widths[segment.box, end] = head.width
+            entry = entries.get((index.get(segment.box), end))
+            wanted = {claimed} | ({pdk.to_dbu(entry["length_um"])} if entry else set())
+            for length in sorted(wanted):
+                if abs(head.length - length) > GRID:
+                    misses.append(f"the {where} has a strap of {um(head.length)} um, the record {um(length)} um")
+
+            # A segment missing from the record is a segments miss, so only a recorded one needs its strap listed.
+            if entry is None:
+                if segment.box in index:
+                    misses.append(f"the {where} has no strap in the record")
+            else:
+                if entry["vias"] != 1:
+                    misses.append(f"the record gives the strap of the {where} {entry['vias']} via1, not one")
+                if head.strap is not None and max(abs(a - b) for a, b in zip(dbu_box(entry["box"]), head.strap)) > GRID:
+                    misses.append(f"the strap of the {where} is drawn at {um_box(head.strap)}, the record puts it at "
+                                  f"{um_box(dbu_box(entry['box']))}")
+                if labelled(head.net) and entry["net"] != head.net:
+                    misses.append(f"the {where} is on {head.net}, the record says {entry['net']}")
+                recorded.setdefault(head.net, set()).add(entry["net"])
+                drawn.setdefault(entry["net"], set()).add(head.net)
+            if head.pieces == 1 and len(head.landings) != 1:
+                misses.append(f"the {where} has {len(head.landings)} via1 on its strap, not one")
+            for landing in head.landings:
+                if landing != head.net:
+                    misses.append(f"the via1 on the strap of the {where} lands on {landing or 'no met2'}, and the "
+                                  f"head is on {head.net or 'no net'}")
+    for net, names in sorted(recorded.items(), key=lambda item: str(item[0])):
+        if len(names) > 1:
+            misses.append(f"the heads on {net or 'no net'} are recorded on {', '.join(sorted(names))}")
+    for name, nets in sorted(drawn.items()):
+        if len(nets) > 1:
+            misses.append(f"the heads recorded on {name} lie on {', '.join(sorted(str(net) for net in nets))}")
+    if not lengths:
+        return Line("straps", "FAIL", shown(misses))
+    found, difference = spread(lengths, ("longest", "shortest"), where=head_place)
+    text = f"{found}, the record {um(claimed)} um"
+    apart = []
+    if difference > GRID:
+        apart.append(f"straps differ in length by {um(difference)} um: {text}")
+    if widths:
+        across, difference = spread(widths, ("widest", "narrowest"), where=head_place)
+        if difference > GRID:
+            apart.append(f"straps differ in width by {um(difference)} um: {across}")
+        text += f"; {across}"
+    misses = apart + misses
+    if misses:
+        return Line("straps", "FAIL", shown(misses))
+    return Line("straps", "PASS", f"{text}; each one rectangle straight out of its head with one via1 on met2 of "
+                                  "the head's net")
+
 
 def centre_of(box):
     return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
@@ -1129,6 +1630,8 @@ def ring_misses(ring, loop, facts, params):
         misses.append(f"{name} names no group, but the cell holds {len(facts.channels)} channels")
     if not ring["group"] and facts.plates:
         misses.append(f"{name} names no group, but the cell holds {len(facts.plates)} MIM units")
+    if not ring["group"] and facts.segments:
+        misses.append(f"{name} names no group, but the cell holds {len(facts.segments)} resistor segments")
     if ring["group"]:
         for channel in facts.channels:
             if not inside(channel.box, loop.hole):
@@ -1136,11 +1639,14 @@ def ring_misses(ring, loop, facts, params):
         for plate in facts.plates:
             if not inside(plate.box, loop.hole):
                 misses.append(f"{name} does not surround the MIM unit {um_box(plate.box)}")
+        for segment in facts.segments:
+            if not inside(segment.strip or segment.box, loop.hole):
+                misses.append(f"{name} does not surround the resistor segment {um_box(segment.strip or segment.box)}")
     return misses
 
 
 def check_ring(facts, data, rings, extra):
-    needed = bool(facts.channels) or bool(facts.plates) or data["primitive"] == "guard_ring"
+    needed = bool(facts.channels) or bool(facts.plates) or bool(facts.segments) or data["primitive"] == "guard_ring"
     if not data["rings"] and not needed and not facts.loops and not facts.open_taps:
         return Line("ring", "N/A", "the cell has no guard ring")
     misses = [f"tap {um_box(box)} is open, not a closed loop" for box in facts.open_taps]
@@ -1194,6 +1700,8 @@ def check_cell(gds, record_path, cell):
         layout, top = read_layout(gds, cell)
         if is_array(data):
             array = array_claims(data)
+        elif is_resistors(data):
+            bank = res_claims(data)
         else:
             patterns = pattern_rows(data["pattern"])
             unit_size(data)
@@ -1203,6 +1711,8 @@ def check_cell(gds, record_path, cell):
         return [Line("input", "FAIL", str(error))]
     if is_array(data):
         return check_array(facts, data, array)
+    if is_resistors(data):
+        return check_resistors(facts, data, bank)
     ports = set(data["pins"])
     inner = {net for nets in groups.values() for net in nets} - ports
     classify(facts.channels, groups, inner)
@@ -1228,6 +1738,18 @@ def check_array(facts, data, array):
             check_array_centroid(facts, data, array),
             check_array_dummies(facts, data), check_routes(facts, data), check_ring(facts, data, rings, extra),
             check_spacing(facts, rings)]
+
+
+def check_resistors(facts, data, bank):
+    classify(facts.channels, {})
+    rings, extra = pair_rings(facts, data)
+    ring_nets = {loop.net for _, loop in rings if loop is not None}
+    strings = name_segments(facts.segments, [resistor["name"] for resistor in data["resistors"]], ring_nets)
+
+    # A label on two unconnected pieces is a segments miss here, so the channels line stays about channels.
+    return [check_channels(replace(facts, split=None), data), check_segments(facts, data, bank, rings, strings),
+            check_res_centroid(facts, data, bank), check_res_dummies(facts, data, bank, rings),
+            check_straps(facts, data), check_ring(facts, data, rings, extra), check_spacing(facts, rings)]
 
 
 def run(cells, build="build"):

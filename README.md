@@ -22,6 +22,7 @@ Each primitive writes three files for one cell, all built from its parameters:
 | Cascode current mirror, a cascode tier beside each mirror row in the same pattern | `mirror_cascode_nfet_w2_l1_r1to4` | DR DO GC S VSS (pfet: VDD) |
 | Single transistor, drain and source contacts alternating, gate bar on top, in its guard ring | `mos_nfet_w1_l0p15_f3` | D G S VSS (pfet: VDD) |
 | MIM capacitor array, `cap_mim_m3_1` units in common centroid inside a ring of dummy units, in a substrate ring | `mim_array_w6_l6_BASEx20_B0x1_B1x2_B2x4_B3x8` | one top plate per capacitor in the listed order, BOT, VSS |
+| Resistor segment array, `res_xhigh_po` segments interleaved in one row with dummies at both ends, in a substrate ring | `res_array_w1p41_l16p89_R2x2_R3x2_R5x4` | `NAME_A NAME_B` per resistor in the listed order, VSS |
 | Substrate guard ring (p+ tap to VSS) or n-well guard ring (n+ tap to VDD) | `guard_ring_sub_w5_h3`, `guard_ring_nwell_w5_h3` | VSS or VDD |
 
 In a pair name, `w` is the width of one finger and `l` its length in um (`0p42` is 0.42 um), and `f` is the
@@ -124,6 +125,42 @@ the values and the largest error at tt, ss and ff, and the sigma of one ratio ov
 corner. The figures, the usual routing beside ours and the comparison with the kit's model are in
 `doc/mim_array.md` and `doc/mim_matching.md`.
 
+### Resistor arrays
+
+A resistor array name gives the segment's kit width W and its length L in um, then each resistor as `NAMExS`,
+S segments in series, or `NAMExSxP` for P such strings in parallel, and the optional `_dN` (dummies per row end)
+and `_pX` (ring contact pitch). The filter's R2, R3 and R5 of 50, 50 and 100 kohm are
+`res_array_w1p41_l16p89_R2x2_R3x2_R5x4`, each 50 kohm unit two segments in series.
+
+    python -m drystac build res_array_w0p69_l3p17_RAx1_RBx4
+    python -m drystac build --primitive res_array --w 0.69 --l 3.17 --resistors RA:1,RB:2x2
+
+Every segment is one `sky130_fd_pr__res_xhigh_po_W` of the kit's widths (0.35, 0.69, 1.41, 2.85 or 5.73 um),
+with L the length of its poly.res marker, which is what Magic extracts. L starts at 0.51 um, because Magic takes
+the body as the marker less 0.08 um at each end and holds that to 0.35 um (poly.1a). A head at each end is the
+kit's own: poly 2.08 um past the marker and licon slots of 0.19 by 2.0 um. The segments stand in one row as a
+palindrome of resistors, spread from the centre outwards, so every resistor's centroid is the row's centre, with
+dummy segments at both ends. As in the other arrays, more than one odd segment count is doubled and recorded,
+here by doubling every series count, which doubles every value and keeps the ratios. Each string runs through its
+resistor's segments left to right, from A at the first segment's top head, turning at alternate ends. The netlist
+has one kit resistor per segment, A side first, with no `m` or `mult`.
+
+| Port | Contents |
+|---|---|
+| `NAME_A`, `NAME_B` | the two ends of each resistor, on met1 risers at the left (A) and right (B) |
+| VSS | the substrate ring, the body terminal of every segment and both ends of every dummy |
+
+Every head, dummies included, leaves through the same met1 strap straight out across the channel above or
+below the row and lands with one via1 on its own met2 track: the junction to the next segment of its string, a
+terminal track to the riser, or for a dummy the VSS track, which runs onto the ring. The record lists each
+segment with its resistor, place, string and the head nearer A, and each strap and track.
+
+The kit's resistor has a third terminal, the substrate under it, which carries the model's poly-to-substrate
+capacitance and its substrate voltage coefficient. That terminal is VSS: the array sits in a substrate guard
+ring on VSS and every segment's body is VSS in the netlist. The plan's 0.54 um ring rule is written for
+diffusion and the array has none, but the ring is drawn because it is what ties the substrate under the
+segments to a port, in the layout and in its extracted netlist alike.
+
 ## Layout rule check
 
 DRC and LVS can't see a pair off its centroid, a missing dummy or a ring butted to the pair, so every built
@@ -154,10 +191,19 @@ differently.
 | dummies | every slot of the outer rows and columns holds a dummy, every recorded dummy is drawn, and all dummies share one net |
 | routes | every unit's met4 stub is one rectangle that reaches the record's route length past its plate, and all stubs leave the same edge of their plates at the same offset with the same length, width and area, each within one grid step, and with the recorded number of via3 |
 
-How each fact is taken from the GDS is described in `doc/layout_rules.md`. Six planted faults in
+A resistor array is judged on channels, segments, centroid, dummies, straps, ring and spacing.
+
+| Statement | Holds for a resistor array when |
+|---|---|
+| segments | every poly.res marker is a segment of the cell's W and L on a poly strip of the same length as every other, at a recorded place, with its heads on the nets that its resistor's string gives (a dummy has both on the ring's net), every recorded segment is drawn, each string runs from `NAME_A` to `NAME_B` through junctions of exactly two heads, and each resistor has the segments that its record and parameters give |
+| centroid | each resistor's centroid lies within one grid step of where the pattern puts it and of the record's, and the pattern puts every resistor on the centre |
+| dummies | the row ends in the cell's number of dummies on both sides, every recorded dummy is drawn, and all dummies are on the ring's net |
+| straps | every head's met1 strap is one rectangle of the record's length, all of one width and length within one grid step, each with one via1 onto met2 of its head's net |
+
+How each fact is taken from the GDS is described in `doc/layout_rules.md`. Seven planted faults in
 `tests/faults/` (a dummy deleted, a pair off its centroid, a ring opened, a ring butted to its pair, a mirror
-unit swapped, a MIM dummy unit deleted) are listed in `signoff/drystac.toml` and must each be caught by this
-check in every `signoff run`.
+unit swapped, a MIM dummy unit deleted, two resistor segments swapped) are listed in `signoff/drystac.toml` and
+must each be caught by this check in every `signoff run`.
 
 ## Getting started
 
@@ -180,7 +226,8 @@ The review table, with each finding, its severity, its fix and the test or run t
 `doc/design_review.rst`. The layout rule check is described in `doc/layout_rules.md`, the mirrors in
 `doc/mirrors.md`, and their measured ratio mismatch beside Pelgrom's estimate in `doc/mirror_matching.md`.
 The MIM arrays and their measured ratio error are described in `doc/mim_array.md`, and their unit capacitance
-and mismatch beside the kit's model in `doc/mim_matching.md`.
+and mismatch beside the kit's model in `doc/mim_matching.md`. The resistor arrays' values, corner spread and
+mismatch beside the kit's model are in `doc/res_matching.md`.
 The CI budget and the measured CI times are in `doc/budget.md`.
 
 ## Sign-off

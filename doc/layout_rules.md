@@ -158,6 +158,82 @@ while the record keeps it. `tests/test_mim_check.py` applies it to a copy of `dr
 `mim_array_w6_l6_BASEx20_B0x1_B1x2_B2x4_B3x8` and expects `routes FAIL` with every other statement of the cell
 passing (spacing N/A).
 
+## Resistor arrays
+
+A resistor array is judged on the statements channels, segments, centroid, dummies, straps, ring and spacing, in
+that order. Its record gives the pattern as one row with `d` for a dummy and one upper-case letter per resistor,
+the resistors with their letters and their series and parallel counts, one entry per segment in `segments`, one
+entry per head in `straps`, the common strap length `strap_um` and each resistor's centroid. A record whose
+fields of these are missing or of the wrong type fails as input, and so do a centroid or segment centre that is
+not two finite numbers, a pattern that is not one row of `d` and capital letters, two resistors with one letter,
+and parameters without a W, an L, a resistor list or a whole number of dummies.
+
+The facts are taken from the GDS as follows.
+
+- poly.res (66/13) and urpm (79/20) are layers Drystac draws, so they pass the layer check. Poly under poly.res
+  is a resistor body, and only the poly outside every marker joins the extraction, through licon1 to li1. The
+  labels on met1 name the terminals `NAME_A` and `NAME_B`. A junction carries no label.
+- A segment is a merged poly.res shape. Its strip is the one poly shape under it, and its heads are the strip's
+  poly beyond each end of the marker. A head's net is probed in that poly, halfway between the marker and the
+  poly end.
+- A segment with both heads on one net is a dummy. The other segments are put on strings by a walk that starts
+  at each head on `NAME_A`, crosses the segment to its other head and goes on through a junction to the next
+  segment, until it reaches a head on `NAME_B`. A junction is a net that no terminal and no ring carries and
+  that exactly two heads share, one on each of two segments. The strings of a resistor are numbered from the
+  left by their first segment, and the head by which the walk enters a segment is its A end.
+- A head's strap is the met1 that touches the poly end from outside once all poly has been cut away from met1.
+  Its length is how far it reaches past the poly end and its width is taken across the strip. Its vias are the
+  via1 that overlap it, and the net of the met2 under each via is probed at the via's centre.
+
+Every poly.res must be a rectangle of exactly the W (across the strip) and L (along it) of the cell's
+parameters. It must lie wholly on one poly strip, which must be a rectangle of the marker's own width, and it
+must sit at a box of `segments` whose index is the segment's place in the drawn row, whose centre lies within
+one grid step (5 nm) of the marker's, and whose resistor is the one the walk found. The place on the string and
+the A end must be the entry's too, and the drawn strings must group the segments as the record's `string`
+numbers do. A dummy must be on the ring's net, and its entry must give no A end. A walk that meets any other net (a terminal of another resistor,
+a junction on three heads, a floating head) fails, and so does a segment that is neither a dummy nor on a
+string. Each resistor must have as many segments as the record's `segments` and as its parameters give, series
+times parallel, twice that where the record says `doubled`, which must hold exactly when more than one of these
+products is odd. They must be drawn as `parallel` strings of `series` segments each. All segments must stand in
+one row, and every poly strip and every head must have the same length within one grid step, because the head
+adds to each segment's resistance.
+
+The centroid is judged as for the pairs. The pattern without its dummies is laid over the drawn resistor
+segments from left to right, and slot i of N is expected at x_first + i (x_last - x_first) / (N - 1), where
+x_first and x_last are the centres of the first and the last resistor segment, at the row's mean height. The
+row must be drawn in the pattern's order, each resistor's mean segment centre must lie within one grid step of
+the mean of its slots in x and in y, and the pattern must put every resistor on the centre of the slots. No
+pattern may part the resistors, ABAB-like rows included. The record's centroids must lie within one grid step
+of the drawn ones. The line names the worst resistor.
+
+The row must begin and end in at least the dummies per end that the parameters give, every recorded dummy must
+be drawn as a segment with both heads on one net, and all dummies must be on the net of the ring's tap.
+
+Every head must have a strap that is one rectangle with exactly one via1 on it, landing on met2 of the head's
+own net. Each strap's length must lie within one grid step of the record's `strap_um` and of its own entry's
+`length_um`, and every edge of the strap within one grid step of the entry's box. The entry's net must be the
+head's label where the head has one. A junction has none, so the record must give one name to exactly the heads
+that share a drawn net. The straps are held to each other as follows.
+
+| Quantity | Largest minus smallest, at most |
+|---|---|
+| length | one grid step |
+| width | one grid step |
+
+A strap in two pieces, a strap that is not a rectangle and a head whose strap is cut off at the poly end fail.
+The PASS line names the longest, shortest, widest and narrowest strap.
+
+The channels statement is the one for the pairs, so an array must hold no channel and its record must list
+none. The ring statement treats segments as it treats channels, so a ring that names a group must surround
+every poly strip, and a cell with segments needs a ring. An array has no diffusion, so its spacing line is N/A.
+
+The planted fault `tests/faults/res_segments_swapped.patch` draws every array with its centre segment swapped
+with the nearest segment of another resistor on its left. The record's pattern stays the one the placement
+meant, while its segment entries and centroids follow the drawing. `tests/test_res_check.py` applies it to a
+copy of `drystac/`, builds `res_array_w0p69_l3p2_RAx1_RBx4` there (drawn BABBB for the pattern's BBABB between
+the dummies) and expects `centroid FAIL` with segments passing. The fault is not among the faults of
+`signoff/drystac.toml`.
+
 ## Not covered
 
 The check reads implants and wells only under the ring's tap. It refuses rings that are not rectangles
@@ -174,6 +250,14 @@ and the number of via3 under each plate, are not compared between units. The stu
 not to a drawn width, so every stub drawn 1 um wide still passes. Metal that runs near a stub without touching
 it is not seen, so a trunk or a foreign wire that couples to some stubs more than to others passes. The
 record's `rows`, `trunks`, pins and grid pitches are not compared with the GDS.
+
+A resistor head is judged by its poly, its net and its strap. Its licon slots, mcons, li1 and met1 pad are not
+counted or measured, so a head that keeps one of its two licon slots passes with a higher head resistance. The
+npc, psdm and urpm covers are not read, so a dummy left outside the urpm passes. The strap's place across its
+head is compared with the record and not between heads. The met2 tracks and met1 risers are not measured, so a
+via is held to its track's net and not to the track, and the record's `rows`, `tracks` and pins are not
+compared with the GDS. The slot grid of the centroid comes from the end resistor segments, so the centroid rule
+does not see a row drawn at an even but wrong pitch.
 
 ## Tests
 
@@ -204,6 +288,27 @@ track, an extra capm, a capm 5 nm short, two capacitors shorted, a second via3 o
 its doubling and an off-centre pattern drawn as written. A missing or garbled GDS or record, wrongly typed MIM
 fields and a NaN or infinite number in them fail as input. A plate with half of its via3 removed still passes
 every statement, and stays in the file as an expected failure (xfail) until the plate vias are counted.
+
+`tests/test_res_check.py` builds six resistor arrays once per session, among them two with parallel strings,
+one drawn doubled and one with two dummies per end, and damages copies. Each limit is tried one grid step
+inside and one step past it:
+
+- a segment moved along the row with its heads, straps and vias by 5 nm passes the centroid and by 10 nm fails,
+- a strap lengthened or widened by 5 nm passes and by 10 nm fails,
+- a recorded centroid 5 nm off passes and 10 nm off fails, in x and in y.
+
+The worst resistor, the worst recorded centroid, the longest and shortest strap and the widest and narrowest
+strap are each found in either order. Two segments of different resistors swapped in the GDS and in the record
+alike (dBAABd redrawn as dABABd by moving four via1 to other tracks) fail the centroid on the pattern's offset
+alone, because the drawn centroids then sit where the new pattern puts them. Hand-made rows show that patterns
+on the centre pass and that off-centre patterns and a row drawn unlike its pattern fail. A deleted dummy at
+either end, a dummy cut from its track, a poly.res 5 nm short, an unrecorded extra segment, a head cut from its
+strap, a pad without its mcons, a bent strap, a second via1 on a strap, a junction shorted to another resistor's
+terminal, a poly strip 10 nm longer than the rest, a wrong A end in the record, an A end given to a dummy,
+a strap recorded 10 nm off its place or on another net, a record that denies its doubling and a record that
+asks for two dummies per end all fail. A missing or garbled GDS or record, an unknown
+layer and wrongly typed resistor fields fail as input. A head with one of its two licon slots removed still
+passes every statement, and stays in the file as an expected failure (xfail) until the slots are counted.
 
 ## Planted faults
 
