@@ -23,7 +23,9 @@ AGREEMENT = 0.03  # simulated segment against hand
 MC_AGREEMENT = 0.10  # Monte Carlo sigma against Pelgrom
 MC_SEEDS = 20
 MC_COPIES = 50  # 1000 samples, so the sigma is known to 2.2 %
-VALUE_SPREAD = 0.01  # a signed-off value against its segments at the same corner
+# A signed-off value against its segments at the same corner. Sign-off extracts the arrays with wire resistance,
+# which adds 1.8 % to the 3.5 kohm segments of the smallest array and 0.1 % to the filter's.
+VALUE_SPREAD = 0.03
 SIGNED_OFF_SAMPLES = 40
 
 
@@ -379,6 +381,7 @@ def test_signed_off_values(bench, netlists):
         series, parallel = counts[name]
         expected = {corner: model.resistance_ohm(w, l) * series / parallel / 1000 for corner, model in models.items()}
         assert figure["value"] == pytest.approx(expected["tt"], rel=VALUE_SPREAD), name
+        assert figure["value"] > expected["tt"], f"{name}: wiring can only add to its segments"
         assert figure.get("count") == 3, f"{name}: the report gives no range over three corners"
         assert figure["low"] == pytest.approx(expected["ff"], rel=VALUE_SPREAD), f"{name} at ff"
         assert figure["high"] == pytest.approx(expected["ss"], rel=VALUE_SPREAD), f"{name} at ss"

@@ -60,7 +60,7 @@ Each value is the file's nominal term plus `corner_factor` (1) times its corner 
 at zero. Note that `sw_polycd` is in metres, as the fet models use it, while the resistor adds it to a width in
 um, so at ss and ff it moves weff by 1.1e-8 um and the segment by less than 1e-8.
 
-Sign-off's own decks show which files it loads. The `run.sp` of `signoff sim build/h4/h4res.toml res_filter
+Sign-off's own decks show which files it loads. The `run.sp` of `signoff sim signoff/drystac.toml res_filter
 --schematic --samples 0` at ss includes `parameters_fet_ss.spice`, `parameters_res_high.spice` and
 `parameters_cap_high.spice`, and the tt and ff decks include the `_tt`, `_nom` and `_ff`, `_low` files in the
 same places. Its sampled runs set `MC_MM_SWITCH=1` with the same files. No section of the kit's
@@ -95,11 +95,10 @@ sign-off couples the resistor and capacitor corners, so with the 6 um MIM unit o
 ## Segment resistance against ngspice
 
 We simulated the segments twice on the kit's combined models at 27 °C, sign-off's temperature. The single-segment
-deck is `python3 -m drystac.characterise.res segments --folder build/h4/segments`, one kit subcircuit of each
+deck is `python3 -m drystac.characterise.res segments --folder FOLDER`, one kit subcircuit of each
 size with 50 mV across it from its own source, in one ngspice process per corner (0.28 core-seconds each). The
-bench figures are `signoff sim build/h4/h4res.toml BENCH --schematic --samples 0` on schematic netlists that the
-generator of commit 0900a12 wrote for these cell names, divided by the segments in series. `build/h4/h4res.toml` is a scratch
-configuration that lists the three cells and benches and includes `signoff/drystac.limits.toml`.
+bench figures are `signoff sim signoff/drystac.toml BENCH --corner CORNER --schematic --samples 0` on the
+schematic netlists, divided by the segments in series.
 
 | Segment | Corner | Hand | Single-segment deck | Bench on the schematic |
 |---|---|---|---|---|
@@ -152,7 +151,7 @@ The kit draws one AGAUSS for the body and one for each head of every instance, s
     s_head = mismatch_factor x sw_mm_..._res_generic_po_head / sqrt(W mult)
 
 with mult = 1. That the two heads of one instance are drawn apart we checked with 2000 seeds of one 0.35 um
-segment (scratch deck in `build/h4/try/heads/run.sp`): the two head values had a correlation of -0.019 and a
+segment (a scratch deck, not kept): the two head values had a correlation of -0.019 and a
 sigma of 10.68 % against 10.65 % by hand. Resistor k of s_k segments in series and p_k strings in parallel moves
 by sigma_segment / sqrt(s_k p_k), so its per-segment error against resistor 1 has
 sigma = sigma_segment x sqrt(1 / (s_1 p_1) + 1 / (s_k p_k)).
@@ -166,7 +165,7 @@ sigma = sigma_segment x sqrt(1 / (s_1 p_1) + 1 / (s_k p_k)).
 The heads lower the segment's sigma slightly, because they add value with a smaller share of the variance.
 
 The Monte Carlo is `res.ratio_monte_carlo` with 20 seeds and 50 copies, one process per cell and corner
-(`python3 -m drystac.characterise.res monte-carlo --netlists build/h4/spice --folder build/h4/mc`, on the
+(`python3 -m drystac.characterise.res monte-carlo --netlists build/spice --folder build/res_mc`, on the
 generator's netlists). The deck holds 50 independent copies of the schematic array with the two resistors of
 the ratio driven at 50 mV. A `while` loop sets seeds 1 to 20 with `setseed`, redraws every segment with `reset`
 and runs one operating point, which gives 1000 samples and a sigma known to about 2.2 %. A `.option seed` line
@@ -185,9 +184,9 @@ one. At 10 % a segment the ratio of two resistors is no longer linear in the dra
 `res_small` (Monte Carlo over this 0.996). `test_ratio_monte_carlo_agrees` runs the 1000-sample `res_quad` case at
 tt in about 6 core-seconds and holds it to 10 % of the estimate.
 
-Sign-off's own sampling runs one ngspice process per sample. `signoff sim build/h4/h4res.toml BENCH --schematic
---samples 40`, with a sigma row on `res_filter.error_r5_pct`, `res_quad.ratio_error_pct` and
-`res_small.ratio_error_pct`, took 34 to 35 core-seconds a bench for three corners and gave the figures below.
+Sign-off's own sampling runs one ngspice process per sample. `signoff sim signoff/drystac.toml BENCH --schematic`
+on the sigma rows (`res_filter.error_r5_pct`, `res_quad.ratio_error_pct` and `res_small.ratio_error_pct`, 40
+samples) took 29 to 31 core-seconds a bench for three corners and gave the figures below.
 
 | Bench | 40-sample sigma at tt | Range over tt, ss, ff | Over Pelgrom |
 |---|---|---|---|
@@ -208,34 +207,41 @@ figure of each sigma row from `signoff/drystac.toml`.
 
 | Test | Holds |
 |---|---|
-| `test_signed_off_values` | every resistor row at tt lies within 1 % of its segments in series and parallel by hand at tt, and the row's lowest and highest value over the corners within 1 % of the hand figure at ff and at ss |
+| `test_signed_off_values` | every resistor row at tt lies above its segments in series and parallel by hand at tt and within 3 % of them, and the row's lowest and highest value over the corners within 3 % of the hand figure at ff and at ss; the margin is the wiring, which sign-off extracts with its resistance |
 | `test_signed_off_error` | the nominal error row equals, within 1e-3 %, the largest error computed from the resistor rows at tt |
 | `test_signed_off_sigma` | the 40-sample sigma at tt lies between 0.716 and 1.296 times the estimate, and its values over the corners lie within that band of the lowest and highest corner estimate |
 
-The table below is to be filled from `make test`, once sign-off runs with these rows on the extracted arrays.
+The figures below are sign-off's on the extracted arrays, from `make test` at commit b2dd100 on 2026-12-25
+(`signoff run signoff/drystac.toml`, read from `build/signoff/drystac/spec/values.csv`). Sign-off extracts the
+three arrays with wire resistance (`parasitics = "rc"`), so each value holds its straps, tracks, risers and head
+metal besides its segments.
 
 | Row | tt | ss | ff | Estimate, tt |
 |---|---|---|---|---|
-| `res_filter_r2` | | | | 49.994 kohm |
-| `res_filter_r3` | | | | 49.994 kohm |
-| `res_filter_r5` | | | | 99.988 kohm |
-| `res_filter_error` | | | | |
-| `res_filter_sigma`, 40 samples | | | | 0.8191 % (R5 against R2) |
-| `res_quad_ra` | | | | 9.997 kohm |
-| `res_quad_rb` | | | | 39.990 kohm |
-| `res_quad_error` | | | | |
-| `res_quad_sigma`, 40 samples | | | | 3.4448 % |
-| `res_small_ra` | | | | 7.098 kohm |
-| `res_small_rb` | | | | 7.098 kohm |
-| `res_small_error` | | | | |
-| `res_small_sigma`, 40 samples | | | | 10.3006 % |
+| `res_filter_r2` | 50.045 kohm | 57.537 kohm | 42.553 kohm | 49.994 kohm |
+| `res_filter_r3` | 50.045 kohm | 57.537 kohm | 42.553 kohm | 49.994 kohm |
+| `res_filter_r5` | 100.083 kohm | 115.067 kohm | 85.099 kohm | 99.988 kohm |
+| `res_filter_error` | -0.0074 % | -0.0065 % | -0.0087 % |  |
+| `res_filter_sigma`, 40 samples | 0.8860 % | 0.8863 % | 0.8857 % | 0.8191 % (R5 against R2) |
+| `res_quad_ra` | 10.052 kohm | 11.547 kohm | 8.557 kohm | 9.997 kohm |
+| `res_quad_rb` | 40.159 kohm | 46.139 kohm | 34.180 kohm | 39.990 kohm |
+| `res_quad_error` | -0.1236 % | -0.1076 % | -0.1452 % |  |
+| `res_quad_sigma`, 40 samples | 3.1598 % | 3.1638 % | 3.1545 % | 3.4448 % |
+| `res_small_ra` | 7.223 kohm | 8.276 kohm | 6.170 kohm | 7.098 kohm |
+| `res_small_rb` | 7.223 kohm | 8.276 kohm | 6.170 kohm | 7.098 kohm |
+| `res_small_error` | -1.4e-06 % | -1.2e-06 % | -1.6e-06 % |  |
+| `res_small_sigma`, 40 samples | 8.6966 % | 8.7280 % | 8.6544 % | 10.3006 % |
+
+The wiring adds 51 ohm to R2 and R3 (0.10 %), 95 ohm to R5, 55 ohm to RA and 170 ohm to RB of the 1:4 array,
+and 125 ohm to each 7.1 kohm resistor of the smallest array. A terminal's riser and track is shared by the whole
+resistor while the junctions scale with its segments, so the 1:4 array reads -0.124 % at tt where its schematic
+reads +0.0003 %, and the filter -0.0074 %. Both are far below one sigma of mismatch. All three sigmas lie inside
+the 40-sample band of their estimates.
 
 ## Not done
 
 - The Monte Carlo and the estimate cover the mismatch terms of the kit's model only. Process spread
   (`MC_PR_SWITCH`) is not run.
-- Every figure here is on schematic netlists. The extracted arrays may add wiring resistance in series with each
-  resistor, which the value rows will show.
 - Every corner uses the same seeds, both here and in sign-off, so the three sigmas of a row are not independent.
 - The body's temperature coefficient is not applied by ngspice, so no run here shows the resistors' drift with
   temperature.
