@@ -10,13 +10,15 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Pair cells (3 sizes of ABBA, ABAB and centroid pairs, nfet and pfet) | 18 | KLayout DRC, Magic DRC, LVS and extraction each |
 | Mirror cells (3 sizes of simple and cascode mirrors, nfet and pfet) | 12 | the same |
 | MIM arrays (a 1:2 pair, a bank of 20, 1, 2, 4 and 8, and the smallest) | 3 | the same |
+| Resistor arrays (the filter's R2, R3 and R5, a 1:4 pair, and the smallest) | 3 | the same, extracted with wire resistance |
 | Single MOS cells | 3 | the same |
 | Guard ring cells | 3 | KLayout DRC, Magic DRC and extraction (LVS refuses a cell with no device) |
-| Benches times corners | 15 | the two mirror and three MIM benches at tt, ss and ff |
-| Mismatch samples | 600 | the two mirror and three MIM benches, 40 samples at each of tt, ss and ff |
+| Benches times corners | 24 | the two mirror, three MIM and three resistor benches at tt, ss and ff |
+| Mismatch samples | 960 | the same eight benches, 40 samples at each of tt, ss and ff |
 | Pelgrom tests | 207 | six operating points and a 200-sample Monte Carlo of two nfets in pytest |
 | MIM tests | 2504 | three one-unit decks and a 2500-sample Monte Carlo of the 1:2 pair in one ngspice process |
-| Planted fault copies | 6 | one cell rebuilt and held to the layout rule check each |
+| Resistor tests | 1009 | nine one-segment decks and a 1000-sample Monte Carlo of the 1:4 pair in one ngspice process |
+| Planted fault copies | 7 | one cell rebuilt and held to the layout rule check each |
 
 ## Measured
 
@@ -27,3 +29,4 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Layout rule check and its four faults | the same | 15 s | 24 s |
 | Mirrors, their fault and benches | the same | 64 s | 95 s |
 | MIM arrays, their fault, benches and check | the same | 172 s | 267 s |
+| Resistor arrays, their fault, benches and check | the same | 208 s | 334 s |
