@@ -9,7 +9,7 @@ from drystac.checks import layout_rules
 from drystac.devices import ParameterError
 from drystac.layout import DrawError
 from drystac.primitives import (diffpair_centroid, diffpair_interdigitated, guard_ring, mim_array, mirror_cascode,
-                                mirror_simple, mos, parse_number, res_array)
+                                mirror_simple, mos, parse_number, res_array, shielded_route)
 from drystac.record import RecordError
 
 NAME_PATTERNS = (
@@ -35,6 +35,9 @@ NAME_PATTERNS = (
     (res_array, re.compile(
         r"res_array_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)(?P<resistors>(?:_[A-Z][A-Z0-9]*x\d+(?:x\d+)?)+)"
         r"(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
+    (shielded_route, re.compile(
+        r"shielded_route_(?P<layer>met\d)_w(?P<w>[0-9p]+)_s(?P<s>[0-9p]+)(?:_h(?P<shield>[0-9p]+))?"
+        r"(?:_v(?P<pitch>[0-9p]+))?(?P<path>(?:_[nsew][0-9p]+)+)")),
 )
 CAPACITOR = re.compile(r"_([A-Z][A-Z0-9]*)x(\d+)")
 RESISTOR = re.compile(r"_([A-Z][A-Z0-9]*)x(\d+)(?:x(\d+))?")
@@ -54,7 +57,7 @@ def from_name(name, kit=pdk.KIT):
         fields = {key: value for key, value in match.groupdict().items() if value is not None}
         kwargs = {"kit": kit}
         for key, value in fields.items():
-            if key in ("w", "l", "h", "pitch"):
+            if key in ("w", "l", "h", "pitch", "s", "shield"):
                 kwargs[key] = size(value)
             elif key in ("fingers", "dummies", "rows"):
                 kwargs[key] = int(value)
@@ -64,6 +67,8 @@ def from_name(name, kit=pdk.KIT):
                 kwargs[key] = value.upper()
             elif key == "capacitors":
                 kwargs[key] = [(cap, int(units)) for cap, units in CAPACITOR.findall(value)]
+            elif key == "path":
+                kwargs["points"] = shielded_route.points_of(value)
             elif key == "resistors":
                 kwargs[key] = [(res, int(series), int(parallel)) if parallel else (res, int(series))
                                for res, series, parallel in RESISTOR.findall(value)]
@@ -74,7 +79,8 @@ def from_name(name, kit=pdk.KIT):
             raise ParameterError(f"'{name}' is not a canonical cell name; its parameters name it '{cell.name}'")
         return cell
     raise ParameterError(f"'{name}' names no primitive: a cell name begins with diffpair_interdigitated_, "
-                         "diffpair_centroid_, mirror_simple_, mirror_cascode_, mim_array_, res_array_, guard_ring_ or mos_")
+                         "diffpair_centroid_, mirror_simple_, mirror_cascode_, mim_array_, res_array_, shielded_route_, "
+                         "guard_ring_ or mos_")
 
 
 def from_arguments(args):
