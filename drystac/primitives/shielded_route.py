@@ -59,10 +59,11 @@ def neighbours(layer):
 
 
 def shield_minimum(layer):
-    """The narrowest shield wire that encloses the via of each plane on its own layer."""
+    """The narrowest shield wire that encloses each via on its own layer and on the plane, whose edge it shares."""
     below, _ = neighbours(layer)
     down, up = CUTS[below], CUTS[layer]
-    return max(METALS[layer].width, down.size + 2 * down.above, up.size + 2 * up.below)
+    return max(METALS[layer].width, down.size + 2 * max(down.below, down.above),
+               up.size + 2 * max(up.below, up.above))
 
 
 def pitch_minimum(layer):
@@ -70,14 +71,22 @@ def pitch_minimum(layer):
     return max(CUTS[below].size + CUTS[below].space, CUTS[layer].size + CUTS[layer].space)
 
 
-# PARAMETERS
-def check(layer, w, s, points, shield, pitch, kit):
-    pdk.check_kit(kit)
+def pitch_default(layer):
+    return max(1.0, pitch_minimum(layer))
+
+
+def check_layer(layer):
     if layer not in LAYERS:
         why = "no metal layer below it" if layer == "met1" else "no metal layer above it" if layer == "met5" else \
             "not a metal layer of the kit"
         raise ParameterError(f"signal layer {layer!r} has {why} for the shield planes: choose one of "
                              f"{', '.join(LAYERS)}")
+
+
+# PARAMETERS
+def check(layer, w, s, points, shield, pitch, kit):
+    pdk.check_kit(kit)
+    check_layer(layer)
     metal = METALS[layer]
     check_um("signal width", w, metal.width, f"the kit's minimum {layer} width of {metal.width} um")
     if pdk.to_dbu(w) % (2 * pdk.to_dbu(pdk.GRID_UM)):
@@ -136,12 +145,13 @@ def points_of(text):
 
 
 def cell_name(layer, w, s, points, shield=None, pitch=None):
+    check_layer(layer)
     shield = shield_minimum(layer) if shield is None else shield
-    pitch = 1.0 if pitch is None else pitch
+    pitch = pitch_default(layer) if pitch is None else pitch
     name = f"{PRIMITIVE}_{layer}_w{number(w)}_s{number(s)}"
     if abs(shield - shield_minimum(layer)) > 1e-9:
         name += f"_h{number(shield)}"
-    if abs(pitch - 1.0) > 1e-9:
+    if abs(pitch - pitch_default(layer)) > 1e-9:
         name += f"_v{number(pitch)}"
     return name + moves(points)
 
@@ -214,8 +224,10 @@ def via_places(line, pitch, cut, margin):
 
 # DRAWING
 def build(layer, w, s, points, shield=None, pitch=None, kit=pdk.KIT):
+    pdk.check_kit(kit)
+    check_layer(layer)
     shield = shield_minimum(layer) if shield is None else shield
-    pitch = 1.0 if pitch is None else pitch
+    pitch = pitch_default(layer) if pitch is None else pitch
     check(layer, w, s, points, shield, pitch, kit)
     points = [tuple(point) for point in points]
     name = cell_name(layer, w, s, points, shield, pitch)
