@@ -7,6 +7,7 @@ all: cells
 
 cells:
 	$(PYTHON) -m drystac build --config $(CONFIG)
+	$(PYTHON) tests/cases/shield/cells.py build/cases
 
 check: cells
 	$(PYTHON) -m drystac check --config $(CONFIG)

@@ -19,14 +19,16 @@ LIMITS = [
     (dict(layer="met3", w=0.3, s=0.3), dict(layer="met3", w=0.28, s=0.3), "signal width"),
     (dict(w=0.31), dict(w=0.305), "odd number of grid steps"),
     (dict(shield=0.37), dict(shield=0.365), "shield width"),
-    (dict(pitch=0.4), dict(pitch=0.395), "via pitch"),
-    (dict(layer="met4", shield=1.42, pitch=1.6), dict(layer="met4", shield=1.415, pitch=1.6), "shield width"),
-    (dict(layer="met4", pitch=1.6), dict(layer="met4", pitch=1.595), "via pitch"),
+    (dict(pitch=0.82), dict(pitch=0.815), "via pitch"),
+    (dict(layer="met4", shield=1.42, pitch=3.22), dict(layer="met4", shield=1.415, pitch=3.22), "shield width"),
+    (dict(layer="met4", pitch=3.22), dict(layer="met4", pitch=3.215), "via pitch"),
     (dict(layer="met2"), dict(layer="met1"), "no metal layer below"),
-    (dict(layer="met4", shield=1.42, pitch=1.6), dict(layer="met5", shield=1.42, pitch=1.6), "no metal layer above"),
+    (dict(layer="met4", shield=1.42, pitch=3.22), dict(layer="met5", shield=1.42, pitch=3.22), "no metal layer above"),
     (dict(layer="met2"), dict(layer="poly"), "not a metal layer"),
-    (dict(points=[(0, 0), (1.16, 0)], w=0.14, s=0.14), dict(points=[(0, 0), (1.155, 0)], w=0.14, s=0.14),
+    (dict(points=[(0, 0), (1.57, 0)], w=0.14, s=0.14), dict(points=[(0, 0), (1.565, 0)], w=0.14, s=0.14),
      "shorter than the route's width"),
+    (dict(points=[(0, 0), (1.57, 0), (1.57, 1.57)], w=0.14, s=0.14),
+     dict(points=[(0, 0), (1.57, 0), (1.57, 1.565)], w=0.14, s=0.14), "shorter than the route's width"),
     (dict(points=[(0, 0), (5, 0)]), dict(points=[(0, 0), (5, 1)]), "diagonal"),
     (dict(points=[(0, 0), (5, 0)]), dict(points=[(0, 0), (0, 0)]), "empty"),
     (dict(points=[(0, 0), (5, 0)]), dict(points=[(0, 0)]), "at least two points"),
@@ -51,7 +53,7 @@ def test_limit_just_past_is_refused(inside, outside, says):
 @pytest.mark.parametrize("name", [
     "shielded_route_met2_w0p3_s0p3_e50",
     "shielded_route_met3_w0p4_s0p4_e20_n10_e20",
-    "shielded_route_met2_w0p14_s0p14_e1p16",
+    "shielded_route_met2_w0p14_s0p14_e1p57",
     "shielded_route_met4_w0p4_s0p4_n10_e10",
     "shielded_route_met2_w0p3_s0p3_h0p5_v2_e10_n10_w10",
     "shielded_route_met3_w0p3_s0p3_s10_w5",
@@ -66,6 +68,7 @@ def test_name_builds_the_cell_it_names(name):
     "shielded_route_met2_w0p30_s0p3_e50",
     "shielded_route_met2_w0p3_s0p3_h0p37_e50",
     "shielded_route_met2_w0p3_s0p3_v1_e50",
+    "shielded_route_met4_w0p4_s0p4_v3p22_n10_e10",
     "shielded_route_met2_w0p3_s0p3_e25_e25",
 ])
 def test_non_canonical_name_is_refused(name):
@@ -146,3 +149,12 @@ def test_record_and_netlist(drawn):
     assert cell.spice.splitlines()[1] == f".subckt {cell.name} A B SH"
     assert not [line for line in cell.spice.splitlines() if line.startswith("X")]
     assert set(cell.record["pins"]) == {"A", "B", "SH"}
+
+
+@pytest.mark.parametrize("spec", [STRAIGHT, BENT, dict(layer="met2", w=0.3, s=0.3, points=[(0, 0), (0, -5), (5, -5)])])
+def test_every_pin_lies_on_its_metal(spec):
+    cell = shielded_route.build(**spec)
+    metal = cell.canvas.region(spec["layer"])
+    for net, pin in cell.record["pins"].items():
+        box = kdb.Box(*(pdk.to_dbu(v) for v in pin["box"]))
+        assert (kdb.Region(box) - metal).is_empty(), f"pin {net} leaves its metal"

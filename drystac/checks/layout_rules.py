@@ -17,13 +17,21 @@ APART = ("ABAB",)  # the one pattern that puts its groups a pitch apart by desig
 STATEMENTS = ("channels", "centroid", "orientation", "dummies", "ring", "spacing")
 MIM_STATEMENTS = ("channels", "units", "centroid", "dummies", "routes", "ring", "spacing")
 RES_STATEMENTS = ("channels", "segments", "centroid", "dummies", "straps", "ring", "spacing")
-CONDUCTORS = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "met3", "via3", "met4", "capm")
+ROUTE_STATEMENTS = ("channels", "signal", "shield", "cover", "vias")
+CONDUCTORS = ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4",
+              "via4", "met5", "capm")
 DERIVED = ("sd", "head_poly", "plate_via", "metal_via")
 CONNECTIONS = (("sd", "licon1"), ("tap", "licon1"), ("head_poly", "licon1"), ("licon1", "li1"), ("li1", "mcon"),
-               ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met3", "metal_via"), ("metal_via", "met4"),
+               ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+               ("met3", "metal_via"), ("metal_via", "met4"), ("met4", "via4"), ("via4", "met5"),
                ("capm", "plate_via"), ("plate_via", "met4"))
 LABELS = {"li1.label": "li1", "met1.label": "met1", "met2.label": "met2", "met3.label": "met3",
-          "met4.label": "met4"}
+          "met4.label": "met4"}  # the kit gives met5 no label layer that Drystac draws
+METALS = ("met1", "met2", "met3", "met4", "met5")
+CUTS = {"met1": "via", "met2": "via2", "met3": "via3", "met4": "via4"}  # the cut to the metal above
+ROUTE_LAYERS = ("met2", "met3", "met4")
+SIGNAL = ("A", "B")
+SHIELD = "SH"
 DUMMY = "dummy"
 SHOWN = 3  # misses printed in full on one line
 ENDS = ("top", "bottom")
@@ -118,6 +126,18 @@ class Facts:
     split: dict = None  # label -> number of unconnected nets it names
     plates: tuple = ()  # MIM units, one per capm shape
     segments: tuple = ()  # resistor segments, one per poly.res shape, left to right
+    nets: tuple = ()  # every net with its metals, cuts and labels, for routes only
+    foreign: tuple = ()  # layers holding shapes that a route does not draw, for routes only
+
+
+@dataclass
+class Net:
+    name: str
+    labels: list  # (text, metal, (x, y)) in dbu
+    shapes: dict  # metal or cut -> merged region, via3 included when it lies outside capm
+
+    def on(self, key):
+        return self.shapes.get(key, kdb.Region())
 
 
 @dataclass
@@ -330,6 +350,64 @@ def res_claims(data):
     return Bank(pattern, letters, tuple(pdk.to_dbu(v) for v in size), asked, dummies, centroids)
 
 
+@dataclass
+class Route:
+    layer: str
+    below: str
+    above: str
+    points: list  # dbu
+    width: int  # signal, dbu
+    spacing: int
+    shield: int  # shield wire width
+    pitch: int
+    length: int  # the record's length_um
+    vias: dict  # cut -> count
+    asked: dict  # the cell's parameters: layer, width, spacing, shield and pitch
+
+
+def is_route(data):
+    return data["primitive"] == "shielded_route" or "route" in data
+
+
+def route_claims(data):
+    """What a shielded route's record claims, with every field the check reads held to its type."""
+    route, params = data.get("route"), data["params"]
+    keys = ("layer", "below", "above", "length_um", "signal_um", "spacing_um", "shield_um", "via_pitch_um", "vias")
+    if not isinstance(route, dict) or any(key not in route for key in keys):
+        raise InputError(f"the record's route is {route!r}, not an object with {', '.join(keys)}")
+    sizes = {key: route[key] for key in keys[3:8]}
+    sizes.update({f"params {key}": params.get(key) for key in ("w_um", "s_um", "shield_um", "via_pitch_um")})
+    for key, value in sizes.items():
+        if not size_um(value) or not math.isfinite(value):
+            raise InputError(f"the record's {key} is {value!r}, not a length in um above zero")
+    vias = route["vias"]
+    if not isinstance(vias, dict) or not all(whole(count) and count >= 0 for count in vias.values()):
+        raise InputError(f"the record's route vias are {vias!r}, not counts by cut")
+    layer = route["layer"]
+    if layer not in ROUTE_LAYERS:
+        raise InputError(f"the record's route is on {layer!r}, and a route runs on {', '.join(ROUTE_LAYERS)}")
+    if params.get("layer") != layer:
+        raise InputError(f"the record's route is on {layer}, its cell's parameters on {params.get('layer')!r}")
+    index = METALS.index(layer)
+    if (route["below"], route["above"]) != METALS[index - 1:index + 2:2]:
+        raise InputError(f"the record puts {route['below']!r} below and {route['above']!r} above {layer}, "
+                         f"the stack gives {METALS[index - 1]} and {METALS[index + 1]}")
+    points = params.get("points")
+    if not isinstance(points, list) or len(points) < 2 or not all(is_point(point) for point in points):
+        raise InputError(f"the record's points are {points!r}, not a path of two or more points in um")
+    points = [tuple(pdk.to_dbu(v) for v in point) for point in points]
+    steps = [(second[0] - first[0], second[1] - first[1]) for first, second in zip(points, points[1:])]
+    if any((dx == 0) == (dy == 0) for dx, dy in steps) or any(
+            (a[0] == 0) == (b[0] == 0) for a, b in zip(steps, steps[1:])):
+        raise InputError(f"the record's points {params['points']} are not a Manhattan path that turns by 90 "
+                         "degrees at every point")
+    asked = {"layer": layer, "width": pdk.to_dbu(params["w_um"]), "spacing": pdk.to_dbu(params["s_um"]),
+             "shield": pdk.to_dbu(params["shield_um"]), "pitch": pdk.to_dbu(params["via_pitch_um"])}
+    return Route(layer, route["below"], route["above"], points, pdk.to_dbu(route["signal_um"]),
+                 pdk.to_dbu(route["spacing_um"]), pdk.to_dbu(route["shield_um"]), pdk.to_dbu(route["via_pitch_um"]),
+                 pdk.to_dbu(route["length_um"]), dict(vias), asked)
+
+
 def is_point(value):
     """Two finite numbers; a NaN would compare as within every tolerance."""
     return isinstance(value, list) and len(value) == 2 and all(
@@ -346,7 +424,7 @@ def dbu_point(point):
 
 
 # GDS FACTS
-def extract(layout, top):
+def extract(layout, top, nets=False):
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
     layers = {key: l2n.make_layer(layout.layer(*pdk.LAYERS[key]), key) for key in CONDUCTORS + ("poly.res",)}
     layers["sd"] = layers["diff"] - layers["poly"]
@@ -364,8 +442,10 @@ def extract(layout, top):
             l2n.connect(layers[key])
     for lower, upper in CONNECTIONS:
         l2n.connect(layers[lower], layers[upper])
+    texts = {}
     for text, metal in LABELS.items():
-        l2n.connect(layers[metal], l2n.make_text_layer(layout.layer(*pdk.LAYERS[text]), text))
+        texts[metal] = l2n.make_text_layer(layout.layer(*pdk.LAYERS[text]), text)
+        l2n.connect(layers[metal], texts[metal])
     l2n.extract_netlist()
 
     # A label on two unconnected pieces names two nets, so each piece gets its own name.
@@ -455,7 +535,33 @@ def extract(layout, top):
     for polygon in region("poly.res").each():
         segments.append(read_segment(polygon, poly, loose, vias, net))
     segments.sort(key=lambda segment: (segment.box[0], -segment.box[3]))
-    return Facts(channels, loops, open_taps, diffusions, split, plates, segments)
+    facts = Facts(channels, loops, open_taps, diffusions, split, plates, segments)
+    if nets:
+        facts.nets = route_nets(l2n, layers, texts, names, top)
+        facts.foreign = tuple(key for key, value in pdk.LAYERS.items()
+                              if key.split(".")[0] not in METALS + tuple(CUTS.values())
+                              and not top.begin_shapes_rec(layout.layer(*value)).at_end())
+    return facts
+
+
+def route_nets(l2n, layers, texts, names, top):
+    """Every extracted net with its shapes on the metals and cuts and the labels that name it."""
+    keys = {key: layers[key] for key in METALS + tuple(CUTS.values()) if key != "via3"}
+    keys["via3"] = layers["metal_via"]
+    found = []
+    for net in l2n.netlist().circuit_by_name(top.name).each_net():
+        shapes = {}
+        for key, region in keys.items():
+            drawn = l2n.shapes_of_net(net, region, True).merged()
+            if not drawn.is_empty():
+                shapes[key] = drawn
+        labels = []
+        for metal, text_layer in texts.items():
+            for text in l2n.texts_of_net(net, l2n.layer_of(text_layer), True).each():
+                labels.append((text.string, metal, (text.x, text.y)))
+        if shapes or labels:
+            found.append(Net(names.get(net.cluster_id, net.expanded_name()), sorted(labels), shapes))
+    return tuple(found)
 
 
 def read_segment(polygon, poly, loose, vias, net):
@@ -1582,6 +1688,340 @@ def check_straps(facts, data):
                                   "the head's net")
 
 
+# SHIELDED ROUTES
+def sign(value):
+    return (value > 0) - (value < 0)
+
+
+def path_region(route):
+    path = kdb.Path([kdb.Point(*point) for point in route.points], route.width)
+    return kdb.Region(path.polygon())
+
+
+def end_caps(route, trim):
+    """Boxes beyond both ends of the path, their inner faces trim dbu inside the ends (outside for trim < 0)."""
+    reach = route.width // 2 + route.spacing + route.shield + 2 * GRID
+    caps = kdb.Region()
+    for end, inner in ((route.points[0], route.points[1]), (route.points[-1], route.points[-2])):
+        dx, dy = sign(end[0] - inner[0]), sign(end[1] - inner[1])
+        x, y = end[0] - dx * trim, end[1] - dy * trim
+        if dx:
+            caps.insert(kdb.Box(min(x, x + dx * reach), y - reach, max(x, x + dx * reach), y + reach))
+        else:
+            caps.insert(kdb.Box(x - reach, min(y, y + dy * reach), x + reach, max(y, y + dy * reach)))
+    return caps
+
+
+def around(signal, distance):
+    return signal.sized(distance, distance, 2)
+
+
+def offset_line(points, distance):
+    """The path moved sideways by distance (left of travel is positive), corner by corner, in dbu."""
+    normals = []
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        normals.append((-sign(y2 - y1), sign(x2 - x1)))
+    line = []
+    for index, (x, y) in enumerate(points):
+        moves = normals[max(index - 1, 0):index + 1]
+        line.append((x + distance * sum(n[0] for n in moves), y + distance * sum(n[1] for n in moves)))
+    return line
+
+
+def along(line, point):
+    """How far along the line its nearest point to point lies."""
+    best, walked = None, 0.0
+    for (x1, y1), (x2, y2) in zip(line, line[1:]):
+        length = abs(x2 - x1) + abs(y2 - y1)
+        if x1 == x2:
+            step = min(max((point[1] - y1) * sign(y2 - y1), 0), length)
+            near = (x1, y1 + step * sign(y2 - y1))
+        else:
+            step = min(max((point[0] - x1) * sign(x2 - x1), 0), length)
+            near = (x1 + step * sign(x2 - x1), y1)
+        distance = math.hypot(point[0] - near[0], point[1] - near[1])
+        if best is None or distance < best[0]:
+            best = (distance, walked + step)
+        walked += length
+    return best[1]
+
+
+def line_length(line):
+    return sum(abs(x2 - x1) + abs(y2 - y1) for (x1, y1), (x2, y2) in zip(line, line[1:]))
+
+
+def sides(route):
+    """Where each shield wire belongs, left and right of travel from A to B, flush with the ends."""
+    signal = path_region(route)
+    band = (around(signal, route.spacing + route.shield) - around(signal, route.spacing) - end_caps(route, 0)).merged()
+    found = {}
+    for side, sign_of in (("left", 1), ("right", -1)):
+        centre = offset_line(route.points, sign_of * (route.width / 2 + route.spacing + route.shield / 2))
+        x, y = (round(v) for v in centre[0])
+        found[side] = band.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))), centre
+    return found
+
+
+def side_of(box, wires):
+    names = [side for side, (region, _) in wires.items()
+             if not region.interacting(kdb.Region(kdb.Box(*box))).is_empty()]
+    return " and ".join(names) or "route's"
+
+
+def boxes(region):
+    return [(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region.merged().each())]
+
+
+def pieces(region):
+    return [um_box(box) for box in boxes(region)]
+
+
+def route_pin(facts, name):
+    """The nets a label lands on and the places it is drawn."""
+    places = [(net, metal, point) for net in facts.nets for text, metal, point in net.labels if text == name]
+    nets = []
+    for net, _, _ in places:
+        if all(net is not other for other in nets):
+            nets.append(net)
+    return nets, places
+
+
+def pin_misses(data, route, name, places, end=None):
+    """The record's pin against the drawn label, and its place at an end of the path."""
+    entry = data["pins"].get(name)
+    misses = [f"label {name} at {um_point(point)} is on {metal}, not on the signal's {route.layer}"
+              for _, metal, point in places if metal != route.layer]
+    if entry is None:
+        return misses + [f"the record has no pin {name}"]
+    box = dbu_box(entry["box"])
+    if entry["layer"] != route.layer:
+        misses.append(f"the record puts pin {name} on {entry['layer']}, not on {route.layer}")
+    for _, _, (x, y) in places:
+        if not (box[0] <= x <= box[2] and box[1] <= y <= box[3]):
+            misses.append(f"label {name} at {um_point((x, y))} lies outside its recorded pin {um_box(box)}")
+    if end is not None and not (box[0] <= end[0] <= box[2] and box[1] <= end[1] <= box[3]):
+        misses.append(f"pin {name} {um_box(box)} does not reach the end of the path at {um_point(end)}")
+    return misses
+
+
+def label_misses(name, nets, places):
+    if not places:
+        return [f"no label {name} lies on a drawn metal"]
+    if len(nets) > 1:
+        return [f"label {name} names {len(nets)} unconnected nets"]
+    return []
+
+
+def route_parts(facts):
+    """The signal's nets (A's, and B's where it differs) and the one net of SH, or None."""
+    signal, _ = route_pin(facts, "A")
+    other, _ = route_pin(facts, "B")
+    for net in other:
+        if all(net is not found for found in signal):
+            signal.append(net)
+    shield, _ = route_pin(facts, SHIELD)
+    return signal, shield[0] if len(shield) == 1 else None
+
+
+def union(nets, key):
+    region = kdb.Region()
+    for net in nets:
+        region += net.on(key)
+    return region.merged()
+
+
+def check_signal(facts, data, route):
+    misses = []
+    if route.width != route.asked["width"]:
+        misses.append(f"the record's route gives a {um(route.width)} um signal, its cell's parameters "
+                      f"{um(route.asked['width'])} um")
+    length = line_length(route.points)
+    if abs(length - route.length) > GRID:
+        misses.append(f"the record's route is {um(route.length)} um long, its points {um(length)} um")
+    drawn = {}
+    for name in SIGNAL:
+        nets, places = route_pin(facts, name)
+        misses += label_misses(name, nets, places)
+        end = route.points[0] if name == "A" else route.points[-1]
+        misses += pin_misses(data, route, name, places, end)
+        if nets:
+            drawn[name] = nets[0], places[0][2]
+    if "A" in drawn and "B" in drawn and drawn["A"][0] is not drawn["B"][0]:
+        misses.append(f"A and B lie on two nets, {drawn['A'][0].name} and {drawn['B'][0].name}, so the signal is "
+                      "open between them")
+
+    # one piece from pin to pin
+    piece = drawn["A"][0].on(route.layer) if "A" in drawn else kdb.Region()
+    if piece.count() != 1:
+        misses.append(f"the {route.layer} on the net of A is {piece.count()} pieces, not one")
+    else:
+        for name in SIGNAL:
+            entry = data["pins"].get(name)
+            pin = kdb.Region(kdb.Box(*dbu_box(entry["box"]))) if entry is not None else kdb.Region()
+            if not (around(pin, -GRID) - piece).is_empty():
+                misses.append(f"the signal's {route.layer} does not hold pin {name} {um_box(dbu_box(entry['box']))} "
+                              "within one grid step")
+
+    # outline against a path of the recorded points and width
+    expected = path_region(route)
+    signal = union([net for net, _ in drawn.values()], route.layer)
+    beyond = signal - around(expected, GRID)
+    short = around(expected, -GRID) - signal
+    if not beyond.is_empty():
+        misses.append(f"the signal's {route.layer} reaches more than one grid step past a {um(route.width)} um path "
+                      f"along the recorded points at {shown(pieces(beyond))}")
+    if not short.is_empty():
+        misses.append(f"the signal's {route.layer} falls more than one grid step short of a {um(route.width)} um "
+                      f"path along the recorded points at {shown(pieces(short))}")
+    if misses:
+        return Line("signal", "FAIL", shown(misses))
+    fit = "exactly" if (signal ^ expected).is_empty() else "within one grid step of"
+    return Line("signal", "PASS", f"one piece of {route.layer} from A at {um_point(drawn['A'][1])} to B at "
+                                  f"{um_point(drawn['B'][1])}, {fit} a {um(route.width)} um path along the "
+                                  f"{len(route.points)} recorded points, {um(length)} um long")
+
+
+def nearest(signal, shield, limit):
+    """The least distance from the signal to the shield metal on its layer, or None beyond limit."""
+    pairs = signal.separation_check(shield, limit)
+    return min((pair.distance() for pair in pairs.each()), default=None)
+
+
+def check_shield(facts, data, route):
+    signal_nets, shield = route_parts(facts)
+    nets, places = route_pin(facts, SHIELD)
+    misses = label_misses(SHIELD, nets, places) + pin_misses(data, route, SHIELD, places)
+    misses += [f"the GDS holds {key}, which a route does not draw" for key in facts.foreign]
+    misses += [f"label {text} at {um_point(point)} on {metal} names no port of a route"
+               for net in facts.nets for text, metal, point in net.labels if text not in SIGNAL + (SHIELD,)]
+    if shield is not None and any(shield is net for net in signal_nets):
+        misses.append(f"the shield and the signal are one net, {shield.name}")
+
+    # everything but the signal on the net of SH
+    expected = around(path_region(route), GRID)
+    stray = []
+    for net in facts.nets:
+        if net is shield:
+            continue
+        for key, region in net.shapes.items():
+            if key == route.layer:
+                if any(net is found for found in signal_nets):
+                    continue
+                region = region - expected
+            stray += [f"{key} {box} on {net.name}" for box in pieces(region)]
+    if stray:
+        misses.append(f"shapes off the shield's net: {', '.join(stray[:SHOWN])}"
+                      + (f" and {len(stray) - SHOWN} more" if len(stray) > SHOWN else ""))
+
+    # the shield kept at its spacing from the signal
+    text = ""
+    signal = union(signal_nets, route.layer)
+    if not signal_nets:
+        misses.append("no label A or B lies on a drawn metal, so the signal's spacing to the shield can't be "
+                      "measured")
+    elif shield is not None and all(shield is not net for net in signal_nets):
+        metal = shield.on(route.layer)
+        close = metal & around(signal, route.spacing - GRID)
+        if not close.is_empty():
+            misses.append(f"shield {route.layer} comes within {um(route.spacing - GRID)} um of the signal at "
+                          f"{shown(pieces(close))}")
+        gap = nearest(signal, metal, route.spacing + route.shield)
+        text = (f"nearest shield {route.layer} {um(gap)} um from the signal" if gap is not None else
+                f"no shield {route.layer} within {um(route.spacing + route.shield)} um of the signal")
+        text += f", the record's spacing {um(route.spacing)} um"
+    if misses:
+        return Line("shield", "FAIL", f"{shown(misses)}; {text}" if text else shown(misses))
+    cuts = sum(shield.on(CUTS[metal]).count() for metal in (route.below, route.layer))
+    return Line("shield", "PASS", f"every {route.below}, {route.layer} and {route.above} shape off the signal and "
+                                  f"{cuts} vias on {SHIELD}, a net of its own; {text}")
+
+
+def check_cover(facts, data, route):
+    _, shield = route_parts(facts)
+    if shield is None:
+        return Line("cover", "FAIL", f"no one net carries the label {SHIELD}, so the shield can't be told apart")
+    signal = path_region(route)
+    reach = route.spacing + route.shield
+    wires = sides(route)
+    misses = []
+    for key, name in (("spacing", "spacing"), ("shield", "shield width")):
+        if getattr(route, key) != route.asked[key]:
+            misses.append(f"the record's route gives a {name} of {um(getattr(route, key))} um, its cell's "
+                          f"parameters {um(route.asked[key])} um")
+
+    # wires at the spacing along both sides, and planes over the whole route, each one grid step inside
+    wanted = around(signal, reach - GRID) - around(signal, route.spacing + GRID) - end_caps(route, GRID)
+    for box in boxes(wanted - shield.on(route.layer)):
+        misses.append(f"the {side_of(box, wires)} shield wire leaves {um_box(box)} undrawn")
+    plane = around(signal, reach - GRID) - end_caps(route, GRID)
+    for metal in (route.below, route.above):
+        missing = plane - shield.on(metal)
+        if not missing.is_empty():
+            misses.append(f"the {metal} plane leaves {shown(pieces(missing))} of the route uncovered")
+
+    # nothing of the shield past the route's outline or the signal's ends
+    outline = around(signal, reach + GRID) - end_caps(route, -GRID)
+    for metal in (route.below, route.layer, route.above):
+        beyond = shield.on(metal) - outline
+        if not beyond.is_empty():
+            misses.append(f"shield {metal} reaches more than one grid step past the route at {shown(pieces(beyond))}")
+    if misses:
+        return Line("cover", "FAIL", shown(misses))
+    return Line("cover", "PASS", f"shield wires {um(route.shield)} um wide at {um(route.spacing)} um on both sides "
+                                 f"and {route.below} and {route.above} planes {um(route.width + 2 * reach)} um wide "
+                                 f"along the whole {um(line_length(route.points))} um, within one grid step and "
+                                 "flush with the signal's ends")
+
+
+def gap_place(centres, index):
+    """Where gap index of a row lies: before the first via, between two, or after the last."""
+    first = "the start of the wire" if index == 0 else um_point(centres[index - 1])
+    last = "the end of the wire" if index == len(centres) else um_point(centres[index])
+    return f"from {first} to {last}"
+
+
+def check_vias(facts, data, route):
+    _, shield = route_parts(facts)
+    if shield is None:
+        return Line("vias", "FAIL", f"no one net carries the label {SHIELD}, so the shield vias can't be found")
+    misses, largest = [], []
+    if route.pitch != route.asked["pitch"]:
+        misses.append(f"the record's route gives a via pitch of {um(route.pitch)} um, its cell's parameters "
+                      f"{um(route.asked['pitch'])} um")
+    for side, (band, line) in sides(route).items():
+        wire = band & shield.on(route.layer)
+        total = line_length(line)
+        for metal in (route.below, route.above):
+            cut = CUTS[route.below] if metal == route.below else CUTS[route.layer]
+            centres = []
+            for via in shield.on(cut).each():
+                centre = via.bbox().center()
+                centres.append((centre.x, centre.y))
+            probes = kdb.Region([kdb.Box(x - 1, y - 1, x + 1, y + 1) for x, y in centres])
+            tied = probes.inside(wire & shield.on(metal))
+            centres = sorted(((b.center().x, b.center().y) for b in (p.bbox() for p in tied.each())),
+                             key=lambda point: along(line, point))
+            places = [0.0] + [along(line, point) for point in centres] + [total]
+            gaps = [b - a for a, b in zip(places, places[1:])]
+            index = max(range(len(gaps)), key=lambda i: gaps[i])
+            where = gap_place(centres, index)
+            largest.append(f"{side} {cut} {um(gaps[index])} um")
+            if gaps[index] > route.pitch:
+                misses.append(f"the {side} wire's {cut} row to the {metal} plane has a gap of {um(gaps[index])} um "
+                              f"{where}, over the pitch of {um(route.pitch)} um")
+
+    # counts against the record
+    cuts = [CUTS[route.below], CUTS[route.layer]]
+    drawn = {cut: union(facts.nets, cut).count() for cut in cuts}
+    for cut in cuts + sorted(set(route.vias) - set(cuts)):
+        if drawn.get(cut, 0) != route.vias.get(cut):
+            misses.append(f"the GDS has {drawn.get(cut, 0)} {cut}, the record {route.vias.get(cut, 'none')}")
+    text = f"largest gap {', '.join(largest)}, the record's pitch {um(route.pitch)} um"
+    if misses:
+        return Line("vias", "FAIL", f"{shown(misses)}; {text}")
+    return Line("vias", "PASS", f"{text}; {' and '.join(f'{drawn[cut]} {cut}' for cut in cuts)} as recorded")
+
+
 def centre_of(box):
     return (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
 
@@ -1702,17 +2142,21 @@ def check_cell(gds, record_path, cell):
             array = array_claims(data)
         elif is_resistors(data):
             bank = res_claims(data)
+        elif is_route(data):
+            route = route_claims(data)
         else:
             patterns = pattern_rows(data["pattern"])
             unit_size(data)
             groups = group_nets(data)
-        facts = extract(layout, top)
+        facts = extract(layout, top, nets=is_route(data))
     except InputError as error:
         return [Line("input", "FAIL", str(error))]
     if is_array(data):
         return check_array(facts, data, array)
     if is_resistors(data):
         return check_resistors(facts, data, bank)
+    if is_route(data):
+        return check_route(facts, data, route)
     ports = set(data["pins"])
     inner = {net for nets in groups.values() for net in nets} - ports
     classify(facts.channels, groups, inner)
@@ -1750,6 +2194,14 @@ def check_resistors(facts, data, bank):
     return [check_channels(replace(facts, split=None), data), check_segments(facts, data, bank, rings, strings),
             check_res_centroid(facts, data, bank), check_res_dummies(facts, data, bank, rings),
             check_straps(facts, data), check_ring(facts, data, rings, extra), check_spacing(facts, rings)]
+
+
+def check_route(facts, data, route):
+    classify(facts.channels, {})
+
+    # A label on two unconnected pieces is a signal or shield miss here, so the channels line stays about channels.
+    return [check_channels(replace(facts, split=None), data), check_signal(facts, data, route),
+            check_shield(facts, data, route), check_cover(facts, data, route), check_vias(facts, data, route)]
 
 
 def run(cells, build="build"):

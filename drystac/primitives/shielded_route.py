@@ -66,9 +66,16 @@ def shield_minimum(layer):
                up.size + 2 * max(up.below, up.above))
 
 
-def pitch_minimum(layer):
+def via_step(layer):
+    """The least distance between via centres in a row of either plane, a grid step to spare each side."""
     below, _ = neighbours(layer)
-    return max(CUTS[below].size + CUTS[below].space, CUTS[layer].size + CUTS[layer].space)
+    return round(max(CUTS[below].size + CUTS[below].space, CUTS[layer].size + CUTS[layer].space)
+                 + 2 * pdk.GRID_UM, 3)
+
+
+def pitch_minimum(layer):
+    """Twice the via step, so that every leg of a row takes whole steps between the two."""
+    return round(2 * via_step(layer), 3)
 
 
 def pitch_default(layer):
@@ -105,7 +112,8 @@ def check(layer, w, s, points, shield, pitch, kit):
         for value in point:
             if not pdk.on_grid(value):
                 raise ParameterError(f"path point {tuple(point)} is off the {pdk.GRID_UM} um grid")
-    reach = w + 2 * (s + shield)  # a leg must be longer than the route is wide, so bends stay apart
+    # A step must outrun the route's width by a via step, so the inner shield wire keeps a via step per leg.
+    reach = round(w + 2 * (s + shield) + via_step(layer), 3)
     directions = []
     for first, second in zip(points, points[1:]):
         dx, dy = second[0] - first[0], second[1] - first[1]
@@ -115,7 +123,7 @@ def check(layer, w, s, points, shield, pitch, kit):
         length = abs(dx) + abs(dy)
         if length < reach - 1e-9:
             raise ParameterError(f"the step from {tuple(first)} to {tuple(second)} is {length:g} um, shorter than "
-                                 f"the route's width of {reach:g} um")
+                                 f"the route's width and a via step, {reach:g} um")
         directions.append((dx > 0) - (dx < 0) if dx else 2 * ((dy > 0) - (dy < 0)))
     for first, second in zip(directions, directions[1:]):
         if first == second or first == -second:
@@ -198,9 +206,10 @@ def offset_line(points, distance):
 
 
 def via_places(line, pitch, cut, margin):
-    """Via centres along a shield wire's centre line: at every corner and end, and evenly between, no gap over pitch.
+    """Via centres along a shield wire's centre line: at every corner and end, and evenly between.
 
-    margin keeps the end vias inside the wire, which ends flush with the signal.
+    Every leg is split into whole steps of at least cut and at most pitch. margin keeps the end vias inside the
+    wire, which ends flush with the signal.
     """
     places = []
     for index, ((x1, y1), (x2, y2)) in enumerate(zip(line, line[1:])):
@@ -209,17 +218,14 @@ def via_places(line, pitch, cut, margin):
         stop = margin if index == len(line) - 2 else 0
         length = abs(x2 - x1) + abs(y2 - y1) - start - stop
         steps = max(1, -(-length // pitch))
-        spacing = length / steps
+        if length < cut or length / steps < cut:
+            raise DrawError(f"a shield wire leg of {length} nm takes no via step between {cut} and {pitch} nm")
         for step in range(steps + 1):
             if step == 0 and index > 0:
                 continue  # the corner is the last via of the leg before
-            along = start + step * spacing
+            along = start + step * length / steps
             places.append((snap(x1 + ux * along), snap(y1 + uy * along)))
-    spaced = [places[0]]
-    for place in places[1:]:
-        if max(abs(place[0] - spaced[-1][0]), abs(place[1] - spaced[-1][1])) >= cut:
-            spaced.append(place)
-    return spaced
+    return places
 
 
 # DRAWING
@@ -252,7 +258,8 @@ def build(layer, w, s, points, shield=None, pitch=None, kit=pdk.KIT):
             cut = CUTS[metal]
             size = pdk.to_dbu(cut.size)
             margin = pdk.to_dbu(max(cut.below, cut.above)) + size // 2
-            places = via_places(line, pdk.to_dbu(pitch), size + pdk.to_dbu(cut.space), margin)
+            places = via_places(line, pdk.to_dbu(pitch), size + pdk.to_dbu(cut.space) + pdk.to_dbu(pdk.GRID_UM),
+                                margin)
             for x, y in places:
                 canvas.box(cut.name, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
             rows.setdefault(cut.name, []).extend(places)
@@ -267,9 +274,15 @@ def build(layer, w, s, points, shield=None, pitch=None, kit=pdk.KIT):
         box = (min(x, x - dx * depth) if dx else x - half, min(y, y - dy * depth) if dy else y - half,
                max(x, x - dx * depth) if dx else x + half, max(y, y - dy * depth) if dy else y + half)
         pins[net] = box
-    first = offset_line(points, half + gap + wire // 2)[0]
-    x, y = first
-    pins[SHIELD] = (x - wire // 2, y - wire // 2, x + wire // 2, y + wire // 2)
+    # the shield pin is a square of the wire's width at its start, wholly on the wire
+    x, y = offset_line(points, half + gap + wire // 2)[0]
+    dx = (points[1][0] > points[0][0]) - (points[1][0] < points[0][0])
+    dy = (points[1][1] > points[0][1]) - (points[1][1] < points[0][1])
+    x2, y2 = x + dx * wire, y + dy * wire
+    if dx:
+        pins[SHIELD] = (min(x, x2), y - wire // 2, max(x, x2), y + wire // 2)
+    else:
+        pins[SHIELD] = (x - wire // 2, min(y, y2), x + wire // 2, max(y, y2))
     for net, box in pins.items():
         canvas.pin(layer, net, *box)
     if signal.merged().count() != 1 or shields.merged().count() != 2:

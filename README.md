@@ -23,6 +23,7 @@ Each primitive writes three files for one cell, all built from its parameters:
 | Single transistor, drain and source contacts alternating, gate bar on top, in its guard ring | `mos_nfet_w1_l0p15_f3` | D G S VSS (pfet: VDD) |
 | MIM capacitor array, `cap_mim_m3_1` units in common centroid inside a ring of dummy units, in a substrate ring | `mim_array_w6_l6_BASEx20_B0x1_B1x2_B2x4_B3x8` | one top plate per capacitor in the listed order, BOT, VSS |
 | Resistor segment array, `res_xhigh_po` segments interleaved in one row with dummies at both ends, in a substrate ring | `res_array_w1p41_l16p89_R2x2_R3x2_R5x4` | `NAME_A NAME_B` per resistor in the listed order, VSS |
+| Shielded route, a signal between shield wires with shield planes above and below | `shielded_route_met3_w0p4_s0p4_e20_n10_e20` | A B SH |
 | Substrate guard ring (p+ tap to VSS) or n-well guard ring (n+ tap to VDD) | `guard_ring_sub_w5_h3`, `guard_ring_nwell_w5_h3` | VSS or VDD |
 
 In a pair name, `w` is the width of one finger and `l` its length in um (`0p42` is 0.42 um), and `f` is the
@@ -160,6 +161,33 @@ capacitance and its substrate voltage coefficient. That terminal is VSS: the arr
 ring on VSS and every segment's body is VSS in the netlist. The plan's 0.54 um ring rule is written for
 diffusion and the array has none, but the ring is drawn because it is what ties the substrate under the
 segments to a port, in the layout and in its extracted netlist alike.
+
+### Shielded routes
+
+A shielded route name gives the signal layer, the signal width `w` and its spacing `s` to the shield wires in
+um, the optional shield wire width `_hX` and via pitch `_vX`, and then the path as moves from the origin
+(`_e20_n10_e20` runs 20 um east, 10 um north and 20 um east).
+
+    python -m drystac build shielded_route_met2_w0p3_s0p3_e50
+
+The signal runs on met2, met3 or met4 along the Manhattan path. Shield wires on the same layer follow it at the
+spacing on both sides and round every bend, and shield planes on the metal below and above cover the signal and
+both wires. All of them end flush with the signal's ends. Via rows tie each shield wire to both planes, with a
+via at every corner and end and none farther apart than the pitch (1 um unless given, and at least the two via
+layers' size and spacing). The shield wire's least width is the one that encloses both vias on its own layer
+and on each plane, whose outer edge it shares: 0.37 um on met2, 0.38 um on met3 and 1.42 um on met4. A step of
+the path must be at least as long as the route is wide and must turn by 90 degrees.
+
+| Port | Contents |
+|---|---|
+| A, B | the two ends of the signal, on its layer |
+| SH | the shield wires, planes and vias, on the signal's layer beside A |
+
+The cell holds no device, so sign-off refuses its LVS, and it refuses to extract a cell whose two ports are one
+net. Both are `tool:` rows in `signoff/pending`, and the route statements of the layout rule check stand in.
+Sign-off extracts two cells of our own in `tests/cases/shield/`, the straight met2 route with B unlabelled and
+an aggressor wire beside it, once with its shield and once without, and the project's stretch rows give the
+shielded coupling and total capacitance per um beside the bare ones (`doc/route_coupling.md`).
 
 ## Layout rule check
 

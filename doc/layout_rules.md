@@ -234,6 +234,62 @@ copy of `drystac/`, builds `res_array_w0p69_l3p2_RAx1_RBx4` there (drawn BABBB f
 the dummies) and expects `centroid FAIL` with segments passing. The fault is not among the faults of
 `signoff/drystac.toml`.
 
+## Shielded routes
+
+A shielded route is judged on the statements channels, signal, shield, cover and vias, in that order. The path
+comes from the record's `points` in its parameters, and the record's `route` gives the signal layer, the metals
+below and above it, the length, the signal width, the spacing, the shield wire width, the via pitch and the
+count of each via layer. A record whose route is missing or has a field of the wrong type fails as input, and so
+do a signal layer other than met2, met3 and met4, a metal below or above that is not the layer's neighbour in the
+stack, a route layer that is not the parameters' layer, a size that is not a finite length above zero and points
+that are not a Manhattan path turning by 90 degrees at every point.
+
+The facts are taken from the GDS as follows.
+
+- via2 joins met2 to met3 and via4 joins met4 to met5 in the extraction of every cell. met5 has no label layer
+  that Drystac draws, so no label names a met5 net.
+- Each net is read with its shapes on every metal and via layer and with the labels that KLayout attaches to it.
+  The signal is the net that label A lands on, together with the net of B where the two differ, and the shield
+  is the net of SH.
+- The expected signal is the polygon of a KLayout path of the recorded points and signal width, with flush ends.
+  The route's outline, the planes and the two wire bands are that polygon grown by a distance with square
+  corners, as the generator grows it, and cut by boxes beyond the two end lines.
+- A wire's centre line is the path moved sideways by half the signal width, the spacing and half the shield
+  width, corner by corner. A via of a row is a via polygon on the shield net whose centre lies in the wire's
+  band, on shield metal of the signal's layer and on the plane's metal. Its place on the row is the distance
+  along the centre line to the nearest point of the line.
+
+| Statement | Holds for a shielded route when |
+|---|---|
+| signal | A and B are labelled on the signal's layer inside their recorded pins and lie on one net, whose signal metal is one piece that holds both pins less one grid step, A's pin reaches the first point and B's the last, and the signal metal of A and B lies within one grid step (5 nm) of the expected path on every edge |
+| shield | SH is labelled on the signal's layer inside its recorded pin and names one net, which is neither A's nor B's, every metal and via shape other than the signal lies on it, no shield metal of the signal's layer overlaps the drawn signal grown by the spacing less one grid step, and the cell draws no layer but metals, vias and their pins and labels and no label but A, B and SH |
+| cover | the band from the spacing plus one grid step to the spacing plus the shield width less one grid step is drawn on the shield net along both sides, each plane covers the route's full width less one grid step, both stop no more than one grid step short of the signal's ends, and no shield metal lies more than one grid step outside the route's width or past its ends |
+| vias | on each wire, neither row has a gap over the recorded pitch between neighbouring vias or from an end of the centre line to its nearest via, and the GDS holds each via layer's recorded count |
+
+The record's width, spacing, shield width and pitch must equal the parameters', and its length must lie within
+one grid step of the path's, each in the statement that uses it. A signal piece on neither A's nor B's net is
+tolerated by the shield statement where it lies inside the expected path grown by one grid step, because a
+signal cut into pieces already fails the signal statement. A shield wire moved 5 nm towards the signal passes
+both shield and cover, and moved 10 nm it fails both. Moved 10 nm away from the signal it fails cover. A gap of
+exactly the pitch passes. The vias line names the largest gap of each of the four rows and where the failing
+ones lie.
+
+A short between the signal and the shield fails the signal statement as well, because the signal's net then
+holds the shield. A shield wire cut across between two vias still passes the shield statement, because both
+halves stay tied to the planes, and fails cover. The channels statement is the one for the pairs, so a route
+must hold no channel and its record must list none.
+
+Some faults are not covered.
+
+- A via counts by its centre alone. Its size, its enclosure and the spacing between vias are left to DRC.
+- Gaps are measured, and a via at every corner and end is not asked for, so a row whose first via lies a whole
+  pitch from the end of its wire passes.
+- The one-step tolerance applies to each edge on its own, so a shield wire drawn 10 nm narrower, 5 nm off each
+  edge, still passes cover.
+- The SH pin is held to contain its label and not to lie on the wire.
+- The cell name is not compared with the record's parameters, so a record that follows a drawing of another
+  path passes.
+
 ## Not covered
 
 The check reads implants and wells only under the ring's tap. It refuses rings that are not rectangles
@@ -309,6 +365,25 @@ a strap recorded 10 nm off its place or on another net, a record that denies its
 asks for two dummies per end all fail. A missing or garbled GDS or record, an unknown
 layer and wrongly typed resistor fields fail as input. A head with one of its two licon slots removed still
 passes every statement, and stays in the file as an expected failure (xfail) until the slots are counted.
+
+`tests/test_route_check.py` builds six shielded routes once per session and damages copies of the straight
+met2 route and the bent met3 route. Each limit is tried on both sides:
+
+- a via gap of exactly the pitch passes and one grid step more fails,
+- a shield wire moved 5 nm towards or away from the signal passes and 10 nm fails,
+- a plane 5 nm short of the signal's end passes and 10 nm short fails,
+- the signal 5 nm narrower passes and 10 nm narrower or wider fails.
+
+A via row cleared over three vias fails, and so does a row that loses its end via, with the gap counted from the
+end. The largest gap is found in either order. A wire cut across between its vias and a notch at the outer corner
+of a bend fail cover. A signal shorted to a wire or by a via to a plane fails shield, and a signal cut in two
+fails signal while the other statements pass. A floating met3 piece, a shape on li1, a plane past the signal's
+end, a missing B label, a label X on a plane, and a record with another spacing, length, path or via count fail
+too. A missing or garbled GDS or record, an unknown layer and wrongly typed route fields fail as input. The met4
+route and a met2 route at a via pitch of 0.4 um lose the vias that fall closer than their via layer's size and
+spacing, which leaves gaps over the pitch (4.545 um at a corner of the met4 route against 1.6 um). Both stay in
+the file as expected failures (xfail) until the generator spreads the remaining vias again. The file also holds
+the SH pin wholly on its shield wire, which the check does not ask.
 
 ## Planted faults
 
