@@ -28,29 +28,28 @@ Both cells hold the straight 50 um met2 route of `shielded_route_met2_w0p3_s0p3_
 | aggressor | met2 | 0.3 um wide and 50 um long, from y = 1.12 to 1.42 um, 0.97 um from the signal's edge and 0.3 um from the shield wire's outer edge |
 | ring | tap, li1, met1 | substrate tap ring on VSS, inner tap edge from (-1.185, -1.82) to (51.04, 2.42) um, contact pitch 0.5 um, the same in both cells |
 
-The ring's inner edge keeps 1 um from everything drawn, including the SH pin box, which the generator places
-0.185 um past the cut end of its shield wire. The ring ties the substrate to a port. Without it the extracted
+The ring's inner edge keeps 1 um from everything drawn. The ring ties the substrate to a port. Without it the extracted
 substrate is a floating node that couples every net to every other. The schematic of each cell is an empty
 subcircuit with the ports above, because the cells hold no device.
 
-Both cells pass sign-off's drc (KLayout and Magic, "no violation") and pex. The run was
-`signoff run CONFIG --only drc,pex -v` on a scratch configuration that includes `signoff/drystac.limits.toml` and
-holds the `[[cell]]` and `[[bench]]` entries of the last section, with the layouts written by
-`python3 tests/cases/shield/cells.py build/h7/cases` at commit fdbcfeb. LVS fails on both cells with "the
-schematic holds no device", as it does on the guard rings.
+`make` draws both cells with `python3 tests/cases/shield/cells.py build/cases`, and `signoff/drystac.toml` lists
+them as `[[cell]]` entries with the benches and rows of the last section. In the `make test` run of commit
+451ad54 (a clean clone, `.ci/run` on two cores) both cells passed drc (KLayout and Magic) and pex. LVS fails on
+both with "the schematic holds no device", as it does on the guard rings, and that is a `tool:` row of
+`signoff/pending`.
 
 The extracted netlists of that run hold these capacitors.
 
 | Cell | Capacitor | fF |
 |---|---|---|
 | `shield_case_shielded` | A to SH | 15.8723 |
-| | A to VSS | 0.02302 |
+| | A to VSS | 0.02325 |
 | | AGG to SH | 5.40659 |
-| | AGG to VSS | 2.58397 |
-| | SH to VSS | 13.5755 |
+| | AGG to VSS | 2.58508 |
+| | SH to VSS | 13.5838 |
 | `shield_case_bare` | A to AGG | 1.9685 |
-| | A to VSS | 2.71836 |
-| | AGG to VSS | 2.86894 |
+| | A to VSS | 2.71947 |
+| | AGG to VSS | 2.87004 |
 
 ## Benches
 
@@ -114,14 +113,13 @@ otherwise reach the planes, so a hand figure without that cut is 43 % above the 
 
 ## Against sign-off's extraction
 
-The extracted figures are from `signoff sim CONFIG shield_shielded --corner tt --samples 0` and
-`signoff sim CONFIG shield_bare --corner tt --samples 0` on the scratch configuration above, read from each run's
-`run.log`.
+The extracted figures are sign-off's rows of that `make test` run, read from
+`build/signoff/drystac/spec/values.csv`.
 
 | Figure | Hand | Sign-off's extraction | Hand over extraction |
 |---|---|---|---|
-| shielded total per um | 0.339308 fF/um | 0.3179064 fF/um (15.89532 fF) | 1.067 |
-| bare total per um | 0.094262 fF/um | 0.0937372 fF/um (4.68686 fF) | 1.006 |
+| shielded total per um | 0.339308 fF/um | 0.317911 fF/um (15.8956 fF) | 1.067 |
+| bare total per um | 0.094262 fF/um | 0.0937594 fF/um (4.68797 fF) | 1.005 |
 | bare coupling to the aggressor | 1.968504 fF | 1.9685 fF | 1.000 |
 
 The shielded route agrees within 6.7 %, inside the 20 % that `test_signed_off_total_agrees` allows. The
@@ -136,8 +134,8 @@ session, not kept). The remaining 0.023 fF of the shielded total is A to VSS at 
 
 | Cell | `coupling_ff` | `total_ff` | `total_ff_per_um` |
 |---|---|---|---|
-| `shield_case_shielded` | 0 fF | 15.89532 fF | 0.3179064 fF/um |
-| `shield_case_bare` | 1.9685 fF | 4.68686 fF | 0.0937372 fF/um |
+| `shield_case_shielded` | 0 fF | 15.8956 fF | 0.317911 fF/um |
+| `shield_case_bare` | 1.9685 fF | 4.68797 fF | 0.0937594 fF/um |
 
 The same runs made both rows. The extracted shielded cell holds no capacitor from A to AGG, so its coupling
 is exactly zero and the ratio of bare to shielded coupling has no finite value. In Magic's model the shield wire
@@ -176,14 +174,17 @@ when the report, a row or its note is missing, or when a row is reported at a co
 | `test_signed_off_bare_agrees` | `shield_bare_total_per_um` lies within 20 % of the bare hand figure, and `shield_bare_coupling` within 20 % of the hand sidewall term over 50 um |
 | `test_shield_cuts_coupling` | the bare coupling is above zero over every corner, and the shielded coupling at its highest is at least 100 times below the bare one at its lowest |
 
-**To be filled from make test.** No `make test` has run with these rows yet, so the table below is empty.
+The rows of that `make test` run of commit 451ad54 (`build/signoff/drystac/spec/values.csv`):
 
 | Row | tt | ss | ff |
 |---|---|---|---|
-| `shield_coupling` | | | |
-| `shield_total_per_um` | | | |
-| `shield_bare_coupling` | | | |
-| `shield_bare_total_per_um` | | | |
+| `shield_coupling` | 0 fF | 0 fF | 0 fF |
+| `shield_total_per_um` | 0.317911 fF/um | 0.317911 fF/um | 0.317911 fF/um |
+| `shield_bare_coupling` | 1.9685 fF | 1.9685 fF | 1.9685 fF |
+| `shield_bare_total_per_um` | 0.0937594 fF/um | 0.0937594 fF/um | 0.0937594 fF/um |
+
+The corners give the same figures because sign-off extracts once, with Magic's nominal capacitance, and the
+cells hold no device whose model moves with the corner.
 
 ## Not done
 
