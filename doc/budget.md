@@ -11,9 +11,11 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Mirror cells (3 sizes of simple and cascode mirrors, nfet and pfet) | 12 | the same |
 | MIM arrays (a 1:2 pair, a bank of 20, 1, 2, 4 and 8, and the smallest) | 3 | the same |
 | Resistor arrays (the filter's R2, R3 and R5, a 1:4 pair, and the smallest) | 3 | the same, extracted with wire resistance |
+| Shielded routes (straight met2, met3 with two bends, the shortest) | 3 | KLayout and Magic DRC; LVS and extraction are refused (tool rows) |
+| Route test cells (the straight route with an aggressor, with and without its shield) | 2 | KLayout and Magic DRC and extraction |
 | Single MOS cells | 3 | the same |
 | Guard ring cells | 3 | KLayout DRC, Magic DRC and extraction (LVS refuses a cell with no device) |
-| Benches times corners | 24 | the two mirror, three MIM and three resistor benches at tt, ss and ff |
+| Benches times corners | 30 | the two mirror, three MIM, three resistor and two route benches at tt, ss and ff |
 | Mismatch samples | 960 | the same eight benches, 40 samples at each of tt, ss and ff |
 | Pelgrom tests | 207 | six operating points and a 200-sample Monte Carlo of two nfets in pytest |
 | MIM tests | 2504 | three one-unit decks and a 2500-sample Monte Carlo of the 1:2 pair in one ngspice process |
@@ -30,3 +32,4 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Mirrors, their fault and benches | the same | 64 s | 95 s |
 | MIM arrays, their fault, benches and check | the same | 172 s | 267 s |
 | Resistor arrays, their fault, benches and check | the same | 208 s | 334 s |
+| Shielded routes, their check and coupling cells | the same | 208 s | 325 s |
