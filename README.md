@@ -228,6 +228,16 @@ A resistor array is judged on channels, segments, centroid, dummies, straps, rin
 | dummies | the row ends in the cell's number of dummies on both sides, every recorded dummy is drawn, and all dummies are on the ring's net |
 | straps | every head's met1 strap is one rectangle of the record's length, all of one width and length within one grid step, each with one via1 onto met2 of its head's net |
 
+A shielded route is judged on channels, signal, shield, cover and vias, which stand in for the LVS that
+sign-off refuses.
+
+| Statement | Holds for a shielded route when |
+|---|---|
+| signal | A and B lie on one net whose signal metal is one piece along the recorded path at the recorded width, within one grid step |
+| shield | everything else drawn lies on the net of SH, which is neither A's nor B's, and no shield metal comes nearer the signal than the spacing |
+| cover | the shield wires are drawn at the spacing and width along both sides round every bend, and both planes cover the route's full width, all flush with the signal's ends |
+| vias | no via row of either wire has a gap over the recorded pitch, from either end |
+
 How each fact is taken from the GDS is described in `doc/layout_rules.md`. Seven planted faults in
 `tests/faults/` (a dummy deleted, a pair off its centroid, a ring opened, a ring butted to its pair, a mirror
 unit swapped, a MIM dummy unit deleted, two resistor segments swapped) are listed in `signoff/drystac.toml` and
