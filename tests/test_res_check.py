@@ -1,11 +1,9 @@
-import json
-import shutil
-
 import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
-from test_layout_probes import Case, around, layer, opened, reshape
+from damage import checked, copy_cell, input_line, record, rewrite
+from test_layout_probes import around, layer, opened, reshape
 from test_mim_check import patched_check, set_field
 from drystac import pdk
 from drystac.checks import layout_rules as rules
@@ -33,32 +31,7 @@ def arrays(tmp_path_factory):
 
 # HELPERS
 def copied(arrays, tmp_path, cell=SERIES):
-    for folder, suffix in (("gds", ".gds"), ("records", ".json")):
-        (tmp_path / folder).mkdir(exist_ok=True)
-        shutil.copy(arrays / folder / f"{cell}{suffix}", tmp_path / folder / f"{cell}{suffix}")
-    return Case(tmp_path / "gds" / f"{cell}.gds", tmp_path / "records" / f"{cell}.json", cell)
-
-
-def record(case):
-    return json.loads(case.record.read_text())
-
-
-def rewrite(case, change):
-    data = record(case)
-    before = json.dumps(data)
-    change(data)
-    assert json.dumps(data) != before, "the record is unchanged"
-    case.record.write_text(json.dumps(data, indent=1) + "\n")
-
-
-def checked(case):
-    return {line.statement: line for line in rules.check_cell(case.gds, case.record, case.cell)}
-
-
-def input_line(case):
-    lines = rules.check_cell(case.gds, case.record, case.cell)
-    assert len(lines) == 1 and lines[0].statement == "input" and lines[0].verdict == "FAIL"
-    return lines[0].text
+    return copy_cell(arrays, tmp_path, cell)
 
 
 def dbu(box):
@@ -514,37 +487,6 @@ def test_second_pair_of_dummies_is_asked_for(arrays, tmp_path):
 
 
 # INPUTS
-def test_missing_layout_fails(arrays, tmp_path):
-    case = copied(arrays, tmp_path)
-    case.gds.unlink()
-    assert "no such layout" in input_line(case)
-
-
-def test_missing_record_fails(arrays, tmp_path):
-    case = copied(arrays, tmp_path)
-    case.record.unlink()
-    assert "no such record" in input_line(case)
-
-
-def test_garbled_record_fails(arrays, tmp_path):
-    case = copied(arrays, tmp_path)
-    case.record.write_text(case.record.read_text()[:300])
-    assert "not a JSON record" in input_line(case)
-
-
-def test_garbled_layout_fails(arrays, tmp_path):
-    case = copied(arrays, tmp_path)
-    case.gds.write_bytes(case.gds.read_bytes()[:200])
-    assert "not a readable GDS" in input_line(case)
-
-
-def test_unknown_layer_fails(arrays, tmp_path):
-    case = copied(arrays, tmp_path)
-    with opened(case) as (layout, top):
-        top.shapes(layout.layer(235, 4)).insert(kdb.Box(0, 0, 100, 100))
-    assert "layer 235/4 is not a layer Drystac draws" in input_line(case)
-
-
 @pytest.mark.parametrize("path, value", [
     (("strap_um",), "long"),
     (("straps", 0, "length_um"), float("inf")),
