@@ -82,12 +82,17 @@ def extracted_devices(name):
 
 
 def schematic_devices(name):
+    """Each gate's kit model, W and L and its count of fingers, one kit device per finger."""
     devices = {}
     for line in (BUILD / "spice" / f"{name}.spice").read_text().splitlines():
         if line.startswith("X"):
             parts = line.split()
             values = dict(part.split("=") for part in parts[6:])
-            devices[parts[2]] = {"model": parts[5], "w": float(values["W"]), "l": float(values["L"]), "m": int(values["m"])}
+            assert set(values) == {"W", "L"}, f"{name}: {line!r} carries more than W and L"
+            device = {"model": parts[5], "w": float(values["W"]), "l": float(values["L"])}
+            found = devices.setdefault(parts[2], dict(device, m=0))
+            assert {key: found[key] for key in device} == device, f"{name}: fingers of {parts[2]} differ"
+            found["m"] += 1
     return devices
 
 

@@ -109,6 +109,7 @@ def test_cli_refuses_a_garbled_config(tmp_path, capsys):
 def test_schematic_gives_each_device_its_fingers():
     cell = diffpair_interdigitated.build("nfet", 5, 1, 6)
     lines = [line.split() for line in cell.spice.splitlines() if line.startswith("X")]
-    assert [line[:5] for line in lines] == [["XA", "DA", "GA", "S", "VSS"], ["XB", "DB", "GB", "S", "VSS"]]
-    assert all(line[-3:] == ["W=5", "L=1", "m=6"] for line in lines)
+    assert [line[:5] for line in lines] == [[f"X{side}{index}", f"D{side}", f"G{side}", "S", "VSS"]
+                                            for side in "AB" for index in range(1, 7)]
+    assert all(line[-2:] == ["W=5", "L=1"] for line in lines)
     assert cell.spice.splitlines()[1].split()[2:] == ["DA", "DB", "GA", "GB", "S", "VSS"]

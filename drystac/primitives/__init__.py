@@ -58,10 +58,9 @@ def subckt(name, ports, lines):
     return f"* {name}, written by drystac from its parameters\n.subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n"
 
 
-def mos_line(instance, drain, gate, source, bulk, device, w_um, l_um, multiplier=None):
+def mos_line(instance, drain, gate, source, bulk, device, w_um, l_um):
     model = pdk.MOS_MODELS[device]
-    line = f"X{instance} {drain} {gate} {source} {bulk} {model} W={number(w_um).replace('p', '.')} L={number(l_um).replace('p', '.')}"
-    return line if multiplier is None else f"{line} m={multiplier}"
+    return f"X{instance} {drain} {gate} {source} {bulk} {model} W={number(w_um).replace('p', '.')} L={number(l_um).replace('p', '.')}"
 
 
 def check_pitch(pitch_um):

@@ -5,7 +5,9 @@ from drystac.primitives.pair import (BOTTOM, TOP, RowPlan, build_pair, continuou
                                      name_suffix, pair_record, pair_spice)
 
 PRIMITIVE = "diffpair_centroid"
-ROW_GAP = 950  # room for the shared B bar and the middle DB and S rails
+RAIL_PITCH = dv.RAIL + dv.RAIL_GAP
+BAR_CENTRE = dv.BAR_GAP + dv.BAR // 2  # from a row's edge to the centre of a gate bar beside it
+ROW_GAP = 2 * BAR_CENTRE + 2 * RAIL_PITCH  # the upper B bar, the lower A bar, and the DB, S and DA rails
 
 
 def cell_name(device, w, l, fingers, dummies=1, pitch=0.5):
@@ -33,40 +35,44 @@ def build(device, w, l, fingers, dummies=1, pitch=0.5, kit=pdk.KIT):
     width = pdk.to_dbu(w)
     top_order, bottom_order = rows(fingers)
     upper = width + ROW_GAP
-    half = dv.RAIL // 2
 
-    # rails: DA above and below, DB and S between the rows
-    da_top = upper + width + dv.BAR_GAP + dv.BAR // 2
-    da_bottom = -dv.BAR_GAP - dv.BAR // 2
-    db_low = width + 220
-    s_low = db_low + dv.RAIL + dv.RAIL_GAP
+    # rails over the gate bars
+    def rail(net, centre):
+        return (net, centre - dv.RAIL // 2, centre + dv.RAIL // 2)
+
+    lower_bar = width + BAR_CENTRE
     rails = {
-        "da_top": ("DA", da_top - half, da_top + half),
-        "da_bottom": ("DA", da_bottom - half, da_bottom + half),
-        "db": ("DB", db_low, db_low + dv.RAIL),
-        "s": ("S", s_low, s_low + dv.RAIL),
+        "da_top": rail("DA", upper + width + BAR_CENTRE),
+        "db_upper": rail("DB", lower_bar + 2 * RAIL_PITCH),
+        "s": rail("S", lower_bar + RAIL_PITCH),
+        "da_lower": rail("DA", lower_bar),
+        "db_bottom": rail("DB", -BAR_CENTRE),
     }
+    sides = {"A": TOP, "B": BOTTOM, "left": BOTTOM, "right": TOP}
     plans = [
-        RowPlan(upper, [(continuous_nets(top_order), list(top_order))],
-                {"A": TOP, "B": BOTTOM, "left": BOTTOM, "right": TOP},
-                {"DA": ["da_top"], "DB": ["db"], "S": ["s"]}),
-        RowPlan(0, [(continuous_nets(bottom_order), list(bottom_order))],
-                {"A": BOTTOM, "B": TOP, "left": TOP, "right": BOTTOM},
-                {"DA": ["da_bottom"], "DB": ["db"], "S": ["s"]}),
+        RowPlan(upper, [(continuous_nets(top_order), list(top_order))], sides,
+                {"DA": ["da_top"], "DB": ["db_upper"], "S": ["s"]}),
+        RowPlan(0, [(continuous_nets(bottom_order), list(bottom_order))], sides,
+                {"DA": ["da_lower"], "DB": ["db_bottom"], "S": ["s"]}),
     ]
 
+    # Turned through 180 degrees, the wiring maps A onto B. DA joins its rails over the right end dummies and
+    # DB over the left ones, and each gate lands one slot further out, beside the other side's drain strap.
     def straps(drawing, boxes):
-        canvas = drawing.canvas
-        left = dv.down(drawing.island_x("left"))
-        right = dv.down(drawing.island_x("right"))
-        ga = drawing.strap_gate("A", left)
-        canvas.box("met2", left - half, min(p[1] for p in ga), left + half, max(p[3] for p in ga))
-        for key in ("da_top", "da_bottom"):
-            x1, y1, x2, y2 = boxes[key]
-            canvas.box("met2", x1, y1, right + half, y2)
-        canvas.box("met2", right - half, boxes["da_bottom"][1], right + half, boxes["da_top"][3])
-        gb = drawing.strap_gate("B", right + dv.RAIL + dv.RAIL_GAP)
-        return {"DA": boxes["da_top"], "DB": boxes["db"], "S": boxes["s"], "GA": ga[-1], "GB": gb[0]}
+        half = dv.RAIL // 2
+        first, last = drawing.matched_span()
+        db_x, ga_x = drawing.slot_x("left", 0), drawing.slot_x("left", 1)
+        da_x, gb_x = drawing.slot_x("right", 0), drawing.slot_x("right", 1)
+        da = [drawing.widen(boxes[key], first - half, da_x + half) for key in ("da_top", "da_lower")]
+        db = [drawing.widen(boxes[key], db_x - half, last + half) for key in ("db_upper", "db_bottom")]
+        s_rail = drawing.widen(boxes["s"], first - half, last + half)
+        drawing.vertical(da_x, da)
+        drawing.vertical(db_x, db)
+        ga = drawing.strap_gate("A", ga_x)
+        gb = drawing.strap_gate("B", gb_x)
+        drawing.vertical(ga_x, ga)
+        drawing.vertical(gb_x, gb)
+        return {"DA": da[0], "DB": db[1], "S": s_rail, "GA": ga[-1], "GB": gb[0]}
 
     drawing, pins, ring = build_pair(name, device, w, l, dummies, pitch, plans, rails, straps)
     label_pins(drawing, pins)

@@ -53,10 +53,14 @@ def build(device, w, l, fingers, pattern="ABBA", dummies=1, pitch=0.5, kit=pdk.K
     plan = RowPlan(0, islands, {"A": TOP, "B": BOTTOM, "left": BOTTOM, "right": TOP},
                    {"DA": ["da"], "DB": ["db"], "S": ["s_top", "s_bottom"]})
 
+    # Turned through 180 degrees, the wiring maps A onto B. Every rail runs over the whole row and each gate
+    # lands on the dummy at its own end. Only the drain columns, which follow the pattern, break the symmetry.
     def straps(drawing, boxes):
-        ga = drawing.strap_gate("A", dv.down(drawing.island_x("left")))
-        gb = drawing.strap_gate("B", dv.down(drawing.island_x("right")))
-        return {"DA": boxes["da"], "DB": boxes["db"], "S": boxes["s_top"], "GA": ga[0], "GB": gb[0]}
+        first, last = drawing.matched_span()
+        rails = {key: drawing.widen(box, first - half, last + half) for key, box in boxes.items()}
+        ga = drawing.strap_gate("A", drawing.slot_x("left", 0))
+        gb = drawing.strap_gate("B", drawing.slot_x("right", 0))
+        return {"DA": rails["da"], "DB": rails["db"], "S": rails["s_top"], "GA": ga[0], "GB": gb[0]}
 
     drawing, pins, ring = build_pair(name, device, w, l, dummies, pitch, [plan], rails, straps)
     label_pins(drawing, pins)

@@ -51,5 +51,7 @@ def build(device, w, l, fingers, pitch=0.5, kit=pdk.KIT):
         "pair_to_ring_um": pdk.PAIR_TO_RING_UM,
     }
     ports = ["D", "G", "S", body]
-    spice = subckt(name, ports, [mos_line("M", "D", "G", "S", body, device, w, l, fingers)])
+    # one kit device per finger: the kit's mismatch divides by sqrt(l w mult) and ignores m
+    spice = subckt(name, ports, [mos_line(f"M{index}", "D", "G", "S", body, device, w, l)
+                                 for index in range(1, fingers + 1)])
     return Cell(name, canvas, spice, data)

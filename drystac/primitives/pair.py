@@ -9,6 +9,7 @@ from drystac.primitives import mos_line, number, subckt
 
 TOP = "top"
 BOTTOM = "bottom"
+SLOT = dv.PAD + dv.RAIL_GAP  # pitch of the vertical straps beyond the end dummies
 
 
 @dataclass
@@ -122,7 +123,11 @@ class PairDrawing:
                 span[1] = max(span[1], gate.x2)
         self.bars = {}
         for (key, y_bar), (x1, x2) in bars.items():
+            x1, x2 = self.bar_span(key, x1, x2)
             self.bars[(key, y_bar)] = dv.gate_bar(self.canvas, x1, x2, y_bar)
+
+    def bar_span(self, key, x1, x2):
+        return x1, x2
 
     def tie_dummies(self):
         """li1 joins each dummy's contacts to its gate pad, so every terminal sits on the body net."""
@@ -212,9 +217,46 @@ class PairDrawing:
         return result
 
 
+class DiffPairDrawing(PairDrawing):
+    """A differential pair, wired so that the A side and the B side see the same metal."""
+
+    def matched_span(self):
+        """x of the first and last contact column of the matched fingers."""
+        xs = [column.x for _, island, place in self.islands if place is None for column in island.columns]
+        return min(xs), max(xs)
+
+    def bar_span(self, key, x1, x2):
+        # Every matched bar runs over all matched fingers of its row, so that each gate carries the same
+        # poly and li1 whichever fingers of the pattern it owns.
+        if key in ("left", "right"):
+            return x1, x2
+        gates = [gate for _, island, place in self.islands if place is None for gate in island.gates]
+        return min(gate.x1 for gate in gates), max(gate.x2 for gate in gates)
+
+    def slot_x(self, side, slot):
+        """x of a vertical strap: slot 0 over the end dummy, further slots outwards, the right mirroring the left."""
+        left = [island for row, island, place in self.islands if place == "left" and row == 0][0]
+        right = [island for row, island, place in self.islands if place == "right" and row == 0][0]
+        x = dv.down(self.island_x("left")) - slot * SLOT
+        return x if side == "left" else left.x1 + right.x2 - x
+
+    def widen(self, box, x1, x2):
+        """Carry a horizontal met2 rail over x1 to x2; returns the whole rail."""
+        bx1, by1, bx2, by2 = box
+        box = (min(bx1, x1), by1, max(bx2, x2), by2)
+        self.canvas.box("met2", *box)
+        return box
+
+    def vertical(self, x, boxes):
+        half = dv.RAIL // 2
+        box = (x - half, min(b[1] for b in boxes), x + half, max(b[3] for b in boxes))
+        self.canvas.box("met2", *box)
+        return box
+
+
 def build_pair(name, device, w_um, l_um, dummies, pitch_um, plans, rails, straps):
     """Draw rows, gates, rails and the ring; straps(drawing, rail_boxes) adds the cell's own m2 straps and landings."""
-    drawing = PairDrawing(name, device, w_um, l_um, dummies)
+    drawing = DiffPairDrawing(name, device, w_um, l_um, dummies)
     for index, plan in enumerate(plans):
         drawing.draw_row(index, plan)
     drawing.draw_gates()
@@ -291,9 +333,10 @@ def pair_record(drawing, name, primitive, params, pattern, pins):
 
 
 def pair_spice(name, device, w_um, l_um, fingers):
+    """One kit device per finger, because the kit's mismatch terms divide by sqrt(l w mult) and ignore m."""
     body = dv.body_net(device)
-    lines = [
-        mos_line("A", "DA", "GA", "S", body, device, w_um, l_um, fingers),
-        mos_line("B", "DB", "GB", "S", body, device, w_um, l_um, fingers),
-    ]
+    lines = []
+    for side in "AB":
+        for index in range(1, fingers + 1):
+            lines.append(mos_line(f"{side}{index}", "D" + side, "G" + side, "S", body, device, w_um, l_um))
     return subckt(name, ["DA", "DB", "GA", "GB", "S", body], lines)
