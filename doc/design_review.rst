@@ -334,3 +334,24 @@ These come from our own runs while a primitive was built, not from a review of t
      - The ``mim_*_error`` rows of every ``signoff run``, and ``make mim-compare``
        (``tests/cases/mim_usual/compare.py``), which prints both routings at tt, ss and ff. Figures in
        ``doc/mim_array.md``.
+   * - M2
+     - The pair and single-device netlists wrote ``m=N`` on the kit's fets without ``mult``. The kit's
+       mismatch terms divide by sqrt(l w mult) and ignore ``m``, so a schematic Monte Carlo saw one finger's
+       mismatch: an nfet_01v8 5/1 at tt_mm over 30 seeds gave a Vth sigma of 1.29 mV with ``m=6`` and with
+       ``m=1``, and 0.53 mV with ``mult=6 m=6``.
+     - escape
+     - Every netlist of ours writes one kit device per finger, as the mirrors already did, and none carries
+       ``m`` or ``mult``.
+     - ``tests/test_pair_balance.py`` (one device per finger for every pair style at two sizes),
+       ``tests/test_drawn.py`` (the extracted fingers of every pair and single device against the schematic's),
+       and the schematic against extracted offset sigma of ``tests/test_pair_bench.py``.
+   * - M3
+     - The matched nets of the centroid and ABBA pairs did not see the same wiring. The extracted wire
+       capacitance of DA and DB differed by 25 to 42 % in the centroid cells and 28 to 70 % in the ABBA cells,
+       and that of GA and GB by 34 to 54 % and 6 to 34 % (the difference over the mean of the two).
+     - blocking
+     - The centroid pair turns onto itself through 180 degrees with A and B exchanged, and every ABBA and ABAB
+       rail and gate bar runs the whole matched row. The ABBA drains stay 15 to 21 % apart, because DA owns both
+       ends of its diffusion and faces the end dummies. The README says so.
+     - ``tests/test_pair_balance.py`` (the metal of A and B in every listed pair from the GDS) and the pair
+       benches' imbalance rows of every ``signoff run``.
