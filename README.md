@@ -34,6 +34,16 @@ from the nearest diffusion, single transistors included.
 A ring name gives the inner size of the ring in um. Optional suffixes `_dN` and `_pX` set the dummies per
 row end and the ring's contact pitch.
 
+Every netlist of ours has one kit device per finger and no `m` or `mult`, because the kit's mismatch terms
+divide by sqrt(l w mult) and ignore `m`. A pair's A and B sides see the same wiring. The centroid pair turns onto
+itself through 180 degrees with A and B exchanged: both rows carry the A bar and DA rail above and the B bar and
+DB rail below, S runs between the rows, DA's two rails are joined over the right-hand dummies and DB's over the
+left-hand ones, and GA and GB land one slot further out on either side. In the ABBA and ABAB rows every rail and
+gate bar runs the whole matched row. One imbalance is left by the pattern itself. In an ABBA row DA owns both
+ends of the diffusion, so it has one contact column more than DB and faces the body-tied end dummies, and its
+extracted wire capacitance stays 15 to 21 % above DB's. The measured imbalance of each style is given with the
+pair benches below.
+
     python -m drystac build diffpair_centroid_nfet_w4_l1_f4
     python -m drystac build --primitive diffpair_interdigitated --device pfet --w 2 --l 0.5 --fingers 3 --pattern ABAB
     python -m drystac build --primitive mirror_cascode --device pfet --w 1 --l 0.5 --ratio 2:3 --rows 2
