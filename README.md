@@ -41,8 +41,21 @@ DB rail below, S runs between the rows, DA's two rails are joined over the right
 left-hand ones, and GA and GB land one slot further out on either side. In the ABBA and ABAB rows every rail and
 gate bar runs the whole matched row. One imbalance is left by the pattern itself. In an ABBA row DA owns both
 ends of the diffusion, so it has one contact column more than DB and faces the body-tied end dummies, and its
-extracted wire capacitance stays 15 to 21 % above DB's. The measured imbalance of each style is given with the
-pair benches below.
+extracted wire capacitance stays 15 to 21 % above DB's.
+
+Four pair benches (`benches/pair_*.sp`, written by `benches/pair_benches.py`) bias the extracted nfet pairs of
+30 um2 a device and the pfet 4/1 pairs at 20 uA a side with the drains held at a fixed voltage. They print the
+offset at equal drain currents over 40 mismatch samples at tt, ss and ff, and each matched port's capacitance at
+1 MHz, from which `benches/pair_post.py` gives the imbalance, the difference over the mean of the two. The
+project's stretch rows hold all of them, and `doc/pair_matching.md` sets them beside Pelgrom's law. From `make
+test` at tt:
+
+| Cell | Offset sigma, 40 samples | Gate imbalance (GA, GB) | Drain imbalance (DA, DB) |
+|---|---|---|---|
+| `diffpair_centroid_nfet_w5_l1_f6` | 0.913 mV | 0.03 % | 0.13 % |
+| `diffpair_interdigitated_abba_nfet_w5_l1_f6` | 1.098 mV | 0.03 % | 12.0 % |
+| `diffpair_centroid_pfet_w4_l1_f4` | 1.863 mV | 0.03 % | 0.14 % |
+| `diffpair_interdigitated_abba_pfet_w4_l1_f4` | 2.460 mV | 0.06 % | 21.7 % |
 
     python -m drystac build diffpair_centroid_nfet_w4_l1_f4
     python -m drystac build --primitive diffpair_interdigitated --device pfet --w 2 --l 0.5 --fingers 3 --pattern ABAB
