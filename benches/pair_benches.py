@@ -17,6 +17,8 @@ BENCHES = {
     "pair_n_abba": "diffpair_interdigitated_abba_nfet_w5_l1_f6",
     "pair_p_centroid": "diffpair_centroid_pfet_w4_l1_f4",
     "pair_p_abba": "diffpair_interdigitated_abba_pfet_w4_l1_f4",
+    "pair_n_abab": "diffpair_interdigitated_abab_nfet_w3_l1_f10",
+    "pair_p_abab": "diffpair_interdigitated_abab_pfet_w4_l1_f4",
 }
 CELL = re.compile(r"diffpair_(?:centroid|interdigitated_ab(?:ba|ab))_(?P<device>nfet|pfet)_w(?P<w>[0-9p]+)"
                   r"_l(?P<l>[0-9p]+)_f(?P<fingers>\d+)(?:_d\d+)?(?:_p[0-9p]+)?")

@@ -43,8 +43,8 @@ gate bar runs the whole matched row. One imbalance is left by the pattern itself
 ends of the diffusion, so it has one contact column more than DB and faces the body-tied end dummies, and its
 extracted wire capacitance stays 15 to 21 % above DB's.
 
-Four pair benches (`benches/pair_*.sp`, written by `benches/pair_benches.py`) bias the extracted nfet pairs of
-30 um2 a device and the pfet 4/1 pairs at 20 uA a side with the drains held at a fixed voltage. They print the
+Six pair benches (`benches/pair_*.sp`, written by `benches/pair_benches.py`) bias the extracted nfet pairs of
+30 um2 a device and the pfet 4/1 pairs of every style at 20 uA a side with the drains held at a fixed voltage. They print the
 offset at equal drain currents over 40 mismatch samples at tt, ss and ff, and each matched port's capacitance at
 1 MHz, from which `benches/pair_post.py` gives the imbalance, the difference over the mean of the two. The
 project's stretch rows hold all of them, and `doc/pair_matching.md` sets them beside Pelgrom's law. From `make
@@ -56,6 +56,8 @@ test` at tt:
 | `diffpair_interdigitated_abba_nfet_w5_l1_f6` | 1.098 mV | 0.03 % | 12.0 % |
 | `diffpair_centroid_pfet_w4_l1_f4` | 1.863 mV | 0.03 % | 0.14 % |
 | `diffpair_interdigitated_abba_pfet_w4_l1_f4` | 2.460 mV | 0.06 % | 21.7 % |
+| `diffpair_interdigitated_abab_nfet_w3_l1_f10` | 1.001 mV | 0.01 % | 0.37 % |
+| `diffpair_interdigitated_abab_pfet_w4_l1_f4` | 2.421 mV | 0.02 % | 1.19 % |
 
     python -m drystac build diffpair_centroid_nfet_w4_l1_f4
     python -m drystac build --primitive diffpair_interdigitated --device pfet --w 2 --l 0.5 --fingers 3 --pattern ABAB

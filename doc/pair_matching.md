@@ -10,6 +10,8 @@ whose balance the layout is meant to keep. A post command computes the imbalance
 | `diffpair_interdigitated_abba_nfet_w5_l1_f6` | nfet_01v8, one ABBA row | 6 | 5 um / 1 um | 30 um² | `pair_n_abba` |
 | `diffpair_centroid_pfet_w4_l1_f4` | pfet_01v8, ABBA over BAAB | 4 | 4 um / 1 um | 16 um² | `pair_p_centroid` |
 | `diffpair_interdigitated_abba_pfet_w4_l1_f4` | pfet_01v8, one ABBA row | 4 | 4 um / 1 um | 16 um² | `pair_p_abba` |
+| `diffpair_interdigitated_abab_nfet_w3_l1_f10` | nfet_01v8, one ABAB row | 10 | 3 um / 1 um | 30 um² | `pair_n_abab` |
+| `diffpair_interdigitated_abab_pfet_w4_l1_f4` | pfet_01v8, one ABAB row | 4 | 4 um / 1 um | 16 um² | `pair_p_abab` |
 
 Both the schematic and the extracted netlist hold one kit device per finger, without `m` or `mult`, so every
 finger draws its own threshold shift.
@@ -22,8 +24,8 @@ from a 1.8 V supply.
 
 | Bench | Tail | GA, GB | DA, DB | Body |
 |---|---|---|---|---|
-| `pair_n_centroid`, `pair_n_abba` | 40 uA from S to ground | 0.9 V | 1.2 V | VSS at 0 V |
-| `pair_p_centroid`, `pair_p_abba` | 40 uA from VDD into S | 0.4 V | 0.6 V | VDD at `{vdd}` |
+| `pair_n_centroid`, `pair_n_abba`, `pair_n_abab` | 40 uA from S to ground | 0.9 V | 1.2 V | VSS at 0 V |
+| `pair_p_centroid`, `pair_p_abba`, `pair_p_abab` | 40 uA from VDD into S | 0.4 V | 0.6 V | VDD at `{vdd}` |
 
 The tail is an ideal current source, so each side carries 20 uA. Both drains are held by one fixed source through
 two 0 V sources (`vda`, `vdb`), which read the drain currents. The drain levels are placed where the CCII's loads
@@ -84,7 +86,8 @@ Each bench has seven stretch rows with no limit:
 
 The rows are in `signoff/drystac.toml`, and every sign-off figure in this note comes from `make test` on commit
 ffe6f3d, 2026-12-25 (signoff 1.6c, extraction by Magic with parasitics "c"), read from
-`build/signoff/drystac/spec/values.csv`. `tests/test_pair_bench.py` reads the same rows from
+`build/signoff/drystac/spec/values.csv`. The ABAB benches came later, and their rows are from the `make test` of
+the commit that adds them, whose other rows read the same as before. `tests/test_pair_bench.py` reads the same rows from
 `build/signoff/drystac/report.json`.
 
 | Row | tt | Range over tt, ss, ff |
@@ -93,10 +96,14 @@ ffe6f3d, 2026-12-25 (signoff 1.6c, extraction by Magic with parasitics "c"), rea
 | `pair_n_abba_sigma` | 1.098 mV | 1.097 to 1.100 mV |
 | `pair_p_centroid_sigma` | 1.863 mV | 1.861 to 1.864 mV |
 | `pair_p_abba_sigma` | 2.460 mV | 2.457 to 2.462 mV |
+| `pair_n_abab_sigma` | 1.001 mV | 1.000 to 1.003 mV |
+| `pair_p_abab_sigma` | 2.421 mV | 2.419 to 2.424 mV |
 | `pair_n_centroid_gate_imbalance`, `_drain_imbalance` | 0.03268 %, 0.1300 % | 0.03266 to 0.03270 %, 0.1245 to 0.1367 % |
 | `pair_n_abba_gate_imbalance`, `_drain_imbalance` | 0.02642 %, 12.05 % | 0.02640 to 0.02644 %, 11.40 to 12.59 % |
 | `pair_p_centroid_gate_imbalance`, `_drain_imbalance` | 0.02780 %, 0.1366 % | 0.02774 to 0.02785 %, 0.1336 to 0.1402 % |
 | `pair_p_abba_gate_imbalance`, `_drain_imbalance` | 0.06133 %, 21.71 % | 0.06120 to 0.06146 %, 21.37 to 22.00 % |
+| `pair_n_abab_gate_imbalance`, `_drain_imbalance` | 0.005809 %, 0.3745 % | 0.005804 to 0.005814 %, 0.3585 to 0.3939 % |
+| `pair_p_abab_gate_imbalance`, `_drain_imbalance` | 0.01627 %, 1.187 % | 0.01624 to 0.01631 %, 1.16 to 1.218 % |
 
 The three corners use the same 40 seeds, so they are one estimate three times, not three estimates. A sigma from
 40 samples has a standard error of about 11 %, and its 99 % band is 0.72 to 1.30 times the true value
@@ -123,6 +130,7 @@ described in `doc/mirror_matching.md`. The nfet finger of 5/1 has the geometry f
 |---|---|---|---|
 | nfet 5/1 | 1.6235 mV | 6 | 0.9373 mV |
 | pfet 4/1 | 2.9280 mV | 4 | 2.0704 mV |
+| nfet 3/1 | 2.1794 mV | 10 | 0.9747 mV |
 
 `hand_offset` in `benches/pair_benches.py` gives these figures from the schematic and the extracted netlist
 alike, on commit ffe6f3d.
@@ -132,8 +140,9 @@ A 40-sample sigma is too coarse to test this, so we ran 1000 samples per netlist
 the loop always closed, and redraws all of them for each of the seeds 1 to 40 (`setseed` before every `reset`).
 The header is sign-off's own at the corner with `MC_MM_SWITCH=1`. The netlists are the generator's schematic
 (`build/spice/CELL.spice`) and the extracted netlist of `make test` (`build/signoff/drystac/netlists/CELL.spice`).
-Every row below comes from one rerun of all 16 runs on commit ffe6f3d with the pfet gates at 0.4 V, one run after
-another on one core. The nfet sigmas and means are the same to the last digit as in the run made before the pfet
+Every row below but the ABAB ones comes from one rerun of all 16 runs on commit ffe6f3d with the pfet gates at
+0.4 V, one run after another on one core. The ABAB rows come from the same function on the netlists of the
+`make test` that added their benches. The nfet sigmas and means are the same to the last digit as in the run made before the pfet
 bias changed, and only their core-seconds differ.
 
 | Bench | Netlist | Corner | Sigma | Mean | Over Pelgrom | Core-seconds |
@@ -146,6 +155,10 @@ bias changed, and only their core-seconds differ.
 | | extracted | tt, ss, ff | 2.1346, 2.1366, 2.1326 mV | -0.031 mV | 1.031, 1.032, 1.030 | 16.5, 16.4, 16.8 |
 | `pair_p_abba` | schematic | tt | 2.0910 mV | -0.017 mV | 1.010 | 10.3 |
 | | extracted | tt, ss, ff | 2.1367, 2.1387, 2.1346 mV | 0.092 mV | 1.032, 1.033, 1.031 | 14.7, 20.9, 15.0 |
+| `pair_n_abab` | schematic | tt | 1.0038 mV | -0.031 mV | 1.030 | 21.6 |
+| | extracted | tt, ss, ff | 0.9855, 0.9867, 0.9843 mV | -0.037 mV | 1.011, 1.012, 1.010 | 24.6, 24.3, 23.3 |
+| `pair_p_abab` | schematic | tt | 2.0910 mV | -0.017 mV | 1.010 | 8.9 |
+| | extracted | tt, ss, ff | 2.1554, 2.1574, 2.1533 mV | -0.011 mV | 1.041, 1.042, 1.040 | 12.1, 11.8, 11.2 |
 
 The 16 runs took 276 core-seconds. A 1000-sample sigma has a standard error of 2.2 %, and every sigma lies within
 3.3 % of Pelgrom's figure. The schematic netlists of the centroid and ABBA pairs list the same devices in the same
@@ -172,6 +185,8 @@ imbalance rows are in the table of sign-off rows above.
 | `pair_n_abba` | 170.27 fF | 170.23 fF | 24.30 fF (23.08 to 25.39) | 21.54 fF (20.59 to 22.38) |
 | `pair_p_centroid` | 90.69 fF | 90.71 fF | 11.50 fF (11.21 to 11.76) | 11.52 fF (11.22 to 11.77) |
 | `pair_p_abba` | 89.61 fF | 89.56 fF | 11.04 fF (10.75 to 11.30) | 8.88 fF (8.68 to 9.06) |
+| `pair_n_abab` | 171.44 fF | 171.45 fF | 35.96 fF (34.19 to 37.56) | 35.83 fF (34.05 to 37.43) |
+| `pair_p_abab` | 90.77 fF | 90.76 fF | 14.73 fF (14.35 to 15.07) | 14.56 fF (14.18 to 14.89) |
 
 The gate capacitances move by less than 0.5 % over the corners. The centroid pairs balance both net pairs to 0.15
 % or better. In one ABBA row DA owns both end diffusions, so its junctions are larger than DB's in the extracted
