@@ -15,12 +15,12 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Route test cells (the straight route with an aggressor, with and without its shield) | 2 | KLayout and Magic DRC and extraction |
 | Single MOS cells | 3 | the same |
 | Guard ring cells | 3 | KLayout DRC, Magic DRC and extraction (LVS refuses a cell with no device) |
-| Benches times corners | 42 | the two mirror, three MIM, three resistor, two route and four pair benches at tt, ss and ff |
-| Mismatch samples | 1440 | the mirror, MIM, resistor and pair benches, 40 samples at each of tt, ss and ff |
+| Benches times corners | 48 | the two mirror, three MIM, three resistor, two route and six pair benches at tt, ss and ff |
+| Mismatch samples | 1680 | the mirror, MIM, resistor and pair benches, 40 samples at each of tt, ss and ff |
 | Pelgrom tests | 207 | six operating points and a 200-sample Monte Carlo of two nfets in pytest |
 | MIM tests | 2504 | three one-unit decks and a 2500-sample Monte Carlo of the 1:2 pair in one ngspice process |
 | Resistor tests | 1009 | nine one-segment decks and a 1000-sample Monte Carlo of the 1:4 pair in one ngspice process |
-| Pair tests | 8000 | a 1000-sample Monte Carlo of each of the four benched pairs, on its schematic and on its extracted netlist, one ngspice process each |
+| Pair tests | 12000 | a 1000-sample Monte Carlo of each of the six benched pairs, on its schematic and on its extracted netlist, one ngspice process each |
 | Planted fault copies | 7 | one cell rebuilt and held to the layout rule check each |
 
 ## Measured
@@ -35,3 +35,4 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Resistor arrays, their fault, benches and check | the same | 208 s | 334 s |
 | Shielded routes, their check and coupling cells | the same | 208 s | 325 s |
 | Pairs balanced, one device per finger, pair benches | the same | 412 s | 597 s |
+| ABAB pair benches | the same | 549 s | 773 s |
