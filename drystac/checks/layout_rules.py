@@ -1173,13 +1173,21 @@ def check_array_centroid(facts, data, array):
             misses.append(f"the record puts {name} at {um_point(array.centroids[name])} um, the GDS at "
                           f"{um_point(actual)} um, {um(claims[name])} um off")
 
+    if not errors and not misses:
+        misses.append("the GDS holds no unit of a capacitor")
+    return centroid_verdict(found, errors, claims, misses, apart,
+                            f"pattern {data['pattern']} puts every capacitor on the centre")
+
+
+def centroid_verdict(found, errors, claims, misses, apart, centred):
+    """The centroid line of an array: its worst group, the pattern's own offsets and the record's claims."""
     if not errors:
-        return Line("centroid", "FAIL", shown(misses or ["the GDS holds no unit of a capacitor"]))
+        return Line("centroid", "FAIL", shown(misses))
     name = worst(errors)
     actual, expected = found[name]
     text = f"worst {name} at {um_point(actual)} um against {um_point(expected)} um, {um(errors[name])} um off"
     if not apart:
-        text += f"; pattern {data['pattern']} puts every capacitor on the centre"
+        text += f"; {centred}"
     if claims:
         furthest = worst(claims)
         text += f"; the record's centroids within {um(claims[furthest])} um of the GDS, worst {furthest}"
@@ -1569,21 +1577,8 @@ def check_res_centroid(facts, data, bank):
             misses.append(f"the record puts {name} at {um_point(bank.centroids[name])} um, the GDS at "
                           f"{um_point(actual)} um, {um(claims[name])} um off")
 
-    if not errors:
-        return Line("centroid", "FAIL", shown(misses))
-    name = worst(errors)
-    actual, expected = found[name]
-    text = f"worst {name} at {um_point(actual)} um against {um_point(expected)} um, {um(errors[name])} um off"
-    if not apart:
-        text += f"; pattern {bank.pattern} puts every resistor on the centre"
-    if claims:
-        furthest = worst(claims)
-        text += f"; the record's centroids within {um(claims[furthest])} um of the GDS, worst {furthest}"
-    if errors[name] > GRID:
-        misses.insert(0, text)
-    if misses:
-        return Line("centroid", "FAIL", shown(misses))
-    return Line("centroid", "PASS", text)
+    return centroid_verdict(found, errors, claims, misses, apart,
+                            f"pattern {bank.pattern} puts every resistor on the centre")
 
 
 def check_res_dummies(facts, data, bank, rings):
