@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/drystac.toml
 
-.PHONY: all cells check signoff test mim-compare clean
+.PHONY: all cells check signoff gmid test mim-compare clean
 
 all: cells
 
@@ -15,7 +15,11 @@ check: cells
 signoff: cells
 	signoff run $(CONFIG)
 
-test: signoff check
+# gm/ID tables of the kit's fets at tt, ss and ff
+gmid:
+	$(PYTHON) -m drystac.sizing.gmid --folder build/gmid
+
+test: signoff check gmid
 	$(PYTHON) -m pytest -q tests
 
 # The MIM bank and pair with equal stubs beside the usual routing, outside CI
