@@ -228,8 +228,9 @@ a broken block or a planted fault through is an ``escape``.
      - blocking
      - A common-gate matched pair (a mirror whose gate is a port) and a multi-output mirror are built as
        primitives before the block, and the floorplan table names each group's cell and parameters.
-     - Not built yet. The README notes that no cell takes the M6/M7 placement. Open as
-       ``project:layout:ccii``.
+     - The common-gate pair is built (``common_gate_*``, three sizes in every ``signoff run``), and
+       ``tests/test_common_gate.py`` fails a copy with a drain strapped to its gate. The multi-output mirror is
+       not built yet. Open as ``project:layout:ccii``.
    * - B2
      - Once the layout exists, a patch to M7's sizing alone leaves alpha0 in its band, because sign-off
        simulates the extracted layout, and a patch that changes M7's unit count renames a cell that the

@@ -8,8 +8,8 @@ from drystac import pdk
 from drystac.checks import layout_rules
 from drystac.devices import ParameterError
 from drystac.layout import DrawError
-from drystac.primitives import (diffpair_centroid, diffpair_interdigitated, guard_ring, mim_array, mirror_cascode,
-                                mirror_simple, mos, parse_number, res_array, shielded_route)
+from drystac.primitives import (common_gate, diffpair_centroid, diffpair_interdigitated, guard_ring, mim_array,
+                                mirror_cascode, mirror_simple, mos, parse_number, res_array, shielded_route)
 from drystac.record import RecordError
 
 NAME_PATTERNS = (
@@ -26,6 +26,9 @@ NAME_PATTERNS = (
         r"(?:_f(?P<fingers>\d+))?(?:_rows(?P<rows>\d+))?(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
     (mirror_cascode, re.compile(
         r"mirror_cascode_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)_r(?P<reference>\d+)to(?P<output>\d+)"
+        r"(?:_f(?P<fingers>\d+))?(?:_rows(?P<rows>\d+))?(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
+    (common_gate, re.compile(
+        r"common_gate_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)_r(?P<reference>\d+)to(?P<output>\d+)"
         r"(?:_f(?P<fingers>\d+))?(?:_rows(?P<rows>\d+))?(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
     (guard_ring, re.compile(
         r"guard_ring_(?P<kind>[a-z]+)_w(?P<w>[0-9p]+)_h(?P<h>[0-9p]+)(?:_p(?P<pitch>[0-9p]+))?")),
@@ -79,8 +82,8 @@ def from_name(name, kit=pdk.KIT):
             raise ParameterError(f"'{name}' is not a canonical cell name; its parameters name it '{cell.name}'")
         return cell
     raise ParameterError(f"'{name}' names no primitive: a cell name begins with diffpair_interdigitated_, "
-                         "diffpair_centroid_, mirror_simple_, mirror_cascode_, mim_array_, res_array_, shielded_route_, "
-                         "guard_ring_ or mos_")
+                         "diffpair_centroid_, mirror_simple_, mirror_cascode_, common_gate_, mim_array_, res_array_, "
+                         "shielded_route_, guard_ring_ or mos_")
 
 
 def from_arguments(args):
@@ -91,8 +94,9 @@ def from_arguments(args):
         return diffpair_centroid.build(args.device, args.w, args.l, args.fingers, args.dummies, args.pitch, args.kit)
     if args.primitive == "mos":
         return mos.build(args.device, args.w, args.l, args.fingers, args.pitch, args.kit)
-    if args.primitive in ("mirror_simple", "mirror_cascode"):
-        module = mirror_simple if args.primitive == "mirror_simple" else mirror_cascode
+    if args.primitive in ("mirror_simple", "mirror_cascode", "common_gate"):
+        module = {"mirror_simple": mirror_simple, "mirror_cascode": mirror_cascode,
+                  "common_gate": common_gate}[args.primitive]
         return module.build(args.device, args.w, args.l, ratio(args.ratio),
                             1 if args.fingers is None else args.fingers, args.rows,
                             args.dummies, args.pitch, args.kit)
@@ -108,7 +112,7 @@ def from_arguments(args):
 def ratio(text):
     match = re.fullmatch(r"(\d+):(\d+)", text or "")
     if not match:
-        raise ParameterError(f"a mirror ratio is written M:N in whole numbers, such as 1:4, not {text!r}")
+        raise ParameterError(f"a ratio of units is written M:N in whole numbers, such as 1:4, not {text!r}")
     return int(match[1]), int(match[2])
 
 
@@ -160,17 +164,17 @@ def parser():
     build.add_argument("names", nargs="*", help="cell names such as diffpair_centroid_nfet_w4_l1_f4")
     build.add_argument("--config", help="build every cell that this sign-off configuration lists")
     build.add_argument("--primitive", choices=["diffpair_interdigitated", "diffpair_centroid", "mirror_simple",
-                                               "mirror_cascode", "mim_array", "res_array", "guard_ring",
-                                               "mos"])
+                                               "mirror_cascode", "common_gate", "mim_array", "res_array",
+                                               "guard_ring", "mos"])
     build.add_argument("--device", default="nfet", help="nfet or pfet")
     build.add_argument("--w", type=number, help="finger or MIM unit width, or the ring's inner width, in um")
     build.add_argument("--l", type=number, help="finger or MIM unit length in um")
     build.add_argument("--h", type=number, help="the ring's inner height in um")
-    build.add_argument("--fingers", type=int, help="fingers per device, or per unit of a mirror")
-    build.add_argument("--ratio", help="a mirror's reference to output units, M:N")
+    build.add_argument("--fingers", type=int, help="fingers per device, or per unit of a mirror or common-gate pair")
+    build.add_argument("--ratio", help="reference to output units, or A to B units, M:N")
     build.add_argument("--capacitors", help="a MIM array's capacitors and their units, NAME:UNITS,NAME:UNITS")
     build.add_argument("--resistors", help="a resistor array's resistors, NAME:SERIES[xPARALLEL],...")
-    build.add_argument("--rows", type=int, default=1, help="a mirror's rows, 1 or 2")
+    build.add_argument("--rows", type=int, default=1, help="rows of a mirror or common-gate pair, 1 or 2")
     build.add_argument("--pattern", default="ABBA", help="ABBA or ABAB")
     build.add_argument("--dummies", type=int, default=1, help="dummy fingers at each row end")
     build.add_argument("--kind", default="sub", help="ring kind, sub or nwell")

@@ -433,7 +433,8 @@ def test_listed_cell_meets_the_layout_rules(built, name):
     assert [line for line in lines if line.verdict == "FAIL"] == []
     expected = rules.MIM_STATEMENTS if name.startswith("mim_array_") else \
         rules.RES_STATEMENTS if name.startswith("res_array_") else \
-        rules.ROUTE_STATEMENTS if name.startswith("shielded_route_") else rules.STATEMENTS
+        rules.ROUTE_STATEMENTS if name.startswith("shielded_route_") else \
+        rules.COMMON_GATE_STATEMENTS if name.startswith("common_gate_") else rules.STATEMENTS
     assert [line.statement for line in lines] == list(expected)
 
 

@@ -15,6 +15,8 @@ PARTNERS = {"A": "pair", "B": "pair", "reference": "mirror", "output": "mirror",
             "reference_cascode": "cascode", "output_cascode": "cascode"}
 APART = ("ABAB",)  # the one pattern that puts its groups a pitch apart by design
 STATEMENTS = ("channels", "centroid", "orientation", "dummies", "ring", "spacing")
+COMMON_GATE = "common_gate"
+COMMON_GATE_STATEMENTS = STATEMENTS + ("ports",)
 MIM_STATEMENTS = ("channels", "units", "centroid", "dummies", "routes", "ring", "spacing")
 RES_STATEMENTS = ("channels", "segments", "centroid", "dummies", "straps", "ring", "spacing")
 ROUTE_STATEMENTS = ("channels", "signal", "shield", "cover", "vias")
@@ -128,6 +130,7 @@ class Facts:
     segments: tuple = ()  # resistor segments, one per poly.res shape, left to right
     nets: tuple = ()  # every net with its metals, cuts and labels, for routes only
     foreign: tuple = ()  # layers holding shapes that a route does not draw, for routes only
+    labels: dict = None  # label text -> the net under each of its labels
 
 
 @dataclass
@@ -505,6 +508,15 @@ def extract(layout, top, nets=False):
 
     diffusions = [(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region("diff").each())]
 
+    labels = {}
+    for text_layer, metal in LABELS.items():
+        shapes = top.begin_shapes_rec(layout.layer(*pdk.LAYERS[text_layer]))
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                text = shapes.shape().text.transformed(shapes.trans())
+                labels.setdefault(text.string, []).append(net(metal, text.x, text.y))
+            shapes.next()
+
     # MIM units and the met4 stubs that leave them
     plates = []
     capm = region("capm")
@@ -535,7 +547,7 @@ def extract(layout, top, nets=False):
     for polygon in region("poly.res").each():
         segments.append(read_segment(polygon, poly, loose, vias, net))
     segments.sort(key=lambda segment: (segment.box[0], -segment.box[3]))
-    facts = Facts(channels, loops, open_taps, diffusions, split, plates, segments)
+    facts = Facts(channels, loops, open_taps, diffusions, split, plates, segments, labels=labels)
     if nets:
         facts.nets = route_nets(l2n, layers, texts, names, top)
         facts.foreign = tuple(key for key, value in pdk.LAYERS.items()
@@ -2126,6 +2138,43 @@ def check_spacing(facts, rings):
     return Line("spacing", "PASS", text)
 
 
+def check_ports(facts, data, groups):
+    """A common-gate pair: every net of its groups and its ring on a net of its own, and no finger on a diode."""
+    gate = {nets[0] for nets in groups.values()}
+    wanted = sorted({net for nets in groups.values() for net in nets})
+    wanted += sorted({ring["net"] for ring in data["rings"]} - set(wanted))
+    misses = []
+    if len(gate) != 1:
+        misses.append(f"the record gives the groups {len(gate)} gate nets, a common-gate pair has one")
+    for role, (gate_net, source, drain) in sorted(groups.items()):
+        if gate_net in (source, drain):
+            misses.append(f"the record joins the {role} gate to its {'source' if gate_net == source else 'drain'}")
+    found = {}
+    for name in wanted:
+        under = sorted(set((facts.labels or {}).get(name, [])), key=str)
+        if not under:
+            misses.append(f"no label {name} in the GDS")
+        elif None in under:
+            misses.append(f"a label {name} lies on no metal of its layer")
+        elif len(under) > 1:
+            misses.append(f"the labels {name} lie on {len(under)} nets: {', '.join(under)}")
+        else:
+            found[name] = under[0]
+    shared = {}
+    for name, net in found.items():
+        shared.setdefault(net, []).append(name)
+    for net, names in sorted(shared.items()):
+        if len(names) > 1:
+            misses.append(f"{' and '.join(names)} are one net ({net})")
+    for channel in facts.channels:
+        if channel.gate is not None and channel.role != "dummy" and channel.gate in channel.sides:
+            misses.append(f"channel {um_box(channel.box)} has its gate net {channel.gate} on its diffusion too")
+    if misses:
+        return Line("ports", "FAIL", shown(misses))
+    return Line("ports", "PASS", f"{', '.join(wanted[:-1])} and {wanted[-1]} on {len(wanted)} separate nets, "
+                                 "and no matched finger has its drain or source on its gate")
+
+
 def check_cell(gds, record_path, cell):
     """One line per statement; a missing or unreadable input is one failed 'input' line."""
     try:
@@ -2164,6 +2213,8 @@ def check_cell(gds, record_path, cell):
         lines += [check_centroid(facts, data, patterns, groups), check_orientation(facts, data),
                   check_dummies(facts, data, rings)]
     lines += [check_ring(facts, data, rings, extra), check_spacing(facts, rings)]
+    if data["primitive"] == COMMON_GATE:
+        lines.append(check_ports(facts, data, groups))
     return lines
 
 

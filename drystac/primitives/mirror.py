@@ -1,6 +1,6 @@
 """Current mirrors of whole units in common centroid, one or two rows, with an optional cascode tier."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from drystac import devices as dv
 from drystac import pdk, record
@@ -14,6 +14,19 @@ ROWS = (1, 2)
 ROW_GAP = 950  # a shared gate bar between two rows, as in the centroid pair
 TIER_GAP = 1590  # two gate bars whose npc keeps npc.2 apart, and the NR and NO rails over them
 SLOT = dv.PAD + dv.RAIL_GAP  # pitch of the vertical straps beyond the end dummies
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """Nets of the mirror tier: the mirror's own, or a common-gate pair's with the diode strap left out."""
+    gate: str
+    drains: dict = field(default_factory=lambda: {"R": "DR", "O": "DO"})
+    instances: dict = field(default_factory=lambda: {"R": "R", "O": "O"})  # SPICE name of each unit letter
+    diode: bool = True
+    counts: tuple = ("reference units", "output units")  # the ratio's two numbers, as messages name them
+
+
+DIODE = Wiring("DR")
 
 
 # PLACEMENT
@@ -57,12 +70,12 @@ def doubling_note(reference, output, rows):
 
 
 # PARAMETERS
-def check(device, w, l, ratio, fingers, rows, dummies, pitch, kit):
+def check(device, w, l, ratio, fingers, rows, dummies, pitch, kit, counts=DIODE.counts):
     pdk.check_kit(kit)
     dv.check_size(device, w, l)
     if not isinstance(ratio, (tuple, list)) or len(ratio) != 2:
         raise ParameterError(f"a ratio is two whole numbers m:n, not {ratio!r}")
-    for name, value in zip(("reference units", "output units"), ratio):
+    for name, value in zip(counts, ratio):
         dv.check_count(f"ratio {name}", value)
     dv.check_count("fingers per unit", fingers)
     if not isinstance(rows, int) or isinstance(rows, bool) or rows not in ROWS:
@@ -156,9 +169,9 @@ def away(tier, width, centre, steps):
     return centre + steps * step if centre > tier.y0 + width // 2 else centre - steps * step
 
 
-def layout_plan(rows_letters, width, fingers, cascode):
+def layout_plan(rows_letters, width, fingers, cascode, wiring=DIODE):
     """Row plans, rails and the cell's straps for the simple or cascode mirror."""
-    drains = {"R": "NR", "O": "NO"} if cascode else {"R": "DR", "O": "DO"}
+    drains = {"R": "NR", "O": "NO"} if cascode else wiring.drains
     rows = tiers(rows_letters, width, cascode)
     plans, rails = [], {}
     for index, tier in enumerate(rows):
@@ -170,17 +183,18 @@ def layout_plan(rows_letters, width, fingers, cascode):
     if not cascode and len(rows) == 1:
         tier = rows[0]
         gate = bar_centre(tier, width)
-        rails = {"dr": rail("DR", gate), "s": rail("S", away(tier, width, gate, 1)),
-                 "do": rail("DO", outer_centre(tier, width))}
-        plans[0].rails.update({"DR": ["dr"], "S": ["s"], "DO": ["do"]})
+        rails = {"dr": rail(drains["R"], gate), "s": rail("S", away(tier, width, gate, 1)),
+                 "do": rail(drains["O"], outer_centre(tier, width))}
+        plans[0].rails.update({drains["R"]: ["dr"], "S": ["s"], drains["O"]: ["do"]})
     elif not cascode:
         top, bottom = rows
         middle = width + 220
-        rails = {"dr": ("DR", middle, middle + dv.RAIL),
+        rails = {"dr": (drains["R"], middle, middle + dv.RAIL),
                  "s": ("S", middle + dv.RAIL + dv.RAIL_GAP, middle + 2 * dv.RAIL + dv.RAIL_GAP),
-                 "do_top": rail("DO", outer_centre(top, width)), "do_bottom": rail("DO", outer_centre(bottom, width))}
-        plans[0].rails.update({"DR": ["dr"], "S": ["s"], "DO": ["do_top"]})
-        plans[1].rails.update({"DR": ["dr"], "S": ["s"], "DO": ["do_bottom"]})
+                 "do_top": rail(drains["O"], outer_centre(top, width)),
+                 "do_bottom": rail(drains["O"], outer_centre(bottom, width))}
+        plans[0].rails.update({drains["R"]: ["dr"], "S": ["s"], drains["O"]: ["do_top"]})
+        plans[1].rails.update({drains["R"]: ["dr"], "S": ["s"], drains["O"]: ["do_bottom"]})
     else:
         stacks = [(rows[0], rows[1], "top")] + ([(rows[3], rows[2], "bottom")] if len(rows) == 4 else [])
         for cascode_tier, mirror_tier, where in stacks:
@@ -218,22 +232,27 @@ def vertical(canvas, x, boxes):
     canvas.box("met2", x - half, min(b[1] for b in boxes), x + half, max(b[3] for b in boxes))
 
 
-def route(drawing, boxes, cascode, two_rows):
+def route(drawing, boxes, cascode, two_rows, wiring=DIODE):
     """Diode straps, cascode gate landings and the met2 straps that join split rails; returns the pins."""
     canvas = drawing.canvas
     if not cascode:
-        if not two_rows:
-            left = drawing.slot_x("left", 0)
-            drawing.strap_gate("G", left)
+        reference, output = wiring.drains["R"], wiring.drains["O"]
+        left = drawing.slot_x("left", 0)
+        gate_pads = drawing.strap_gate("G", left)
+        if wiring.diode:
             extend(canvas, boxes["dr"], left)
-            return {"DR": boxes["dr"], "DO": boxes["do"], "S": boxes["s"]}
-        left, right = drawing.slot_x("left", 0), drawing.slot_x("right", 0)
-        drawing.strap_gate("G", left)
-        extend(canvas, boxes["dr"], left)
-        for key in ("do_top", "do_bottom"):
-            extend(canvas, boxes[key], right)
-        vertical(canvas, right, [boxes["do_top"], boxes["do_bottom"]])
-        return {"DR": boxes["dr"], "DO": boxes["do_top"], "S": boxes["s"]}
+        if not two_rows:
+            pins = {reference: boxes["dr"], output: boxes["do"]}
+        else:
+            right = drawing.slot_x("right", 0)
+            for key in ("do_top", "do_bottom"):
+                extend(canvas, boxes[key], right)
+            vertical(canvas, right, [boxes["do_top"], boxes["do_bottom"]])
+            pins = {reference: boxes["dr"], output: boxes["do_top"]}
+        if not wiring.diode:
+            pins[wiring.gate] = gate_pads[0]
+        pins["S"] = boxes["s"]
+        return pins
 
     # cascode: GC innermost on the right, then DR, then DO; NR and NO on the left
     gc_x, dr_x, do_x = (drawing.slot_x("right", slot) for slot in (0, 1, 2))
@@ -257,17 +276,18 @@ def route(drawing, boxes, cascode, two_rows):
 
 
 # RECORD AND NETLIST
-def nets_of(gate, cascode):
+def nets_of(gate, cascode, wiring=DIODE):
     """(gate, source, drain) of a matched finger from its role and the nets of its contacts."""
     letter = gate.device
     if letter.islower():
         inner = "N" + letter.upper()
         return "GC", inner, "D" + letter.upper()
-    drain = ("N" if cascode else "D") + letter
-    return "DR", "S", drain
+    drain = "N" + letter if cascode else wiring.drains[letter]
+    return wiring.gate, "S", drain
 
 
-def mirror_record(drawing, name, primitive, params, rows_letters, cascode, fingers, pins, note):
+def mirror_record(drawing, name, primitive, params, rows_letters, cascode, fingers, pins, note, wiring=DIODE,
+                  group="mirror"):
     body = drawing.body
     entries, units = [], []
     position = {}
@@ -279,7 +299,7 @@ def mirror_record(drawing, name, primitive, params, rows_letters, cascode, finge
             entries.append({"row": row, "index": index, "role": "dummy", "box": box, "gate": body,
                             "source": body, "drain": body, "orientation": "shorted"})
             continue
-        net_gate, source, drain = nets_of(gate, cascode)
+        net_gate, source, drain = nets_of(gate, cascode, wiring)
         if source not in (gate.left, gate.right) or drain not in (gate.left, gate.right):
             raise DrawError(f"finger at {box} lies between {gate.left} and {gate.right}, not {source} and {drain}")
         entries.append({"row": row, "index": index, "role": ROLES[gate.device], "box": box, "gate": net_gate,
@@ -318,7 +338,7 @@ def mirror_record(drawing, name, primitive, params, rows_letters, cascode, finge
         "rows": rows,
         "fingers": entries,
         "centroids": {role: record.centroid(entries, role) for role in roles},
-        "rings": [ring_entry(drawing.ring, "mirror")],
+        "rings": [ring_entry(drawing.ring, group)],
         "pins": pin_entries(pins, body, drawing.ring),
         "pair_to_ring_um": pdk.PAIR_TO_RING_UM,
     }
@@ -336,24 +356,30 @@ def tier_letters(rows_letters, cascode):
     return [top.lower(), top, bottom, bottom.lower()]
 
 
-def mirror_spice(name, device, w, l, units, fingers, cascode):
+def mirror_spice(name, device, w, l, units, fingers, cascode, wiring=DIODE):
     """One kit device per finger, so each finger draws its own mismatch as it does once extracted."""
     body = dv.body_net(device)
     lines = []
     for letter in "RO":
         count = units[letter] * fingers
-        drain = ("N" if cascode else "D") + letter
+        drain = "N" + letter if cascode else wiring.drains[letter]
         for index in range(1, count + 1):
-            lines.append(mos_line(f"{letter}{index}", drain, "DR", "S", body, device, w, l))
+            lines.append(mos_line(f"{wiring.instances[letter]}{index}", drain, wiring.gate, "S", body, device, w, l))
         if cascode:
             for index in range(1, count + 1):
                 lines.append(mos_line(f"{letter}C{index}", "D" + letter, "GC", "N" + letter, body, device, w, l))
-    ports = ["DR", "DO", "GC", "S", body] if cascode else ["DR", "DO", "S", body]
+    if cascode:
+        ports = ["DR", "DO", "GC", "S", body]
+    else:
+        ports = [wiring.drains["R"], wiring.drains["O"]] + ([] if wiring.diode else [wiring.gate]) + ["S", body]
     return subckt(name, ports, lines)
 
 
-def build_mirror(primitive, cascode, device, w, l, ratio, fingers=1, rows=1, dummies=1, pitch=0.5, kit=pdk.KIT):
-    check(device, w, l, ratio, fingers, rows, dummies, pitch, kit)
+def build_mirror(primitive, cascode, device, w, l, ratio, fingers=1, rows=1, dummies=1, pitch=0.5, kit=pdk.KIT,
+                 wiring=DIODE, group="mirror"):
+    if cascode and wiring != DIODE:
+        raise DrawError("the cascode mirror is drawn with its diode strap only")
+    check(device, w, l, ratio, fingers, rows, dummies, pitch, kit, wiring.counts)
     ratio = tuple(ratio)
     name = cell_name(primitive, device, w, l, ratio, fingers, rows, dummies, pitch)
     width = pdk.to_dbu(w)
@@ -361,18 +387,18 @@ def build_mirror(primitive, cascode, device, w, l, ratio, fingers=1, rows=1, dum
     note = doubling_note(*ratio, rows)
 
     drawing = MirrorDrawing(name, device, w, l, dummies)
-    plans, rails = layout_plan(rows_letters, width, fingers, cascode)
+    plans, rails = layout_plan(rows_letters, width, fingers, cascode, wiring)
     for index, plan in enumerate(plans):
         drawing.draw_row(index, plan)
     drawing.draw_gates()
     drawing.tie_dummies()
     boxes = drawing.draw_rails(rails)
-    pins = route(drawing, boxes, cascode, rows == 2)
+    pins = route(drawing, boxes, cascode, rows == 2, wiring)
     drawing.enclose(pitch)
     label_pins(drawing, pins)
 
     units = {letter: sum(row.count(letter) for row in rows_letters) for letter in "RO"}
     params = {"device": device, "w_um": w, "l_um": l, "ratio": list(ratio), "fingers": fingers, "rows": rows,
               "dummies": dummies, "contact_pitch_um": pitch}
-    data = mirror_record(drawing, name, primitive, params, rows_letters, cascode, fingers, pins, note)
-    return Cell(name, drawing.canvas, mirror_spice(name, device, w, l, units, fingers, cascode), data)
+    data = mirror_record(drawing, name, primitive, params, rows_letters, cascode, fingers, pins, note, wiring, group)
+    return Cell(name, drawing.canvas, mirror_spice(name, device, w, l, units, fingers, cascode, wiring), data)

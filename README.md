@@ -20,6 +20,7 @@ Each primitive writes three files for one cell, all built from its parameters:
 | Common-centroid differential pair, ABBA over BAAB, dummies at every row end | `diffpair_centroid_nfet_w4_l1_f4` | DA DB GA GB S VSS (pfet: VDD) |
 | Simple current mirror, reference diode-connected, units in common centroid in one or two rows | `mirror_simple_nfet_w2_l1_r1to4` | DR DO S VSS (pfet: VDD) |
 | Cascode current mirror, a cascode tier beside each mirror row in the same pattern | `mirror_cascode_nfet_w2_l1_r1to4` | DR DO GC S VSS (pfet: VDD) |
+| Common-gate matched pair, the simple mirror's placement with the gate on a port of its own | `common_gate_nfet_w9_l1_r4to4` | DA DB G S VSS (pfet: VDD) |
 | Single transistor, drain and source contacts alternating, gate bar on top, in its guard ring | `mos_nfet_w1_l0p15_f3` | D G S VSS (pfet: VDD) |
 | MIM capacitor array, `cap_mim_m3_1` units in common centroid inside a ring of dummy units, in a substrate ring | `mim_array_w6_l6_BASEx20_B0x1_B1x2_B2x4_B3x8` | one top plate per capacitor in the listed order, BOT, VSS |
 | Resistor segment array, `res_xhigh_po` segments interleaved in one row with dummies at both ends, in a substrate ring | `res_array_w1p41_l16p89_R2x2_R3x2_R5x4` | `NAME_A NAME_B` per resistor in the listed order, VSS |
@@ -97,8 +98,12 @@ The CCII of the plan will use the mirrors as follows. The choice is confirmed by
 | M8 to M10 (Z sink) | `mirror_cascode_nfet`, low-voltage, GC on a bias line of its own | Rz, which the reference sizing leaves at 52 to 72 kohm against 500 kohm |
 | M6/M7 (X to Z) | the placement of `mirror_cascode_pfet` 1:1, low-voltage, GC on its own bias line | alpha0 and Rz |
 
-Note that M6's gate is driven by the pair output and not by a diode, so the CCII layout will take this
-placement with the mirror gates on their own net instead of DR. No cell of that kind is listed yet.
+M6's gate is driven by the pair output and not by a diode, so M6/M7 and M9/M10 take the common-gate pair
+(`common_gate_*`): the simple mirror's placement, doubling, dummies and ring with the diode strap left out, so
+the units of A and B share the gate port G and keep their drains DA and DB apart. Its record keeps the
+mirror's roles (reference for A, output for B), and the layout rule check adds a `ports` line that holds DA,
+DB, G, S and the body to five distinct nets. The multi-output mirror (M15 with M13 and M14, M8 with M12 and
+M16) is not built yet.
 
 Two mirrors are characterised after extraction in every `signoff run`. The benches `mirror_n14` (nfet 1:4,
 10 uA into DR) and `mirror_p11` (pfet 1:1 of 80 um2 a side, 20 uA out of DR) hold DO at V(DR) and print

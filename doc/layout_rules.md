@@ -83,6 +83,22 @@ narrower or longer than its partners fails even when the record follows the draw
 A cell with one group (a single transistor) has no matched group, and a ring cell has no channel, so their
 centroid, orientation and dummy lines are N/A.
 
+## Common-gate pairs
+
+A common-gate pair (`common_gate_nfet_w9_l1_r4to4`) is the simple mirror's placement without the diode
+strap. Its record keeps the mirror's roles, so the A units on DA are judged as reference units and the B
+units on DB as output units, and every statement above applies as it does to a mirror. The roles are kept
+because the unit counts against the ratio, the partner groups and the orientation sequences are all read
+from them.
+
+A drain joined to the gate turns the pair into a mirror. The channels line already fails such a cell,
+because its fingers lose their group, and one statement more, ports, after spacing, names the short itself.
+Each label is probed on its own metal at its text, and the labels of the record's group nets and of its ring
+(DA, DB, G, S and VSS or VDD) must each land on one net. These nets must all differ, both groups must have
+the one gate net G, which the record must keep apart from every source and drain, and no matched channel may
+have its gate net on either side of it. A missing label fails too. A met2 bridge from the DA rail to the G
+landing fails ports with `DA and G are one net (DA,G)`, and channels, centroid and orientation fail with it.
+
 ## MIM arrays
 
 A MIM array is judged on the statements channels, units, centroid, dummies, routes, ring and spacing, in that
@@ -327,6 +343,10 @@ damages copies of built cells, 60 cases in all, from a moved or deleted finger t
 floating dummy under a VSS label, swapped ring implants, a finer database unit, a mirror record that
 denies its doubling and a cascode inner node cut from its rail, and expects the statement each damage
 belongs to to fail.
+
+`tests/test_common_gate.py` builds the three common-gate pairs of the scratch sign-off run and finds every
+statement passing. A copy with a met2 bridge from the DA rail to the G landing, a record that gives the A
+units their drain on G and a copy without the G label each fail ports.
 
 `tests/test_mim_check.py` builds the three MIM arrays of the sign-off list once per session and damages
 copies. Each limit is tried one grid step inside and one step past it:
