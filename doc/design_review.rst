@@ -230,7 +230,7 @@ a broken block or a planted fault through is an ``escape``.
        primitives before the block, and the floorplan table names each group's cell and parameters.
      - The common-gate pair is built (``common_gate_*``, three sizes in every ``signoff run``), and
        ``tests/test_common_gate.py`` fails a copy with a drain strapped to its gate. The multi-output mirror is
-       not built yet. Open as ``project:layout:ccii``.
+       built (``mirror_multi_*``, three sizes and a planted fault). Open as ``project:layout:ccii``.
    * - B2
      - Once the layout exists, a patch to M7's sizing alone leaves alpha0 in its band, because sign-off
        simulates the extracted layout, and a patch that changes M7's unit count renames a cell that the

@@ -9,7 +9,8 @@ from drystac.checks import layout_rules
 from drystac.devices import ParameterError
 from drystac.layout import DrawError
 from drystac.primitives import (common_gate, diffpair_centroid, diffpair_interdigitated, guard_ring, mim_array,
-                                mirror_cascode, mirror_simple, mos, parse_number, res_array, shielded_route)
+                                mirror_cascode, mirror_simple, mos, multi_mirror, parse_number, res_array,
+                                shielded_route)
 from drystac.record import RecordError
 
 NAME_PATTERNS = (
@@ -26,6 +27,9 @@ NAME_PATTERNS = (
         r"(?:_f(?P<fingers>\d+))?(?:_rows(?P<rows>\d+))?(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
     (mirror_cascode, re.compile(
         r"mirror_cascode_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)_r(?P<reference>\d+)to(?P<output>\d+)"
+        r"(?:_f(?P<fingers>\d+))?(?:_rows(?P<rows>\d+))?(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
+    (multi_mirror, re.compile(
+        r"mirror_multi_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)_r(?P<counts>\d+(?:to\d+)+)"
         r"(?:_f(?P<fingers>\d+))?(?:_rows(?P<rows>\d+))?(?:_d(?P<dummies>\d+))?(?:_p(?P<pitch>[0-9p]+))?")),
     (common_gate, re.compile(
         r"common_gate_(?P<device>[a-z]+)_w(?P<w>[0-9p]+)_l(?P<l>[0-9p]+)_r(?P<reference>\d+)to(?P<output>\d+)"
@@ -66,6 +70,8 @@ def from_name(name, kit=pdk.KIT):
                 kwargs[key] = int(value)
             elif key in ("reference", "output"):
                 kwargs["ratio"] = (int(fields["reference"]), int(fields["output"]))
+            elif key == "counts":
+                kwargs["ratio"] = tuple(int(count) for count in value.split("to"))
             elif key == "pattern":
                 kwargs[key] = value.upper()
             elif key == "capacitors":
@@ -82,8 +88,8 @@ def from_name(name, kit=pdk.KIT):
             raise ParameterError(f"'{name}' is not a canonical cell name; its parameters name it '{cell.name}'")
         return cell
     raise ParameterError(f"'{name}' names no primitive: a cell name begins with diffpair_interdigitated_, "
-                         "diffpair_centroid_, mirror_simple_, mirror_cascode_, common_gate_, mim_array_, res_array_, "
-                         "shielded_route_, guard_ring_ or mos_")
+                         "diffpair_centroid_, mirror_simple_, mirror_cascode_, mirror_multi_, common_gate_, "
+                         "mim_array_, res_array_, shielded_route_, guard_ring_ or mos_")
 
 
 def from_arguments(args):
@@ -100,6 +106,10 @@ def from_arguments(args):
         return module.build(args.device, args.w, args.l, ratio(args.ratio),
                             1 if args.fingers is None else args.fingers, args.rows,
                             args.dummies, args.pitch, args.kit)
+    if args.primitive == "mirror_multi":
+        return multi_mirror.build(args.device, args.w, args.l, ratio_list(args.ratio),
+                                  1 if args.fingers is None else args.fingers, args.rows, args.dummies, args.pitch,
+                                  args.kit)
     if args.primitive == "guard_ring":
         return guard_ring.build(args.kind, args.w, args.h, args.pitch, args.kit)
     if args.primitive == "mim_array":
@@ -114,6 +124,13 @@ def ratio(text):
     if not match:
         raise ParameterError(f"a ratio of units is written M:N in whole numbers, such as 1:4, not {text!r}")
     return int(match[1]), int(match[2])
+
+
+def ratio_list(text):
+    if not re.fullmatch(r"\d+(?::\d+)*", text or ""):
+        raise ParameterError(f"a multi-output ratio is written R:N1:N2 in whole numbers, reference units first, "
+                             f"such as 2:13:1, not {text!r}")
+    return tuple(int(count) for count in text.split(":"))
 
 
 def capacitor_list(text):
@@ -164,14 +181,14 @@ def parser():
     build.add_argument("names", nargs="*", help="cell names such as diffpair_centroid_nfet_w4_l1_f4")
     build.add_argument("--config", help="build every cell that this sign-off configuration lists")
     build.add_argument("--primitive", choices=["diffpair_interdigitated", "diffpair_centroid", "mirror_simple",
-                                               "mirror_cascode", "common_gate", "mim_array", "res_array",
-                                               "guard_ring", "mos"])
+                                               "mirror_cascode", "mirror_multi", "common_gate", "mim_array",
+                                               "res_array", "guard_ring", "mos"])
     build.add_argument("--device", default="nfet", help="nfet or pfet")
     build.add_argument("--w", type=number, help="finger or MIM unit width, or the ring's inner width, in um")
     build.add_argument("--l", type=number, help="finger or MIM unit length in um")
     build.add_argument("--h", type=number, help="the ring's inner height in um")
     build.add_argument("--fingers", type=int, help="fingers per device, or per unit of a mirror or common-gate pair")
-    build.add_argument("--ratio", help="reference to output units, or A to B units, M:N")
+    build.add_argument("--ratio", help="reference to output units, or A to B units, M:N (R:N1:N2... for mirror_multi)")
     build.add_argument("--capacitors", help="a MIM array's capacitors and their units, NAME:UNITS,NAME:UNITS")
     build.add_argument("--resistors", help="a resistor array's resistors, NAME:SERIES[xPARALLEL],...")
     build.add_argument("--rows", type=int, default=1, help="rows of a mirror or common-gate pair, 1 or 2")

@@ -24,7 +24,8 @@ SEGMENT_KEYS = {"index": int, "resistor": str, "box": list, "centre": list, "a_e
                 "place": int}
 STRAP_KEYS = {"segment": int, "end": str, "net": str, "box": list, "length_um": NUMBER, "vias": int}
 GRID_KEYS = {"rows": int, "cols": int, "pitch_x_um": NUMBER, "pitch_y_um": NUMBER}
-ROLES = ("A", "B", "reference", "output", "reference_cascode", "output_cascode", "dummy")
+OUTPUT_ROLES = tuple(f"output_{number}" for number in range(1, 10))  # outputs of a multi-output mirror
+ROLES = ("A", "B", "reference", "output", "reference_cascode", "output_cascode") + OUTPUT_ROLES + ("dummy",)
 ORIENTATIONS = ("source_left", "source_right", "shorted")
 RING_KINDS = ("substrate", "nwell")
 TOP_KEYS = {

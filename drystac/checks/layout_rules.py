@@ -10,9 +10,11 @@ from drystac.record import RecordError
 GRID = pdk.to_dbu(pdk.GRID_UM)
 GROUPS = tuple(role for role in record.ROLES if role != "dummy")
 LETTERS = {"A": "A", "B": "B", "R": "reference", "O": "output", "r": "reference_cascode", "o": "output_cascode"}
+LETTERS.update({role[-1]: role for role in record.OUTPUT_ROLES})  # 1 to 9, outputs of a multi-output mirror
 LETTER = {role: letter for letter, role in LETTERS.items()}
 PARTNERS = {"A": "pair", "B": "pair", "reference": "mirror", "output": "mirror",
             "reference_cascode": "cascode", "output_cascode": "cascode"}
+PARTNERS.update({role: "mirror" for role in record.OUTPUT_ROLES})
 APART = ("ABAB",)  # the one pattern that puts its groups a pitch apart by design
 STATEMENTS = ("channels", "centroid", "orientation", "dummies", "ring", "spacing")
 COMMON_GATE = "common_gate"
@@ -983,10 +985,11 @@ def unit_counts(slots, data):
             misses.append(f"the GDS has {count} {role} units, the record claims {claimed.get(role)}")
     ratio = data["params"].get("ratio")
     factor = 2 if data.get("doubled") else 1
-    if isinstance(ratio, list) and len(ratio) == 2:
-        for role, share in zip(("reference", "output"), ratio):
+    if isinstance(ratio, list) and len(ratio) >= 2:
+        roles = ("reference", "output") if len(ratio) == 2 else ("reference",) + record.OUTPUT_ROLES
+        for role, share in zip(roles, ratio):
             if role in found and found[role] != factor * share:
-                misses.append(f"{found[role]} {role} units for a ratio of {ratio[0]}:{ratio[1]}"
+                misses.append(f"{found[role]} {role} units for a ratio of {':'.join(str(n) for n in ratio)}"
                               f"{' doubled' if factor == 2 else ''}, which gives {factor * share}")
     return misses
 

@@ -10,6 +10,7 @@ from drystac.primitives.pair import (BOTTOM, TOP, PairDrawing, RowPlan, label_pi
                                      ring_entry)
 
 ROLES = {"R": "reference", "O": "output", "r": "reference_cascode", "o": "output_cascode"}
+ROLES.update({str(number): f"output_{number}" for number in range(1, 10)})  # outputs of mirror_multi
 ROWS = (1, 2)
 ROW_GAP = 950  # a shared gate bar between two rows, as in the centroid pair
 TIER_GAP = 1590  # two gate bars whose npc keeps npc.2 apart, and the NR and NO rails over them
@@ -24,6 +25,10 @@ class Wiring:
     instances: dict = field(default_factory=lambda: {"R": "R", "O": "O"})  # SPICE name of each unit letter
     diode: bool = True
     counts: tuple = ("reference units", "output units")  # the ratio's two numbers, as messages name them
+
+    @property
+    def outputs(self):
+        return [letter for letter in self.drains if letter != "R"]
 
 
 DIODE = Wiring("DR")
@@ -183,18 +188,24 @@ def layout_plan(rows_letters, width, fingers, cascode, wiring=DIODE):
     if not cascode and len(rows) == 1:
         tier = rows[0]
         gate = bar_centre(tier, width)
-        rails = {"dr": rail(drains["R"], gate), "s": rail("S", away(tier, width, gate, 1)),
-                 "do": rail(drains["O"], outer_centre(tier, width))}
-        plans[0].rails.update({drains["R"]: ["dr"], "S": ["s"], drains["O"]: ["do"]})
+        rails = {"dr": rail(drains["R"], gate), "s": rail("S", away(tier, width, gate, 1))}
+        plans[0].rails.update({drains["R"]: ["dr"], "S": ["s"]})
+        for step, letter in enumerate(wiring.outputs):
+            key = output_key(letter)
+            rails[key] = rail(drains[letter], away(tier, width, outer_centre(tier, width), step))
+            plans[0].rails[drains[letter]] = [key]
     elif not cascode:
         top, bottom = rows
         middle = width + 220
         rails = {"dr": (drains["R"], middle, middle + dv.RAIL),
-                 "s": ("S", middle + dv.RAIL + dv.RAIL_GAP, middle + 2 * dv.RAIL + dv.RAIL_GAP),
-                 "do_top": rail(drains["O"], outer_centre(top, width)),
-                 "do_bottom": rail(drains["O"], outer_centre(bottom, width))}
-        plans[0].rails.update({drains["R"]: ["dr"], "S": ["s"], drains["O"]: ["do_top"]})
-        plans[1].rails.update({drains["R"]: ["dr"], "S": ["s"], drains["O"]: ["do_bottom"]})
+                 "s": ("S", middle + dv.RAIL + dv.RAIL_GAP, middle + 2 * dv.RAIL + dv.RAIL_GAP)}
+        plans[0].rails.update({drains["R"]: ["dr"], "S": ["s"]})
+        plans[1].rails.update({drains["R"]: ["dr"], "S": ["s"]})
+        for step, letter in enumerate(wiring.outputs):
+            key = output_key(letter)
+            for plan, tier, where in ((plans[0], top, "_top"), (plans[1], bottom, "_bottom")):
+                rails[key + where] = rail(drains[letter], away(tier, width, outer_centre(tier, width), step))
+                plan.rails[drains[letter]] = [key + where]
     else:
         stacks = [(rows[0], rows[1], "top")] + ([(rows[3], rows[2], "bottom")] if len(rows) == 4 else [])
         for cascode_tier, mirror_tier, where in stacks:
@@ -220,6 +231,11 @@ def layout_plan(rows_letters, width, fingers, cascode, wiring=DIODE):
     return plans, rails
 
 
+def output_key(letter):
+    """Rail key of an output: do for the mirror's one output, do1, do2 ... for a multi-output mirror."""
+    return "do" if letter == "O" else "do" + letter
+
+
 def extend(canvas, box, x):
     """Carry a horizontal met2 rail out to a vertical strap at x."""
     half = dv.RAIL // 2
@@ -236,19 +252,23 @@ def route(drawing, boxes, cascode, two_rows, wiring=DIODE):
     """Diode straps, cascode gate landings and the met2 straps that join split rails; returns the pins."""
     canvas = drawing.canvas
     if not cascode:
-        reference, output = wiring.drains["R"], wiring.drains["O"]
         left = drawing.slot_x("left", 0)
         gate_pads = drawing.strap_gate("G", left)
         if wiring.diode:
             extend(canvas, boxes["dr"], left)
-        if not two_rows:
-            pins = {reference: boxes["dr"], output: boxes["do"]}
-        else:
-            right = drawing.slot_x("right", 0)
-            for key in ("do_top", "do_bottom"):
-                extend(canvas, boxes[key], right)
-            vertical(canvas, right, [boxes["do_top"], boxes["do_bottom"]])
-            pins = {reference: boxes["dr"], output: boxes["do_top"]}
+        pins = {wiring.drains["R"]: boxes["dr"]}
+        for slot, letter in enumerate(wiring.outputs):
+            key = output_key(letter)
+            if not two_rows:
+                pins[wiring.drains[letter]] = boxes[key]
+                continue
+
+            # outer rails take outer straps, so that no strap crosses another output's rail
+            right = drawing.slot_x("right", slot)
+            for where in ("_top", "_bottom"):
+                extend(canvas, boxes[key + where], right)
+            vertical(canvas, right, [boxes[key + "_top"], boxes[key + "_bottom"]])
+            pins[wiring.drains[letter]] = boxes[key + "_top"]
         if not wiring.diode:
             pins[wiring.gate] = gate_pads[0]
         pins["S"] = boxes["s"]
@@ -360,7 +380,7 @@ def mirror_spice(name, device, w, l, units, fingers, cascode, wiring=DIODE):
     """One kit device per finger, so each finger draws its own mismatch as it does once extracted."""
     body = dv.body_net(device)
     lines = []
-    for letter in "RO":
+    for letter in wiring.drains:
         count = units[letter] * fingers
         drain = "N" + letter if cascode else wiring.drains[letter]
         for index in range(1, count + 1):
@@ -371,7 +391,7 @@ def mirror_spice(name, device, w, l, units, fingers, cascode, wiring=DIODE):
     if cascode:
         ports = ["DR", "DO", "GC", "S", body]
     else:
-        ports = [wiring.drains["R"], wiring.drains["O"]] + ([] if wiring.diode else [wiring.gate]) + ["S", body]
+        ports = list(wiring.drains.values()) + ([] if wiring.diode else [wiring.gate]) + ["S", body]
     return subckt(name, ports, lines)
 
 
@@ -382,10 +402,14 @@ def build_mirror(primitive, cascode, device, w, l, ratio, fingers=1, rows=1, dum
     check(device, w, l, ratio, fingers, rows, dummies, pitch, kit, wiring.counts)
     ratio = tuple(ratio)
     name = cell_name(primitive, device, w, l, ratio, fingers, rows, dummies, pitch)
-    width = pdk.to_dbu(w)
-    rows_letters = unit_rows(*ratio, rows)
-    note = doubling_note(*ratio, rows)
+    return draw_mirror(name, primitive, cascode, device, w, l, ratio, unit_rows(*ratio, rows),
+                       doubling_note(*ratio, rows), fingers, rows, dummies, pitch, wiring, group)
 
+
+def draw_mirror(name, primitive, cascode, device, w, l, ratio, rows_letters, note, fingers, rows, dummies, pitch,
+                wiring=DIODE, group="mirror"):
+    """Draw units already placed in rows_letters, top row first, and write their netlist and record."""
+    width = pdk.to_dbu(w)
     drawing = MirrorDrawing(name, device, w, l, dummies)
     plans, rails = layout_plan(rows_letters, width, fingers, cascode, wiring)
     for index, plan in enumerate(plans):
@@ -397,7 +421,7 @@ def build_mirror(primitive, cascode, device, w, l, ratio, fingers=1, rows=1, dum
     drawing.enclose(pitch)
     label_pins(drawing, pins)
 
-    units = {letter: sum(row.count(letter) for row in rows_letters) for letter in "RO"}
+    units = {letter: sum(row.count(letter) for row in rows_letters) for letter in wiring.drains}
     params = {"device": device, "w_um": w, "l_um": l, "ratio": list(ratio), "fingers": fingers, "rows": rows,
               "dummies": dummies, "contact_pitch_um": pitch}
     data = mirror_record(drawing, name, primitive, params, rows_letters, cascode, fingers, pins, note, wiring, group)

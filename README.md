@@ -21,6 +21,7 @@ Each primitive writes three files for one cell, all built from its parameters:
 | Simple current mirror, reference diode-connected, units in common centroid in one or two rows | `mirror_simple_nfet_w2_l1_r1to4` | DR DO S VSS (pfet: VDD) |
 | Cascode current mirror, a cascode tier beside each mirror row in the same pattern | `mirror_cascode_nfet_w2_l1_r1to4` | DR DO GC S VSS (pfet: VDD) |
 | Common-gate matched pair, the simple mirror's placement with the gate on a port of its own | `common_gate_nfet_w9_l1_r4to4` | DA DB G S VSS (pfet: VDD) |
+| Multi-output mirror, one reference and several outputs in one common-centroid array | `mirror_multi_pfet_w8_l4_r1to12to12` | DR DO1 DO2 ... S VSS (pfet: VDD) |
 | Single transistor, drain and source contacts alternating, gate bar on top, in its guard ring | `mos_nfet_w1_l0p15_f3` | D G S VSS (pfet: VDD) |
 | MIM capacitor array, `cap_mim_m3_1` units in common centroid inside a ring of dummy units, in a substrate ring | `mim_array_w6_l6_BASEx20_B0x1_B1x2_B2x4_B3x8` | one top plate per capacitor in the listed order, BOT, VSS |
 | Resistor segment array, `res_xhigh_po` segments interleaved in one row with dummies at both ends, in a substrate ring | `res_array_w1p41_l16p89_R2x2_R3x2_R5x4` | `NAME_A NAME_B` per resistor in the listed order, VSS |
@@ -102,8 +103,13 @@ M6's gate is driven by the pair output and not by a diode, so M6/M7 and M9/M10 t
 (`common_gate_*`): the simple mirror's placement, doubling, dummies and ring with the diode strap left out, so
 the units of A and B share the gate port G and keep their drains DA and DB apart. Its record keeps the
 mirror's roles (reference for A, output for B), and the layout rule check adds a `ports` line that holds DA,
-DB, G, S and the body to five distinct nets. The multi-output mirror (M15 with M13 and M14, M8 with M12 and
-M16) is not built yet.
+DB, G, S and the body to five distinct nets.
+
+M15 with M13 and M14, and M8 with M12 and M16, take the multi-output mirror (`mirror_multi_*`, for example
+`mirror_multi_nfet_w10_l2_r2to13to1_rows2`): one diode-connected reference and two to nine outputs of whole
+units in one common-centroid array, placed and doubled as the simple mirror, with ports DR, DO1, DO2, ..., S
+and the body. Every output is a partner of the reference and of every other output in the layout rule check,
+so all their centroids must coincide. No cascode form is offered yet.
 
 Two mirrors are characterised after extraction in every `signoff run`. The benches `mirror_n14` (nfet 1:4,
 10 uA into DR) and `mirror_p11` (pfet 1:1 of 80 um2 a side, 20 uA out of DR) hold DO at V(DR) and print
@@ -268,10 +274,11 @@ sign-off refuses.
 | cover | the shield wires are drawn at the spacing and width along both sides round every bend, and both planes cover the route's full width, all flush with the signal's ends |
 | vias | no via row of either wire has a gap over the recorded pitch, from either end |
 
-How each fact is taken from the GDS is described in `doc/layout_rules.md`. Seven planted faults in
+How each fact is taken from the GDS is described in `doc/layout_rules.md`. Eight planted faults in
 `tests/faults/` (a dummy deleted, a pair off its centroid, a ring opened, a ring butted to its pair, a mirror
-unit swapped, a MIM dummy unit deleted, two resistor segments swapped) are listed in `signoff/drystac.toml` and
-must each be caught by this check in every `signoff run`.
+unit swapped, a MIM dummy unit deleted, two resistor segments swapped, a multi-output mirror's output unit
+swapped with a reference unit) are listed in `signoff/drystac.toml` and must each be caught by this check in
+every `signoff run`.
 
 ## Getting started
 

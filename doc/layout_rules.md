@@ -99,6 +99,20 @@ the one gate net G, which the record must keep apart from every source and drain
 have its gate net on either side of it. A missing label fails too. A met2 bridge from the DA rail to the G
 landing fails ports with `DA and G are one net (DA,G)`, and channels, centroid and orientation fail with it.
 
+## Multi-output mirrors
+
+A multi-output mirror (`mirror_multi_nfet_w10_l2_r2to13to1_rows2`) is the simple mirror with one reference and
+two to nine outputs in one common-centroid array. There is no cascode form yet. Its pattern writes the
+reference units as R and the units of output k as the digit k, so `21RR12` is a 1:1:1 mirror doubled in one
+row. The record gives the outputs the roles output_1 to output_9, each with its own drain port (DO1 to DO9),
+and all of them share the gate net DR.
+
+Every output is a partner of the reference and of the other outputs. All centroids must therefore lie within
+one grid step of each other, and the pattern must put them together. The units of each group are held to the
+ratio in order, reference first, or to twice it where the record says the units were doubled, and every unit
+must have the same orientation sequence. No statement is added. Two outputs bridged in met2 fail channels,
+because their fingers then lie on a drain net (DO1,DO2) that no group of the record carries.
+
 ## MIM arrays
 
 A MIM array is judged on the statements channels, units, centroid, dummies, routes, ring and spacing, in that
@@ -247,8 +261,8 @@ The planted fault `tests/faults/res_segments_swapped.patch` draws every array wi
 with the nearest segment of another resistor on its left. The record's pattern stays the one the placement
 meant, while its segment entries and centroids follow the drawing. `tests/test_res_check.py` applies it to a
 copy of `drystac/`, builds `res_array_w0p69_l3p2_RAx1_RBx4` there (drawn BABBB for the pattern's BBABB between
-the dummies) and expects `centroid FAIL` with segments passing. The fault is not among the faults of
-`signoff/drystac.toml`.
+the dummies) and expects `centroid FAIL` with segments passing. `signoff/drystac.toml` lists the fault on
+`res_array_w0p69_l3p17_RAx1_RBx4`.
 
 ## Shielded routes
 
@@ -348,6 +362,13 @@ belongs to to fail.
 statement passing. A copy with a met2 bridge from the DA rail to the G landing, a record that gives the A
 units their drain on G and a copy without the G label each fail ports.
 
+`tests/test_multi_mirror.py` builds the three multi-output mirrors of the scratch sign-off run
+(`mirror_multi_nfet_w10_l2_r2to13to1_rows2`, `mirror_multi_pfet_w8_l4_r1to12to12` and
+`mirror_multi_nfet_w0p42_l0p15_r1to1to1`) and finds every statement passing. A copy with DO1 and DO2 bridged
+in met2 fails channels, a record that denies its doubling fails the centroid, and the planted fault fails the
+centroid on each of the three cells. The centroids recomputed from the drawn channels equal the record's and
+the reference's, with unequal counts in both orders (2:13:1 and 13:2:1).
+
 `tests/test_mim_check.py` builds the three MIM arrays of the sign-off list once per session and damages
 copies. Each limit is tried one grid step inside and one step past it:
 
@@ -399,11 +420,10 @@ end. The largest gap is found in either order. A wire cut across between its via
 of a bend fail cover. A signal shorted to a wire or by a via to a plane fails shield, and a signal cut in two
 fails signal while the other statements pass. A floating met3 piece, a shape on li1, a plane past the signal's
 end, a missing B label, a label X on a plane, and a record with another spacing, length, path or via count fail
-too. A missing or garbled GDS or record, an unknown layer and wrongly typed route fields fail as input. The met4
-route and a met2 route at a via pitch of 0.4 um lose the vias that fall closer than their via layer's size and
-spacing, which leaves gaps over the pitch (4.545 um at a corner of the met4 route against 1.6 um). Both stay in
-the file as expected failures (xfail) until the generator spreads the remaining vias again. The file also holds
-the SH pin wholly on its shield wire, which the check does not ask.
+too. A missing or garbled GDS or record, an unknown layer and wrongly typed route fields fail as input. A met4
+route and a met2 route at the least via pitch (0.82 um) pass every statement. A first generator lost the vias
+that fell closer than their via layer's size and spacing on these two and left gaps over the pitch, which the
+vias statement caught. The file also holds the SH pin wholly on its shield wire, which the check does not ask.
 
 ## Planted faults
 
@@ -417,3 +437,9 @@ check fails on that cell and prints the named line.
 | `ring_opened` | `diffpair_centroid_pfet_w2_l0p5_f4` | the ring's bottom side has a 0.3 um gap | `ring FAIL` |
 | `ring_spacing` | `diffpair_interdigitated_abba_pfet_w2_l0p5_f4` | the ring's inner edge is drawn on the diffusion's left and right edges | `spacing FAIL` |
 | `mirror_unit_swapped` | `mirror_simple_nfet_w2_l1_r1to4` | the reference unit is drawn one place left of its pattern (OROOO for OOROO) | `centroid FAIL` |
+| `mim_dummy_deleted` | `mim_array_w4p2_l4p2_C1x1_C4x2` | the middle dummy of the bottom row is left undrawn | `dummies FAIL` |
+| `res_segments_swapped` | `res_array_w0p69_l3p17_RAx1_RBx4` | the centre segment is drawn swapped with the nearest segment of another resistor | `centroid FAIL` |
+| `multi_mirror_unit_swapped` | `mirror_multi_nfet_w0p42_l0p15_r1to1to1` | the first reference unit is drawn swapped with the output unit on its left (2R1R12 for 21RR12) | `centroid FAIL` |
+
+`tests/test_multi_mirror.py` also applies `multi_mirror_unit_swapped` to the other two multi-output mirrors
+and finds the centroid failing on each.
