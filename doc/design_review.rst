@@ -247,8 +247,9 @@ a broken block or a planted fault through is an ``escape``.
      - blocking
      - Every primitive pin, its body included, is a met2 shape at its edge, n-wells are 1.27 um apart or
        merged, and the transmission gate and inverter are primitives with records.
-     - Not built yet. The MIM arrays still have their pins on met3, met4 and met1. Open as
-       ``project:layout:ccii`` and ``project:layout:lpf``.
+     - Not built yet. ``tests/test_pins.py`` holds every listed cell to met2 pins at its edge and lists each
+       cell that misses (all but the met2 routes) as an expected failure. Open as ``project:layout:ccii`` and
+       ``project:layout:lpf``.
    * - B4
      - A rule that every matched net's extracted capacitance agrees within 10 % fails a correct CCII, because
        X carries the shield and the Miller network and Y does not, and only the pair output goes on to M6/M7.
