@@ -18,6 +18,7 @@ signoff: cells
 # gm/ID tables of the kit's fets at tt, ss and ff
 gmid:
 	$(PYTHON) -m drystac.sizing.gmid --folder build/gmid
+	$(PYTHON) -m drystac.sizing.mismatch
 
 test: signoff check gmid
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,323 @@
+# CCII
+
+## Headroom at X
+
+The CCII must hold X at 0.9 V from a 1.8 V supply, and X must swing from 0.7 to 1.1 V. The tables give the
+gate-source voltage and VDSAT (magnitudes, in V) of every candidate device for X and the output stage at its
+expected current, and the node voltage that each one implies. They are the output of
+`python3 -m drystac.sizing.headroom`, run on the gm/ID tables that `python3 -m drystac.sizing.gmid` wrote to
+`build/gmid/`, with sign-off's header at each corner and 27 °C.
+
+### tt
+
+| Device, size, current | Figure | X = 0.7 V | X = 0.8 V | X = 0.9 V | X = 1.0 V | X = 1.1 V |
+|---|---|---|---|---|---|---|
+| M5, M11 nfet follower into X, 40/0.5, 80 uA | VGS / VDSAT | 0.810 / 0.091 | 0.827 / 0.092 | 0.843 / 0.092 | 0.859 / 0.093 | 0.875 / 0.093 |
+| | gate, X + VGS | 1.510 | 1.627 | 1.743 | 1.859 | 1.975 |
+| M6 pfet diode from VDD to X, 40/0.5, 80 uA | VGS / VDSAT | 1.131 / 0.165 | 1.131 / 0.165 | 1.131 / 0.165 | 1.131 / 0.165 | 1.131 / 0.165 |
+| | X it sets, VDD - VSG | 0.669 | 0.669 | 0.669 | 0.669 | 0.669 |
+| pfet follower into X, well at VDD, 40/0.5, 80 uA | VGS / VDSAT | 1.360 / 0.176 | 1.341 / 0.174 | 1.322 / 0.173 | 1.303 / 0.172 | 1.283 / 0.171 |
+| | gate, X - VSG | -0.660 | -0.541 | -0.422 | -0.303 | -0.183 |
+| pfet follower into X, well on its source, 40/0.5, 80 uA | VGS / VDSAT | 1.131 / 0.165 | 1.131 / 0.165 | 1.131 / 0.165 | 1.131 / 0.165 | 1.131 / 0.165 |
+| | gate, X - VSG | -0.431 | -0.331 | -0.231 | -0.131 | -0.031 |
+| pfet input pair, well on its tail, 40/1.2, 24.8 uA | VGS / VDSAT | 1.149 / 0.142 | 1.149 / 0.142 | 1.149 / 0.142 | 1.149 / 0.142 | 1.149 / 0.142 |
+| | tail, X + VSG | 1.849 | 1.949 | 2.049 | 2.149 | 2.249 |
+| M1, M2 nfet pair, gate at X, 40/1.2, 24.8 uA | VGS / VDSAT | 0.639 / 0.084 | 0.658 / 0.085 | 0.676 / 0.086 | 0.694 / 0.087 | 0.711 / 0.087 |
+| | tail, X - VGS | 0.061 | 0.142 | 0.224 | 0.306 | 0.389 |
+| M12 nfet tail, 130/2, 49.6 uA | VGS / VDSAT | 0.617 / 0.087 | 0.617 / 0.087 | 0.617 / 0.087 | 0.617 / 0.087 | 0.617 / 0.087 |
+| | tail - VDSAT | -0.026 | 0.055 | 0.137 | 0.220 | 0.303 |
+| M13, M14 pfet folding sources, 96/4, 46.9 uA | VGS / VDSAT | 1.270 / 0.211 | 1.270 / 0.211 | 1.270 / 0.211 | 1.270 / 0.211 | 1.270 / 0.211 |
+| | lowest pair drain | 0.245 | 0.327 | 0.409 | 0.493 | 0.577 |
+| | highest pair drain | 1.489 | 1.489 | 1.489 | 1.489 | 1.489 |
+| M6 nfet driving X, 36/1, 94.7 uA | VGS / VDSAT | 0.716 / 0.136 | 0.716 / 0.136 | 0.716 / 0.136 | 0.716 / 0.136 | 0.716 / 0.136 |
+| | X - VDSAT | 0.564 | 0.664 | 0.764 | 0.864 | 0.964 |
+| M9 pfet source into X, 90/2, 94.7 uA | VGS / VDSAT | 1.271 / 0.221 | 1.271 / 0.221 | 1.271 / 0.221 | 1.271 / 0.221 | 1.271 / 0.221 |
+| | VDD - X - VDSAT | 0.879 | 0.779 | 0.679 | 0.579 | 0.479 |
+
+### ss
+
+| Device, size, current | Figure | X = 0.7 V | X = 0.8 V | X = 0.9 V | X = 1.0 V | X = 1.1 V |
+|---|---|---|---|---|---|---|
+| M5, M11 nfet follower into X, 40/0.5, 80 uA | VGS / VDSAT | 0.828 / 0.092 | 0.845 / 0.093 | 0.861 / 0.093 | 0.877 / 0.094 | 0.893 / 0.095 |
+| | gate, X + VGS | 1.528 | 1.645 | 1.761 | 1.877 | 1.993 |
+| M6 pfet diode from VDD to X, 40/0.5, 80 uA | VGS / VDSAT | 1.149 / 0.167 | 1.149 / 0.167 | 1.149 / 0.167 | 1.149 / 0.167 | 1.149 / 0.167 |
+| | X it sets, VDD - VSG | 0.651 | 0.651 | 0.651 | 0.651 | 0.651 |
+| pfet follower into X, well at VDD, 40/0.5, 80 uA | VGS / VDSAT | 1.377 / 0.178 | 1.358 / 0.177 | 1.339 / 0.175 | 1.320 / 0.174 | 1.300 / 0.173 |
+| | gate, X - VSG | -0.677 | -0.558 | -0.439 | -0.320 | -0.200 |
+| pfet follower into X, well on its source, 40/0.5, 80 uA | VGS / VDSAT | 1.149 / 0.167 | 1.149 / 0.167 | 1.149 / 0.167 | 1.149 / 0.167 | 1.149 / 0.167 |
+| | gate, X - VSG | -0.449 | -0.349 | -0.249 | -0.149 | -0.049 |
+| pfet input pair, well on its tail, 40/1.2, 21.4 uA | VGS / VDSAT | 1.149 / 0.134 | 1.149 / 0.134 | 1.149 / 0.134 | 1.149 / 0.134 | 1.149 / 0.134 |
+| | tail, X + VSG | 1.849 | 1.949 | 2.049 | 2.149 | 2.249 |
+| M1, M2 nfet pair, gate at X, 40/1.2, 21.4 uA | VGS / VDSAT | 0.646 / 0.080 | 0.665 / 0.081 | 0.683 / 0.082 | 0.700 / 0.083 | 0.718 / 0.083 |
+| | tail, X - VGS | 0.054 | 0.135 | 0.217 | 0.300 | 0.382 |
+| M12 nfet tail, 130/2, 42.8 uA | VGS / VDSAT | 0.625 / 0.082 | 0.625 / 0.082 | 0.625 / 0.082 | 0.625 / 0.082 | 0.625 / 0.082 |
+| | tail - VDSAT | -0.028 | 0.053 | 0.135 | 0.217 | 0.300 |
+| M13, M14 pfet folding sources, 96/4, 40.4 uA | VGS / VDSAT | 1.263 / 0.198 | 1.263 / 0.198 | 1.263 / 0.198 | 1.263 / 0.198 | 1.263 / 0.198 |
+| | lowest pair drain | 0.234 | 0.316 | 0.399 | 0.482 | 0.566 |
+| | highest pair drain | 1.502 | 1.502 | 1.502 | 1.502 | 1.502 |
+| M6 nfet driving X, 36/1, 81.5 uA | VGS / VDSAT | 0.721 / 0.129 | 0.721 / 0.129 | 0.721 / 0.129 | 0.721 / 0.129 | 0.721 / 0.129 |
+| | X - VDSAT | 0.571 | 0.671 | 0.771 | 0.871 | 0.971 |
+| M9 pfet source into X, 90/2, 81.5 uA | VGS / VDSAT | 1.265 / 0.208 | 1.265 / 0.208 | 1.265 / 0.208 | 1.265 / 0.208 | 1.265 / 0.208 |
+| | VDD - X - VDSAT | 0.892 | 0.792 | 0.692 | 0.592 | 0.492 |
+
+### ff
+
+| Device, size, current | Figure | X = 0.7 V | X = 0.8 V | X = 0.9 V | X = 1.0 V | X = 1.1 V |
+|---|---|---|---|---|---|---|
+| M5, M11 nfet follower into X, 40/0.5, 80 uA | VGS / VDSAT | 0.792 / 0.090 | 0.809 / 0.090 | 0.825 / 0.091 | 0.841 / 0.092 | 0.857 / 0.092 |
+| | gate, X + VGS | 1.492 | 1.609 | 1.725 | 1.841 | 1.957 |
+| M6 pfet diode from VDD to X, 40/0.5, 80 uA | VGS / VDSAT | 1.113 / 0.164 | 1.113 / 0.164 | 1.113 / 0.164 | 1.113 / 0.164 | 1.113 / 0.164 |
+| | X it sets, VDD - VSG | 0.687 | 0.687 | 0.687 | 0.687 | 0.687 |
+| pfet follower into X, well at VDD, 40/0.5, 80 uA | VGS / VDSAT | 1.343 / 0.173 | 1.324 / 0.172 | 1.305 / 0.171 | 1.286 / 0.170 | 1.266 / 0.169 |
+| | gate, X - VSG | -0.643 | -0.524 | -0.405 | -0.286 | -0.166 |
+| pfet follower into X, well on its source, 40/0.5, 80 uA | VGS / VDSAT | 1.113 / 0.164 | 1.113 / 0.164 | 1.113 / 0.164 | 1.113 / 0.164 | 1.113 / 0.164 |
+| | gate, X - VSG | -0.413 | -0.313 | -0.213 | -0.113 | -0.013 |
+| pfet input pair, well on its tail, 40/1.2, 29.3 uA | VGS / VDSAT | 1.151 / 0.151 | 1.151 / 0.151 | 1.151 / 0.151 | 1.151 / 0.151 | 1.151 / 0.151 |
+| | tail, X + VSG | 1.851 | 1.951 | 2.051 | 2.151 | 2.251 |
+| M1, M2 nfet pair, gate at X, 40/1.2, 29.3 uA | VGS / VDSAT | 0.634 / 0.089 | 0.653 / 0.090 | 0.671 / 0.090 | 0.688 / 0.091 | 0.705 / 0.092 |
+| | tail, X - VGS | 0.066 | 0.147 | 0.229 | 0.312 | 0.395 |
+| M12 nfet tail, 130/2, 58.6 uA | VGS / VDSAT | 0.610 / 0.092 | 0.610 / 0.092 | 0.610 / 0.092 | 0.610 / 0.092 | 0.610 / 0.092 |
+| | tail - VDSAT | -0.026 | 0.056 | 0.138 | 0.221 | 0.304 |
+| M13, M14 pfet folding sources, 96/4, 55.6 uA | VGS / VDSAT | 1.281 / 0.227 | 1.281 / 0.227 | 1.281 / 0.227 | 1.281 / 0.227 | 1.281 / 0.227 |
+| | lowest pair drain | 0.255 | 0.337 | 0.420 | 0.503 | 0.587 |
+| | highest pair drain | 1.473 | 1.473 | 1.473 | 1.473 | 1.473 |
+| M6 nfet driving X, 36/1, 112.4 uA | VGS / VDSAT | 0.714 / 0.145 | 0.714 / 0.145 | 0.714 / 0.145 | 0.714 / 0.145 | 0.714 / 0.145 |
+| | X - VDSAT | 0.555 | 0.655 | 0.755 | 0.855 | 0.955 |
+| M9 pfet source into X, 90/2, 112.4 uA | VGS / VDSAT | 1.282 / 0.238 | 1.282 / 0.238 | 1.282 / 0.238 | 1.282 / 0.238 | 1.282 / 0.238 |
+| | VDD - X - VDSAT | 0.862 | 0.762 | 0.662 | 0.562 | 0.462 |
+
+The first five candidates are the study's reading (the nfet followers and the pfet diode) and its alternatives
+(the pfet follower and the pfet input pair). The last five are the folded loop of the reference sizing in
+`../shared/architecture.md`. The node rows are formed as follows.
+
+| Row | Node |
+|---|---|
+| nfet follower | gate that puts the source at X, X + VGS |
+| pfet diode | X that the diode from VDD sets, VDD - VSG, whatever X is asked for |
+| pfet follower | gate that puts the source at X, X - VSG |
+| pfet input pair | common source of the pair with its gate at X, X + VSG |
+| M1, M2 | common source with the gate at X, X - VGS |
+| M12 | that common source less the tail's VDSAT, its VDS - VDSAT |
+| M13, M14 | lowest and highest voltage of the pair drains that keep 0.1 V over VDSAT for both M1 and M13 |
+| M6 | X - VDSAT, the driver's VDS - VDSAT |
+| M9 | VDD - X - VDSAT, the source's VDS - VDSAT |
+
+## Conclusion
+
+Our tables reach the conclusion of the schematic study, so the followers and the pfet diode are dropped and
+the folded nfet pair is kept.
+
+- An nfet follower into X needs VGS = 0.843, 0.861 and 0.825 V at tt, ss and ff with its source at 0.9 V,
+  so its gate must sit at 1.743, 1.761 and 1.725 V. The study found 0.827, 0.855 and 0.800 V and a gate at
+  1.70 to 1.75 V. That leaves 0.04 to 0.08 V below VDD for the device that drives the gate, less than the
+  VDSAT of any pfet in the table (0.134 V at the least). From X = 1.0 V the gate lies above VDD.
+- A pfet diode from VDD at 80 uA needs VSG = 1.131, 1.149 and 1.113 V, so it sets X to 0.669, 0.651 and
+  0.687 V at tt, ss and ff. The study found 0.64 to 0.70 V. X is then below the 0.7 V end of the range and
+  more than 0.2 V below the operating point at every corner.
+- A pfet follower needs its gate at -0.42, -0.44 and -0.41 V for X = 0.9 V with its well at VDD. On a well of
+  its own the body effect goes, and the gate is still at -0.23, -0.25 and -0.21 V. The gate lies below VSS at
+  every X up to 1.1 V, by 0.013 V at the least (ff, own well).
+- A pfet input pair needs VSG = 1.149 to 1.151 V even with its well on its tail, so its tail sits at 1.85 V
+  with the gates at 0.7 V. That is above VDD over the whole range before any tail device is added. A tail
+  above VDD also can't take the well to VDD.
+- The folded loop fits at X = 0.9 V at every corner. M1 and M2 need VGS = 0.676, 0.683 and 0.671 V with their
+  source lifted, which puts the tail node at 0.224, 0.217 and 0.229 V. M12 keeps 0.137, 0.135 and 0.138 V over
+  its VDSAT, where the reference sizing's schematic gave 0.138, 0.136 and 0.138 V for the same row. The pair
+  drains may sit anywhere from 0.42 to 1.47 V at every corner, M6 drives X with 0.755 to 0.771 V over its
+  VDSAT from a gate at 0.714 to 0.721 V, and M9 keeps 0.66 to 0.69 V.
+- The tail is the first device to run out as X falls. Its VDS - VDSAT is 0.053 to 0.056 V at X = 0.8 V and
+  -0.026 to -0.028 V at X = 0.7 V, where M12 leaves saturation, as the reference sizing's schematic found at
+  Y = 0.7 V. The headroom rule of 0.1 V holds at the 0.9 V operating point, where it applies. Every other
+  device of the loop keeps more than 0.46 V at both ends of the range.
+
+Our nfet follower needs 6 to 25 mV more VGS than the study found, and our pfet diode of one 40/0.5 device
+needs 1.1333, 1.1506 and 1.1159 V against the study's 1.133, 1.164 and 1.103 V. We did not trace these
+differences, since the study's deck is not in the tree. They move no conclusion.
+
+### How the table is made
+
+- Sizes and currents come from the reference sizing table, with the tt, ss and ff currents of each device.
+  The study's reading takes the schematic study's nfet and pfet 40/0.5 at 80 uA at every corner, and the pfet
+  input pair, which has no size of its own, takes M1 and M2's 40/1.2 and current.
+- Every device is taken as fingers of its reference finger width (10 um for the 40 um devices, 9 to 9.6 um for
+  the others), each carrying the device's current over its finger count. A single 40/0.5 device moves VGS by
+  at most 3 mV. The nfet follower at 0.9 V reads 0.8426, 0.8597 and 0.8255 V against 0.8432, 0.8610 and
+  0.8255 V, and the pfet diode 1.1333, 1.1506 and 1.1159 V against 1.131, 1.149 and 1.113 V.
+- A device with its source on its rail is looked up in the gm/ID tables. `headroom.table_vgs` bisects
+  `gmid.lookup(device, corner, L, "id_w", vgs=...)` for the finger's ID/W, and
+  `gmid.lookup(..., "vdsat", vgs=...)` gives VDSAT there. The tables at VDS = 0.9 V serve every device but
+  M12, which is read at VDS = 0.2 V.
+- The tables are at VSB = 0, and the gm/ID module has no sweep with the source lifted. So the three rows with
+  the source off the rail (the nfet follower, the pfet follower with its well at VDD, and M1 and M2) come from
+  a direct ngspice run, `headroom.direct_points(corner)`, one process per corner. A follower has its source
+  held at X, its drain on the far rail and its body on its own rail, and its VGS is swept from 0 to 1.8 V in
+  1 mV steps. VGS is read where the current reaches the finger's current, interpolated in log ID, and VDSAT
+  at that VGS. M1 has its gate at X, its finger current drawn from its source by an ideal source and its
+  drain at 1.2 V, and VGS is read at the operating point. A lifted device whose current is off by more than
+  0.1 % voids the table.
+- The pfet follower and pfet pair with a well on their source have VSB = 0 and come from the tables. They are
+  the best case of each.
+
+A hand check of the tables, `headroom.diode_vgs`, runs one diode-connected finger in an ngspice op run at tt.
+The finger of the study's M6 (pfet 10/0.5 at 20 uA) reads 1.1293 V against 1.1311 V from the table, and the M6 driver
+finger (nfet 9/1 at 23.7 uA) reads 0.7173 V against 0.7161 V. The nfet finger at ss and ff reads 0.7222 and
+0.7147 V against 0.7210 and 0.7136 V. The diode's VDS equals its VGS where the table has 0.9 V, so the small
+difference is expected.
+
+## Mismatch coefficients
+
+We define A_VT as the slope of sigma(VT_A - VT_B) of a pair of single-finger devices against 1/sqrt(W L),
+divided by sqrt(2). It is one device's threshold sigma times sqrt(W L), the form of the kit's `sw_mm_vth0`
+constants. A pair with f fingers of W/L per side then has an offset sigma of sqrt(2) A_VT / sqrt(f W L)
+(`mismatch.pair_sigma_mv`). Note that `pelgrom_constant` in `drystac/characterise/pelgrom.py` gives the
+pair's slope, sqrt(2) times larger.
+
+`python3 -m drystac.sizing.mismatch` writes the coefficients to `build/gmid/mismatch.json`. It runs on
+sign-off's header at tt with `MC_MM_SWITCH=1` (`res.header("tt", ..., mismatch=True)`). One ngspice process
+per device type holds 25 copies each of a 2/1, a 5/1 and a 10/2 pair (W/L in um, one kit device per side,
+no `m` or `mult`) and redraws all of them for each of the seeds 1 to 40, with `setseed` before every `reset`.
+That is 1000 samples per area. Each pair's loop drives GA until both drain currents are equal, as in the
+pair benches, at the benches' current density (0.667 uA/um nfet, 1.25 uA/um pfet), with the gates at 0.9 V
+(nfet) or 0.4 V (pfet) and the drains at 1.2 or 0.6 V. The run reads both the offset and the difference of
+the two devices' `vth`, and took about 13 core-seconds per device type.
+
+| Device | W/L | sigma(VT_A - VT_B) | Kit's figure | sigma(offset) |
+|---|---|---|---|---|
+| nfet_01v8 | 2/1 | 3.970 mV | 3.958 mV | 3.965 mV |
+| | 5/1 | 2.384 mV | 2.296 mV | 2.383 mV |
+| | 10/2 | 1.072 mV | 1.077 mV | 1.077 mV |
+| pfet_01v8 | 2/1 | 5.873 mV | 5.856 mV | 5.929 mV |
+| | 5/1 | 3.845 mV | 3.704 mV | 3.901 mV |
+| | 10/2 | 1.842 mV | 1.852 mV | 1.897 mV |
+
+The kit's figure is sqrt(2) times `pelgrom.threshold_sigma(device, W, L)`, the kit's `delvto` at one unit
+draw.
+
+| Device | A_VT | Standard error | Kit's vth0 term | A_VT from the offsets |
+|---|---|---|---|---|
+| nfet_01v8 | 3.709 mV um | 1.3 % | 3.356 mV um | 3.713 mV um |
+| pfet_01v8 | 5.926 mV um | 1.3 % | 5.856 mV um | 6.031 mV um |
+
+- A sigma from 1000 normal samples has a standard error of 1/sqrt(2 x 999) = 2.2 %, and the mean of three
+  independent areas 1.3 %. With 40 samples it would be 11 %.
+- The three areas share one deck so that each draws numbers of its own. In decks of their own they see the
+  same draws scaled, and a first run that way gave exactly 1.0029 times the kit's figure at every area. The
+  nfet and pfet decks have the same structure, so they draw the same numbers, and both coefficients lie 1.2 %
+  above the kit's formula. Their errors are therefore not independent.
+- The combined nfet's `delvto` multiplies the vth0 term by (0.008 x 8/L + 0.992)(0.035 x 7/W + 0.965)
+  (0.001 x 56/(W L) + 0.999), which is 1.18 at 2/1, 1.08 at 5/1 and 1.02 at 10/2. Averaged over the three
+  areas the formula gives 3.665 mV um, 1.09 times the term. So the single nfet coefficient reads 6 % low for a
+  2/1 finger and 9 % high for a 10/2 finger. The pfet carries the plain term.
+- The combined models vary the threshold only (their `deltox` terms are commented out), so the nfet's offset
+  follows its threshold difference within 0.5 %. The pfet's offset is 1 to 3 % above its threshold difference
+  at these biases. The sizing uses A_VT, and the 1.8 % higher pfet figure from the offsets lies within twice
+  the standard error.
+
+### Against sign-off's pair rows
+
+Sign-off runs one ngspice process per sample with `.option seed` set to the sample number, 1 to 40. A
+`setseed` loop with one pair per seed draws exactly the same samples. `offset_monte_carlo(netlist, cell, 40, 1,
+folder)` of `benches/pair_benches.py`, on the `cells.spice` of sign-off's `tt_sample_1` run of each bench,
+gave all six signed-off tt sigmas of `build/signoff/drystac/report.json` to ten digits (for example 0.91298632755
+against 0.9129863275713 mV for `pair_n_centroid`). So a coefficient measured by a `setseed` loop on the
+combined models with one device per finger is the one that sign-off's own samples give.
+
+| Bench | Fingers per side | Predicted sigma | Sign-off at tt, 40 samples | Ratio |
+|---|---|---|---|---|
+| `pair_n_centroid` | 6 x 5/1 nfet | 0.958 mV | 0.913 mV | 0.953 |
+| `pair_n_abba` | 6 x 5/1 nfet | 0.958 mV | 1.098 mV | 1.147 |
+| `pair_n_abab` | 10 x 3/1 nfet | 0.958 mV | 1.001 mV | 1.046 |
+| `pair_p_centroid` | 4 x 4/1 pfet | 2.095 mV | 1.863 mV | 0.889 |
+| `pair_p_abba` | 4 x 4/1 pfet | 2.095 mV | 2.460 mV | 1.174 |
+| `pair_p_abab` | 4 x 4/1 pfet | 2.095 mV | 2.421 mV | 1.156 |
+
+Every ratio lies inside the 99 % band of a 40-sample sigma, 0.716 to 1.296 (`res.sigma_band(40)`). The
+1000-sample runs of the extracted pairs in `doc/pair_matching.md` (0.948, 0.964, 0.986, 2.135, 2.137 and
+2.155 mV, in the order of this table) lie within 3 % of the prediction.
+
+### The nfet 30/1.2 pair: 0.97 or 1.71 mV
+
+Two earlier measurements of an nfet_01v8 30/1.2 pair at 20 uA a side gave an offset sigma of 0.97 and
+1.71 mV. We reran the pair in every set-up that could separate them with
+`mismatch.pair_monte_carlo("nfet", W, 1.2, fingers, 20.0, seeds, copies, folder, models=..., build=...,
+sampling=..., first_seed=...)`, which biases it as the pair benches do (40 uA tail, gates at 0.9 V, drains at
+1.2 V, tt). The 1000-sample columns hold seeds 1 to 40 with 25 copies in one process. The 40-sample column is
+sign-off's own sampling, one process per seed with `.option seed` and one pair, seeds 1 to 40.
+
+| Models | Each side | sigma(VT_A - VT_B), 1000 | Offset sigma, 1000 | Offset sigma, 40 |
+|---|---|---|---|---|
+| combined | 4 x 7.5/1.2, one device per finger | 0.828 mV | 0.829 mV | 0.853 mV |
+| combined | one 30/1.2 device | 0.808 mV | 0.808 mV | 0.980 mV |
+| combined | one 7.5/1.2 device, `m=4` | 1.663 mV | 1.665 mV | 2.019 mV |
+| combined | one 7.5/1.2 device, `mult=4` | 0.832 mV | 0.835 mV | 1.012 mV |
+| combined | one 7.5/1.2 device, `m=4 mult=4` | 0.832 mV | 0.832 mV | 1.009 mV |
+| binned | 4 x 7.5/1.2, one device per finger | 0.917 mV | 1.435 mV | 1.543 mV |
+| binned | one 30/1.2 device | 0.932 mV | 1.544 mV | 1.636 mV |
+| binned | one 7.5/1.2 device, `m=4` | 1.876 mV | 2.930 mV | 3.122 mV |
+| binned | one 7.5/1.2 device, `mult=4` | 0.930 mV | 1.200 mV | 1.306 mV |
+| binned | one 7.5/1.2 device, `m=4 mult=4` | 0.938 mV | 1.465 mV | 1.563 mV |
+
+The kit's formula gives 0.829 mV for four fingers, 0.805 mV for one 30/1.2 device and 1.659 mV for one
+7.5/1.2 finger per side. The binned rows use `libs.tech/ngspice/sky130.lib.spice` at `tt_mm`, since the
+comparison with the binned models is the point here. The combined `mult=4` row runs 20 uA through a single
+7.5 um finger, because the kit's combined subcircuit hands `mult` to its mismatch term and not to the device.
+
+- The right figure for our netlists is 0.83 mV. That is the combined models, one kit device per finger, as
+  sign-off simulates them, and it matches the kit's formula within the 2.2 % standard error. `m=4` with
+  `mult=4` gives the same, as the architecture says for multi-finger kit devices.
+- How the seed is set does not matter. In every case the 40 samples with `.option seed` and the 40 of a
+  `setseed` loop were equal sample for sample to the twelve digits printed.
+- 0.97 mV is a 40-sample figure of the right set-up. The 99 % band of a 40-sample sigma around 0.83 mV reaches
+  1.08 mV, and seeds 1 to 40 give 0.980 mV for one 30/1.2 device per side and 0.853 mV for four fingers.
+- 1.71 mV is twice the right figure and far outside that band. Only two wrong set-ups reach it. One is `m`
+  without `mult`, where the kit divides by sqrt(l w mult), ignores `m` and gives each side the shift of one
+  7.5/1.2 finger (1.665 mV at 1000 samples, 1.727 mV at seeds 101 to 140, 2.019 mV at seeds 1 to 40). The
+  other is the binned models read as an offset (1.435 to 1.544 mV at 1000 samples, 1.28 to 1.67 mV over 40
+  samples at seeds 1, 101 and 202).
+- The binned nfet draws a `voff` shift (`voff_slope` 7 mV um, twice its `vth0_slope`) besides its threshold.
+  `voff` moves the current in moderate inversion but not the reported `vth`, so the binned offset is 1.56 to
+  1.66 times the binned threshold difference at 20 uA in 30 um (1.29 with `mult` alone, where the current
+  runs in one 7.5 um finger), while on the combined models the two agree within 0.5 %. Read as a threshold
+  difference alone, the binned pair gives 0.92 to 0.94 mV (0.979 mV for one device at seeds 1 to 40), close to
+  0.97 mV, but that is not the offset that a bench measures.
+
+Neither earlier figure was reproduced to the digit, because their set-ups were not recorded. The runs show
+which set-ups can reach each, and that 0.97 mV is the one that agrees with sign-off. The architecture's 0.83 mV
+(combined, 300 samples) and 1.55 mV (binned) agree with the 1000-sample rows above.
+
+## Tests
+
+`tests/test_mismatch.py` and `tests/test_headroom.py` hold 42 cases and took 21.2 s of user and 1.1 s of
+system CPU together on this machine, ngspice included.
+
+- The coefficient file must exist, hold a positive finite A_VT for both devices and record 40 seeds and
+  1000 samples per area. A missing file, broken JSON, a missing device, a string, a negative number, NaN or
+  a boolean each fail `mismatch.load`.
+- The pfet A_VT must equal the kit's `sw_mm_vth0` term within three standard errors, and the nfet A_VT must
+  lie 1.0 to 1.2 times its term and equal the kit's formula averaged over the fitted areas within three
+  standard errors. The binned nfet's `vth0_slope` must equal the combined term, its `voff_slope` must be 7 mV
+  um, and the combined nfet must draw no `voff`.
+- Short Monte Carlos, each a fixed count of samples: 80 samples of a 5/1 pair of each type within the 99 %
+  band of the kit's figure, three seeds drawn with `.option seed` and with `setseed` equal sample for sample,
+  80 samples of `m=4` at one finger's figure and of four fingers at half of it, and 40 binned samples whose
+  offset is more than 1.3 times their threshold difference while the combined ratio is 1 within 1 %.
+- Each of the six pair rows of `build/signoff/drystac/report.json`, read through `pelgrom.report_entry`, must
+  name 40 samples and lie in the 99 % band of a 40-sample sigma around the prediction. A missing report fails.
+- The headroom table is rebuilt from `build/gmid` in three ngspice processes. At X = 0.9 V the nfet follower's
+  gate must lie above VDD - 0.1 V at every corner, the pfet diode must set X below 0.75 V, the pfet follower's
+  gate must lie below VSS and the pfet pair's tail above VDD at every X and corner, the folded loop must keep
+  0.1 V over VDSAT for M12, M6 and M9 with a pair drain window over 0.5 V, and M12 must leave saturation at
+  X = 0.7 V but not at 0.8 V.
+- The table VGS of the study's pfet diode finger and of the M6 driver finger must agree with an ngspice op run
+  within 2 %. Missing tables, an ID/W beyond a table and an unknown corner each fail.
+
+`make test` does not run `python3 -m drystac.sizing.mismatch` yet, so its `gmid` step must also write
+`build/gmid/mismatch.json` (about 26 core-seconds) before these tests can pass in CI.
+
+## Not done
+
+- The table is at 27 °C and 1.8 V only, so the crossings (ss at -40 °C, ff at 125 °C and 1.62 V) are not in it.
+- The cascodes M3c and M4c, the mirror M3 and M4 and the bias devices M8, M15, M16 and M21 are not in the
+  table, and the pair drain's actual level, set by pcas and M3c, is taken as 1.2 V in the direct runs.
+- A_VT is one number per device type. The nfet's own geometry factor moves it by up to 9 % over the fitted
+  sizes, which the sizing code does not yet apply.
