@@ -111,9 +111,9 @@ and 8 uA gives each finger 2 uA, half of M8's current density in the sizing.
 
 The outputs sit at 0.9 V and the diode at its own VGS, so the nominal error is the outputs' channel-length
 modulation and not mismatch. Both outputs of a cell have the same error to 1e-8 %, because every finger is the
-same unit at the same VDS. The figures below are from `signoff sim build/h15/mirror_multi.toml mirror_multi_n`
-(and `mirror_multi_p`) on the extracted netlists, and an operating point of the same circuit on the schematic
-netlist gave the same values to the digits shown.
+same unit at the same VDS. The errors below are sign-off's on the extracted netlists (the `make test` of the
+last section gave the same figures as the first `signoff sim` of the two benches), and an operating point of the
+same circuit on the schematic netlist gave the same values to the digits shown.
 
 | Cell | Diode VGS tt, ss, ff | Output VDS | Error tt, ss, ff | gds/ID tt | Hand error tt |
 |---|---|---|---|---|---|
