@@ -291,7 +291,10 @@ last line is SIGNOFF PASS is signed off.
 On a fresh machine, these two commands are all a new user runs:
 
     make signoff    # builds every layout, netlist and record from source, then runs signoff run signoff/drystac.toml
-    make test       # the same, then the layout rule check and the pytest suite; fails on any of them
+    make test       # the same, then the layout rule check, make gmid and the pytest suite; fails on any of them
+
+`make gmid` writes the gm/ID tables of nfet_01v8 and pfet_01v8 at tt, ss and ff to `build/gmid/` (lookup and
+square-law fits in `drystac/sizing/`) and the mismatch coefficients beside them.
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`, then prints `signoff/pending`.
 
@@ -302,7 +305,9 @@ The review table, with each finding, its severity, its fix and the test or run t
 `doc/mirrors.md`, and their measured ratio mismatch beside Pelgrom's estimate in `doc/mirror_matching.md`.
 The MIM arrays and their measured ratio error are described in `doc/mim_array.md`, and their unit capacitance
 and mismatch beside the kit's model in `doc/mim_matching.md`. The resistor arrays' values, corner spread and
-mismatch beside the kit's model are in `doc/res_matching.md`.
+mismatch beside the kit's model are in `doc/res_matching.md`, the shielded route's coupling in
+`doc/route_coupling.md`, and the pairs' offset and balance in `doc/pair_matching.md`. `doc/ccii.md` opens with
+the CCII's headroom table from our own gm/ID tables and gives the mismatch coefficients.
 The CI budget and the measured CI times are in `doc/budget.md`.
 
 ## Sign-off

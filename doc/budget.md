@@ -13,15 +13,19 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Resistor arrays (the filter's R2, R3 and R5, a 1:4 pair, and the smallest) | 3 | the same, extracted with wire resistance |
 | Shielded routes (straight met2, met3 with two bends, the shortest) | 3 | KLayout and Magic DRC; LVS and extraction are refused (tool rows) |
 | Route test cells (the straight route with an aggressor, with and without its shield) | 2 | KLayout and Magic DRC and extraction |
+| Common-gate pairs and multi-output mirrors | 6 | the same |
 | Single MOS cells | 3 | the same |
 | Guard ring cells | 3 | KLayout DRC, Magic DRC and extraction (LVS refuses a cell with no device) |
-| Benches times corners | 48 | the two mirror, three MIM, three resistor, two route and six pair benches at tt, ss and ff |
-| Mismatch samples | 1680 | the mirror, MIM, resistor and pair benches, 40 samples at each of tt, ss and ff |
+| Benches times corners | 54 | the four mirror, three MIM, three resistor, two route and six pair benches at tt, ss and ff |
+| Mismatch samples | 1920 | the mirror, MIM, resistor and pair benches, 40 samples at each of tt, ss and ff |
 | Pelgrom tests | 207 | six operating points and a 200-sample Monte Carlo of two nfets in pytest |
 | MIM tests | 2504 | three one-unit decks and a 2500-sample Monte Carlo of the 1:2 pair in one ngspice process |
 | Resistor tests | 1009 | nine one-segment decks and a 1000-sample Monte Carlo of the 1:4 pair in one ngspice process |
 | Pair tests | 12000 | a 1000-sample Monte Carlo of each of the six benched pairs, on its schematic and on its extracted netlist, one ngspice process each |
-| Planted fault copies | 7 | one cell rebuilt and held to the layout rule check each |
+| gm/ID tables | 6 | one ngspice process per device and corner, 72 tables |
+| Mismatch coefficients | 2 | a 1000-sample Monte Carlo of each device at three areas |
+| Sizing and mirror tests | 6 | the mismatch and headroom checks and a 300-sample Monte Carlo of each multi-output mirror |
+| Planted fault copies | 8 | one cell rebuilt and held to the layout rule check each |
 
 ## Measured
 
