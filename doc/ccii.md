@@ -87,8 +87,8 @@ expected current, and the node voltage that each one implies. They are the outpu
 | | VDD - X - VDSAT | 0.862 | 0.762 | 0.662 | 0.562 | 0.462 |
 
 The first five candidates are the study's reading (the nfet followers and the pfet diode) and its alternatives
-(the pfet follower and the pfet input pair). The last five are the folded loop of the reference sizing in
-`../shared/architecture.md`. The node rows are formed as follows.
+(the pfet follower and the pfet input pair). The last five are the folded loop of the reference sizing in the
+architecture, section The CCII. The node rows are formed as follows.
 
 | Row | Node |
 |---|---|

@@ -93,8 +93,8 @@ the report, the row or its corner is missing.
 ## Multi-output mirrors
 
 Two multi-output mirrors of the CCII's bias have a testbench each, written by `benches/mirror_multi_benches.py`.
-Each deck feeds DR with the tt current of the reference device in the reference sizing of
-`../shared/architecture.md`, holds every output at 0.9 V through its own 0 V reader, and ties S and the body to
+Each deck feeds DR with the tt current of the reference device in the reference sizing of the architecture
+(section The CCII), holds every output at 0.9 V through its own 0 V reader, and ties S and the body to
 the rail. It prints `error_do1_pct` and `error_do2_pct`, each (I_out / ((n_out / n_ref) I_ref) - 1) x 100, and
 `ratio_error_pct`, the larger of the two in magnitude, with `dr_v` for the diode's voltage.
 
