@@ -167,14 +167,9 @@ def ratio_monte_carlo(bench, netlist, seeds, copies, folder, corner="tt", first_
     Each seed redraws every finger of copies independent benches, so one ngspice process holds every sample.
     """
     check_corner(corner)
-    for label, count in (("seeds", seeds), ("copies", copies)):
-        if not (isinstance(count, int) and count > 0):
-            raise MirrorBenchError(f"{label} must be a positive whole number, not {count!r}")
-    if seeds * copies < 2:
-        raise MirrorBenchError("a sigma needs at least two samples")
+    samples = pelgrom.sample_count(seeds, copies, MirrorBenchError)
     cell, current = BENCHES[bench]
     ports = outputs(cell)
-    samples = seeds * copies
 
     lines = [f"Current ratios of {cell}, {corner} with mismatch, {samples} samples",
              *res.header(corner, res.kit_folder(kit), mismatch=True), f".temp {TEMP}", f".param vdd={VDD:g}",
@@ -182,35 +177,24 @@ def ratio_monte_carlo(bench, netlist, seeds, copies, folder, corner="tt", first_
     for copy in range(copies):
         lines += circuit(cell, current, f"_{copy}")
 
-    # .option seed would reseed every reset and undo setseed, so the seed is set before each reset instead,
-    # and the unseeded draw of the first load is never read.
+    body = []
+    for copy in range(copies):
+        body += [f"  let errors_{port}[n] = {error_expression(cell, current, port, f'_{copy}')}" for port in ports]
+        body.append("  let n = n + 1")
     lines += [".control",
               "set numdgt=10",
               f"let samples = {samples}",
               *[f"let errors_{port} = vector(samples)" for port in ports],
               "let n = 0",
-              f"let seed = {first_seed}",
-              f"while seed < {first_seed + seeds}",
-              "  setseed $&seed",
-              "  reset",
-              "  op"]
-    for copy in range(copies):
-        lines += [f"  let errors_{port}[n] = {error_expression(cell, current, port, f'_{copy}')}" for port in ports]
-        lines.append("  let n = n + 1")
-    lines += ["  let seed = seed + 1", "end"]
+              *pelgrom.seeded_loop(first_seed, seeds, "op", body)]
     names = ["sample_count"]
     for port in ports:
-        lines += [f"let mean_{port} = mean(errors_{port})",
-                  f"let sigma_{port} = sqrt(mean((errors_{port} - mean_{port}) * (errors_{port} - mean_{port})) "
-                  "* samples / (samples - 1))"]
+        lines += pelgrom.sigma_lines(f"errors_{port}", f"mean_{port}", f"sigma_{port}")
         names += [f"mean_{port}", f"sigma_{port}"]
     lines += ["let sample_count = n", "print " + " ".join(names), ".endc", ".end", ""]
 
     values, seconds = mim.run_timed("\n".join(lines), folder, names)
-    if round(values["sample_count"]) != samples:
-        raise MirrorBenchError(f"the Monte Carlo filled {values['sample_count']} samples of {samples}")
-    if not all(values[f"sigma_{port}"] > 0 for port in ports):
-        raise MirrorBenchError("the Monte Carlo gave a sigma of zero: no mismatch was drawn")
+    pelgrom.check_filled(values, samples, [f"sigma_{port}" for port in ports], MirrorBenchError)
     return {"samples": samples, "seconds": seconds,
             "mean_pct": {port: values[f"mean_{port}"] for port in ports},
             "sigma_pct": {port: values[f"sigma_{port}"] for port in ports}}

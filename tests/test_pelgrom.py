@@ -120,6 +120,59 @@ def test_ngspice_error_is_raised(tmp_path):
         pelgrom.gm_over_id(deck, netlist, "nfet", "xdut.xr1", tmp_path / "run")
 
 
+# SEEDED MONTE CARLO
+def test_sample_count_at_its_limit():
+    assert pelgrom.sample_count(1, 2) == 2
+    assert pelgrom.sample_count(2, 1) == 2
+    assert pelgrom.sample_count(3, 5) == 15
+
+
+@pytest.mark.parametrize("seeds, copies", [(1, 1), (0, 5), (5, 0), (-1, 3), (2.0, 2), (2, "2"), (True, 2),
+                                           (2, None)])
+def test_sample_count_refused(seeds, copies):
+    class Own(PelgromError):
+        pass
+
+    with pytest.raises(Own):
+        pelgrom.sample_count(seeds, copies, Own)
+
+
+def test_seeded_loop_runs_each_seed_once():
+    lines = pelgrom.seeded_loop(4, 3, "op", ["  let n = n + 1"])
+    assert lines == ["let seed = 4", "while seed < 7", "  setseed $&seed", "  reset", "  op", "  let n = n + 1",
+                     "  let seed = seed + 1", "end"]
+
+
+def test_sigma_lines_are_the_sample_sigma(tmp_path):
+    values = [1.0, 2.0, 4.0, 7.0]
+    text = "\n".join(["Sample sigma", "v1 a 0 1", "r1 a 0 1", ".control", "op", f"let samples = {len(values)}",
+                      "let errors = vector(samples)",
+                      *[f"let errors[{index}] = {value}" for index, value in enumerate(values)],
+                      *pelgrom.sigma_lines("errors", "average", "sigma"), "print average sigma", ".endc", ".end", ""])
+    found = pelgrom.run_ngspice(text, tmp_path, ["average", "sigma"])
+    mean = sum(values) / len(values)
+    assert found["average"] == pytest.approx(mean, rel=1e-9)
+    assert found["sigma"] == pytest.approx(math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1)),
+                                           rel=1e-6)
+
+
+def test_check_filled_passes_a_full_run():
+    pelgrom.check_filled({"sample_count": 6.0, "sigma_a": 0.3, "sigma_b": 1e-9}, 6, ["sigma_a", "sigma_b"])
+
+
+@pytest.mark.parametrize("count", [5.0, 7.0])
+def test_check_filled_refuses_a_short_or_long_run(count):
+    with pytest.raises(PelgromError, match="filled"):
+        pelgrom.check_filled({"sample_count": count, "sigma_a": 0.3}, 6, ["sigma_a"])
+
+
+@pytest.mark.parametrize("sigmas", [(0.0, 0.3), (0.3, 0.0), (0.3, float("nan"))])
+def test_check_filled_refuses_a_flat_sigma_in_either_place(sigmas):
+    values = {"sample_count": 6.0, "sigma_a": sigmas[0], "sigma_b": sigmas[1]}
+    with pytest.raises(PelgromError, match="no mismatch"):
+        pelgrom.check_filled(values, 6, ["sigma_a", "sigma_b"])
+
+
 # SIGN-OFF REPORT
 def test_report_figure(tmp_path):
     assert pelgrom.report_figure(spec_report(tmp_path / "report.json"), "mirror_n14_sigma") == (3.15, 40)

@@ -333,6 +333,42 @@ def pair_threshold_sigma(device, w, l, samples, folder, corner="tt", kit=pdk.KIT
     return run_ngspice(text, folder, ["sigma_difference"])["sigma_difference"]
 
 
+# SEEDED MONTE CARLO
+def sample_count(seeds, copies, error=PelgromError):
+    """seeds x copies, refused unless both are positive whole numbers and give at least two samples."""
+    for label, count in (("seeds", seeds), ("copies", copies)):
+        if isinstance(count, bool) or not (isinstance(count, int) and count > 0):
+            raise error(f"{label} must be a positive whole number, not {count!r}")
+    if seeds * copies < 2:
+        raise error("a sigma needs at least two samples")
+    return seeds * copies
+
+
+def seeded_loop(first_seed, seeds, analysis, body):
+    """Control lines that redraw every mismatch once per seed, run the analysis and then the body lines.
+
+    .option seed would reseed every reset and undo setseed, so the seed is set before each reset instead,
+    and the unseeded draw of the first load is never read.
+    """
+    return [f"let seed = {first_seed}", f"while seed < {first_seed + seeds}", "  setseed $&seed", "  reset",
+            f"  {analysis}", *body, "  let seed = seed + 1", "end"]
+
+
+def sigma_lines(errors, mean, sigma):
+    """Control lines that set mean and the sample sigma (n - 1) of the vector errors of samples entries."""
+    return [f"let {mean} = mean({errors})",
+            f"let {sigma} = sqrt(mean(({errors} - {mean}) * ({errors} - {mean})) * samples / (samples - 1))"]
+
+
+def check_filled(values, samples, sigmas, error=PelgromError):
+    """Refuses a run whose sample_count is not samples or whose named sigmas are not all above zero."""
+    if round(values["sample_count"]) != samples:
+        raise error(f"the Monte Carlo filled {values['sample_count']} samples of {samples}")
+    flat = [name for name in sigmas if not values[name] > 0]
+    if flat:
+        raise error(f"the Monte Carlo gave a sigma of {values[flat[0]]} % in {flat[0]}: no mismatch was drawn")
+
+
 # SIGN-OFF REPORT
 def report_entry(report, row):
     """A row's figure in report.json and the note that sign-off wrote for it."""

@@ -525,17 +525,12 @@ def ratio_monte_carlo(netlist, cell, first, other, seeds, copies, folder, corner
     Each seed redraws every segment of copies independent arrays, so one ngspice process holds every sample.
     """
     check_corner(corner)
-    for label, count in (("seeds", seeds), ("copies", copies)):
-        if not (isinstance(count, int) and count > 0):
-            raise ResistorError(f"{label} must be a positive whole number, not {count!r}")
-    if seeds * copies < 2:
-        raise ResistorError("a sigma needs at least two samples")
+    samples = pelgrom.sample_count(seeds, copies, ResistorError)
     _, _, counts, ports = array_segments(netlist, cell)
     for name in (first, other):
         if name not in counts:
             raise ResistorError(f"{cell} has no resistor {name} in {netlist}")
     models = kit_folder(kit)
-    samples = seeds * copies
     scale = (counts[other][1] / counts[other][0]) / (counts[first][1] / counts[first][0])
 
     lines = [f"Ratio of {other} to {first} in {cell}, {corner} with mismatch, {samples} samples",
@@ -545,35 +540,23 @@ def ratio_monte_carlo(netlist, cell, first, other, seeds, copies, folder, corner
         lines.append(f"x{copy} {' '.join(nodes)} {cell}")
         lines += [f"v{name.lower()}_{copy} {name.lower()}_a_{copy} 0 dc {DRIVE:g}" for name in (first, other)]
 
-    # .option seed would reseed every reset and undo setseed, so the seed is set before each reset instead,
-    # and the unseeded draw of the first load is never read.
+    body = []
+    for copy in range(copies):
+        body += [f"  let errors[n] = (i(v{first.lower()}_{copy}) / i(v{other.lower()}_{copy}) * {scale!r} - 1) * 100",
+                 "  let n = n + 1"]
     lines += [".control",
               "set numdgt=10",
               f"let samples = {samples}",
               "let errors = vector(samples)",
               "let n = 0",
-              f"let seed = {first_seed}",
-              f"while seed < {first_seed + seeds}",
-              "  setseed $&seed",
-              "  reset",
-              "  op"]
-    for copy in range(copies):
-        lines += [f"  let errors[n] = (i(v{first.lower()}_{copy}) / i(v{other.lower()}_{copy}) * {scale!r} - 1) * 100",
-                  "  let n = n + 1"]
-    lines += ["  let seed = seed + 1",
-              "end",
-              "let average_error = mean(errors)",
-              "let sigma_error = sqrt(mean((errors - average_error) * (errors - average_error)) * samples "
-              "/ (samples - 1))",
+              *pelgrom.seeded_loop(first_seed, seeds, "op", body),
+              *pelgrom.sigma_lines("errors", "average_error", "sigma_error"),
               "let sample_count = n",
               "print average_error sigma_error sample_count",
               ".endc", ".end", ""]
     values, seconds = from_mim(mim.run_timed, "\n".join(lines), folder,
                                ["average_error", "sigma_error", "sample_count"])
-    if round(values["sample_count"]) != samples:
-        raise ResistorError(f"the Monte Carlo filled {values['sample_count']} samples of {samples}")
-    if not values["sigma_error"] > 0:
-        raise ResistorError(f"the Monte Carlo gave a sigma of {values['sigma_error']} %: no mismatch was drawn")
+    pelgrom.check_filled(values, samples, ["sigma_error"], ResistorError)
     return {"samples": samples, "mean_pct": values["average_error"], "sigma_pct": values["sigma_error"],
             "seconds": seconds}
 
