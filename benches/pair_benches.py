@@ -178,13 +178,8 @@ def offset_monte_carlo(netlist, cell, seeds, copies, folder, corner="tt", first_
     """
     if corner not in CORNERS:
         raise PairError(f"no corner '{corner}': sign-off's corners are {', '.join(CORNERS)}")
-    for label, count in (("seeds", seeds), ("copies", copies)):
-        if not (isinstance(count, int) and count > 0):
-            raise PairError(f"{label} must be a positive whole number, not {count!r}")
-    if seeds * copies < 2:
-        raise PairError("a sigma needs at least two samples")
+    samples = pelgrom.sample_count(seeds, copies, PairError)
     fingers(netlist, cell)
-    samples = seeds * copies
     try:
         header = res.header(corner, res.kit_folder(kit), mismatch=True)
     except PelgromError as error:
@@ -195,44 +190,32 @@ def offset_monte_carlo(netlist, cell, seeds, copies, folder, corner="tt", first_
     for copy in range(copies):
         lines += circuit(cell, f"_{copy}", "1")
 
-    # .option seed would reseed every reset and undo setseed, so the seed is set before each reset instead,
-    # and the unseeded draw of the first load is never read.
+    body = []
+    for copy in range(copies):
+        body += [f"  let offsets[n] = (v(ga_{copy}) - v(gb_{copy})) * 1000",
+                 f"  let current_error = abs(i(vda_{copy}) - i(vdb_{copy})) / abs(i(vda_{copy}) + i(vdb_{copy}))",
+                 "  if current_error > worst_current_error",
+                 "    let worst_current_error = current_error",
+                 "  end",
+                 "  let n = n + 1"]
     lines += [".control",
               "set numdgt=10",
               f"let samples = {samples}",
               "let offsets = vector(samples)",
               "let worst_current_error = 0",
               "let n = 0",
-              f"let seed = {first_seed}",
-              f"while seed < {first_seed + seeds}",
-              "  setseed $&seed",
-              "  reset",
-              "  op"]
-    for copy in range(copies):
-        lines += [f"  let offsets[n] = (v(ga_{copy}) - v(gb_{copy})) * 1000",
-                  f"  let current_error = abs(i(vda_{copy}) - i(vdb_{copy})) / abs(i(vda_{copy}) + i(vdb_{copy}))",
-                  "  if current_error > worst_current_error",
-                  "    let worst_current_error = current_error",
-                  "  end",
-                  "  let n = n + 1"]
-    lines += ["  let seed = seed + 1",
-              "end",
-              "let average_offset = mean(offsets)",
-              "let sigma_offset = sqrt(mean((offsets - average_offset) * (offsets - average_offset)) * samples "
-              "/ (samples - 1))",
+              *pelgrom.seeded_loop(first_seed, seeds, "op", body),
+              *pelgrom.sigma_lines("offsets", "average_offset", "sigma_offset"),
               "let sample_count = n",
               "let largest_current_error = worst_current_error",
               "print average_offset sigma_offset sample_count largest_current_error",
               ".endc", ".end", ""]
     names = ["average_offset", "sigma_offset", "sample_count", "largest_current_error"]
     values, seconds = mim.run_timed("\n".join(lines), folder, names)
-    if round(values["sample_count"]) != samples:
-        raise PairError(f"the Monte Carlo filled {values['sample_count']} samples of {samples}")
+    pelgrom.check_filled(values, samples, ["sigma_offset"], PairError)
     if not values["largest_current_error"] < BALANCE:
         raise PairError(f"a loop left its drain currents {values['largest_current_error']:.3g} apart, "
                         f"more than {BALANCE:g}")
-    if not values["sigma_offset"] > 0:
-        raise PairError(f"the Monte Carlo gave a sigma of {values['sigma_offset']} mV: no mismatch was drawn")
     return {"samples": samples, "mean_mv": values["average_offset"], "sigma_mv": values["sigma_offset"],
             "seconds": seconds}
 

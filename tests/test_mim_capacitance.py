@@ -5,6 +5,7 @@ import shutil
 import pytest
 from scipy.stats import chi2
 
+import bench_files
 from conftest import BUILD
 from drystac.characterise import mim
 from drystac.characterise.mim import MimError
@@ -42,19 +43,12 @@ def kit_copy(tmp_path):
 
 
 def garble(folder, name, old, new):
-    path = folder / "continuous" / name
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
+    bench_files.garble(folder / "continuous" / name, old, new)
 
 
 def spec_report(path, rows):
-    figures, notes = {}, []
-    for row, value, extra in rows:
-        figures[f"spec.{row}"] = value
-        notes.append(f"stretch row {row}, measured: {value} % (no limit) at tt{extra}")
-    path.write_text(json.dumps({"figures": figures, "checks": {"spec": {"notes": notes}}}))
-    return path
+    return bench_files.spec_report(
+        path, [(row, value, bench_files.stretch_note(row, value, "%", f"tt{extra}")) for row, value, extra in rows])
 
 
 # HAND CASES

@@ -1,8 +1,8 @@
-import importlib.util
 import re
 
 import pytest
 
+import bench_files
 from conftest import BUILD, ROOT
 from drystac import cli
 from drystac.characterise import pelgrom
@@ -14,14 +14,7 @@ SIGNOFF_AGREEMENT = 1.5  # a 40-sample sigma against Pelgrom, either way
 NOMINAL_AGREEMENT = 0.3  # the gds/ID figure reads the slope at one end of the VDS interval
 
 
-def bench_script():
-    spec = importlib.util.spec_from_file_location("mirror_multi_benches", ROOT / "benches" / "mirror_multi_benches.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-SCRIPT = bench_script()
+SCRIPT = bench_files.bench_script("mirror_multi_benches")
 BENCHES = list(SCRIPT.BENCHES)
 ROWS = [(bench, port) for bench in BENCHES for port in SCRIPT.outputs(SCRIPT.BENCHES[bench][0])]
 

@@ -1,4 +1,3 @@
-import importlib.util
 import math
 import os
 import subprocess
@@ -6,6 +5,7 @@ import sys
 
 import pytest
 
+import bench_files
 from conftest import BUILD, ROOT
 from drystac import cli
 from drystac.characterise import imbalance, mim, pelgrom, res
@@ -30,14 +30,7 @@ Note: Simulation executed from .control section
 """
 
 
-def bench_script():
-    spec = importlib.util.spec_from_file_location("pair_benches", ROOT / "benches" / "pair_benches.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-SCRIPT = bench_script()
+SCRIPT = bench_files.bench_script("pair_benches")
 BENCHES = list(SCRIPT.BENCHES)
 
 

@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 import re
@@ -7,6 +6,7 @@ import tomllib
 
 import pytest
 
+import bench_files
 from conftest import BUILD, CONFIG, ROOT
 from drystac import cli
 from drystac.characterise import pelgrom, res
@@ -45,26 +45,16 @@ def kit_copy(tmp_path):
 
 
 def garble(folder, name, old, new):
-    path = folder / name
-    text = path.read_text()
-    assert old in text
-    path.write_text(text.replace(old, new))
+    bench_files.garble(folder / name, old, new)
 
 
 def spec_report(path, rows):
-    figures, notes = {}, []
-    for row, value, extra in rows:
-        figures[f"spec.{row}"] = value
-        notes.append(f"stretch row {row}, measured: {value} kohm (no limit) at tt{extra}")
-    path.write_text(json.dumps({"figures": figures, "checks": {"spec": {"notes": notes}}}))
-    return path
+    return bench_files.spec_report(
+        path, [(row, value, bench_files.stretch_note(row, value, "kohm", f"tt{extra}")) for row, value, extra in rows])
 
 
 def bench_script():
-    spec = importlib.util.spec_from_file_location("res_benches", ROOT / "benches" / "res_benches.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_files.bench_script("res_benches")
 
 
 # HAND CASES

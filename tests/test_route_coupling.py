@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import math
 import re
@@ -7,6 +6,7 @@ import shutil
 import klayout.db as kdb
 import pytest
 
+import bench_files
 from conftest import BUILD, ROOT
 from drystac import pdk
 from drystac.characterise import mim, pelgrom, route
@@ -21,15 +21,8 @@ RING_CLEARANCE_UM = 1.0
 SIDEWALL_NOMINAL = "defaultsidewall    allm2 metal2      50\t0.3\n"
 
 
-def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def bench_script():
-    return load("shield_benches", ROOT / "benches" / "shield_benches.py")
+    return bench_files.bench_script("shield_benches")
 
 
 def aggressor_gap():
@@ -48,12 +41,9 @@ def tech_copy(tmp_path, old=None, new=None, count=1):
 
 
 def spec_report(path, rows):
-    figures, notes = {}, []
-    for row, value, unit, low, high in rows:
-        figures[f"spec.{row}"] = value
-        notes.append(f"stretch row {row}, measured: {value} {unit} (no limit) at tt; 3 values from {low} to {high}")
-    path.write_text(json.dumps({"figures": figures, "checks": {"spec": {"notes": notes}}}))
-    return path
+    return bench_files.spec_report(
+        path, [(row, value, bench_files.stretch_note(row, value, unit, f"tt; 3 values from {low} to {high}"))
+               for row, value, unit, low, high in rows])
 
 
 # HAND CASES
@@ -203,7 +193,7 @@ def test_not_in_microns(tmp_path):
 
 # TEST CELLS
 def test_cells_as_drawn(tmp_path):
-    cells = load("shield_cells", ROOT / "tests" / "cases" / "shield" / "cells.py")
+    cells = bench_files.load_module("shield_cells", ROOT / "tests" / "cases" / "shield" / "cells.py")
     shielded, bare = cells.build()
     labels = {}
     for cell in (shielded, bare):

@@ -366,7 +366,7 @@ def check_filled(values, samples, sigmas, error=PelgromError):
         raise error(f"the Monte Carlo filled {values['sample_count']} samples of {samples}")
     flat = [name for name in sigmas if not values[name] > 0]
     if flat:
-        raise error(f"the Monte Carlo gave a sigma of {values[flat[0]]} % in {flat[0]}: no mismatch was drawn")
+        raise error(f"the Monte Carlo gave {flat[0]} = {values[flat[0]]}: no mismatch was drawn")
 
 
 # SIGN-OFF REPORT
