@@ -247,9 +247,12 @@ a broken block or a planted fault through is an ``escape``.
      - blocking
      - Every primitive pin, its body included, is a met2 shape at its edge, n-wells are 1.27 um apart or
        merged, and the transmission gate and inverter are primitives with records.
-     - Not built yet. ``tests/test_pins.py`` holds every listed cell to met2 pins at its edge and lists each
-       cell that misses (all but the met2 routes) as an expected failure. Open as ``project:layout:ccii`` and
-       ``project:layout:lpf``.
+     - Pins are built: ``tests/test_pins.py`` holds every listed cell to labelled met2 pins on its edge, and the
+       met3 shielded route, whose ends sit over its met2 shield plane, stays listed there as an expected failure.
+       ``tests/test_rings.py`` and the ring statement fail a body pin that does not reach its ring, and the planted
+       fault ``pin_via_dropped`` (every stub drawn without its vias) is caught by the ring statement. The n-well
+       spacing between cells, the transmission gate and the inverter are not built yet. Open as
+       ``project:layout:ccii`` and ``project:layout:lpf``.
    * - B4
      - A rule that every matched net's extracted capacitance agrees within 10 % fails a correct CCII, because
        X carries the shield and the Miller network and Y does not, and only the pair output goes on to M6/M7.

@@ -140,6 +140,15 @@ def validate(record, path="record"):
         if not (isinstance(pin, dict) and "layer" in pin and "box" in pin):
             raise RecordError(f"{path}: pin {net!r} needs a layer and a box")
         _box(pin["box"], f"{path}: pin {net}")
+        if "landing" in pin:
+            landing = pin["landing"]
+            if not (isinstance(landing, dict) and isinstance(landing.get("layer"), str) and "box" in landing):
+                raise RecordError(f"{path}: the landing of pin {net!r} needs a layer and a box")
+            _box(landing["box"], f"{path}: landing of pin {net}")
+        for index, shape in enumerate(pin.get("route", [])):
+            if not (isinstance(shape, dict) and isinstance(shape.get("layer"), str) and "box" in shape):
+                raise RecordError(f"{path}: shape {index} of the route of pin {net!r} needs a layer and a box")
+            _box(shape["box"], f"{path}: route of pin {net}")
     return record
 
 

@@ -222,6 +222,16 @@ def test_netlist(device, ratio, rows, fingers):
 
 
 # THE SIMPLE MIRROR LESS ITS DIODE STRAP
+def routes(data, key):
+    """The shapes that carry the record's pins to the cell's edge, on one layer."""
+    drawn = kdb.Region()
+    for pin in data["pins"].values():
+        for shape in pin["route"]:
+            if shape["layer"] == key:
+                drawn.insert(kdb.Box(*(pdk.to_dbu(v) for v in shape["box"])))
+    return drawn
+
+
 @pytest.mark.parametrize("ratio, rows", [((1, 1), 1), ((2, 3), 1), ((1, 4), 2)])
 def test_layout_is_the_simple_mirror_without_its_strap(tmp_path, ratio, rows):
     args = ("nfet", 1, 0.5, ratio, 1, rows)
@@ -232,13 +242,15 @@ def test_layout_is_the_simple_mirror_without_its_strap(tmp_path, ratio, rows):
     drawn = read(tmp_path / "pair" / "gds" / f"{pair.name}.gds")
     mirror = read(tmp_path / "diode" / "gds" / f"{diode.name}.gds")
     for key in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "nsdm", "psdm", "npc", "nwell"):
-        assert (region(drawn, key) ^ region(mirror, key)).is_empty(), key
-    assert (region(drawn, "met2") - region(mirror, "met2")).is_empty()
-    strap = region(mirror, "met2") - region(drawn, "met2")
-    assert strap.count() == 1
-    for net in ("DA", "G"):
-        pin = kdb.Region(kdb.Box(*(pdk.to_dbu(v) for v in pair.record["pins"][net]["box"])))
-        assert not strap.interacting(pin).is_empty(), f"the strap does not reach {net}"
+        stubs = routes(pair.record, key) + routes(diode.record, key)
+        assert ((region(drawn, key) ^ region(mirror, key)) - stubs).is_empty(), key
+    assert (region(drawn, "met2") - region(mirror, "met2") - routes(pair.record, "met2")).is_empty()
+    extra = region(mirror, "met2") - region(drawn, "met2")
+    assert (extra - routes(diode.record, "met2")).count() <= 1
+    landings = [kdb.Region(kdb.Box(*(pdk.to_dbu(v) for v in pair.record["pins"][net]["landing"]["box"])))
+                for net in ("DA", "G")]
+    strap = extra.interacting(landings[0]).interacting(landings[1])
+    assert strap.count() == 1, "no strap of the mirror joins DA's landing to G's"
     assert pair.record["pattern"] == diode.record["pattern"]
     assert [f["box"] for f in pair.record["fingers"]] == [f["box"] for f in diode.record["fingers"]]
 
@@ -274,7 +286,7 @@ def test_signed_cells_pass_every_statement(signed, cell):
 def test_drain_strapped_to_the_gate_fails(signed, tmp_path, cell):
     gds, record_path = copied(signed, tmp_path, cell)
     pins = json.loads(record_path.read_text())["pins"]
-    drain, gate = ([pdk.to_dbu(v) for v in pins[net]["box"]] for net in ("DA", "G"))
+    drain, gate = ([pdk.to_dbu(v) for v in pins[net]["landing"]["box"]] for net in ("DA", "G"))
     assert max(drain[1], gate[1]) < min(drain[3], gate[3]), "the DA rail and the G landing share no height"
 
     # a met2 bridge from the G landing to the left end of the DA rail

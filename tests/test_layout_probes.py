@@ -165,8 +165,8 @@ def test_ring_contact_deleted_fails_ring(built, tmp_path, cell, x, y):
 def test_ring_label_renamed_fails_ring(built, tmp_path, cell):
     case = copied(tmp_path, cell)
     with opened(case) as (layout, top):
-        (shape,) = [s for s in top.shapes(layer(layout, "met1.label")).each() if s.is_text()]
-        assert shape.text_string == "VSS"
+        (shape,) = [s for s in top.shapes(layer(layout, "met2.label")).each()
+                    if s.is_text() and s.text_string == "VSS"]
         shape.text_string = "VDD"
     assert verdict(case, "ring") == "FAIL"
 

@@ -497,7 +497,7 @@ def test_top_plate_cut_from_its_trunk_fails_units(arrays, tmp_path):
 def test_two_capacitors_shorted_fail_units(arrays, tmp_path):
     case = copied(arrays, tmp_path)
     pins = record(case)["pins"]
-    boxes = [[pdk.to_dbu(v) for v in pins[name]["box"]] for name in ("C1", "C4")]
+    boxes = [[pdk.to_dbu(v) for v in pins[name]["landing"]["box"]] for name in ("C1", "C4")]
     reshape(case, "met4", add=[(min(b[0] for b in boxes), min(b[1] for b in boxes),
                                 max(b[2] for b in boxes), max(b[3] for b in boxes))])
     line = checked(case)["units"]

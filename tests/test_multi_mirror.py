@@ -339,7 +339,7 @@ def copied(source, tmp_path, cell):
 def test_outputs_bridged_in_met2_fail(signed, tmp_path, cell):
     gds, path = copied(signed, tmp_path, cell)
     pins = record.load(path)["pins"]
-    first, second = pins["DO1"]["box"], pins["DO2"]["box"]
+    first, second = pins["DO1"]["landing"]["box"], pins["DO2"]["landing"]["box"]
     layout = kdb.Layout()
     layout.read(str(gds))
     x = max(first[0], second[0]) + 0.1

@@ -53,14 +53,32 @@ def pin_misses(name):
     return misses
 
 
-# Only the met2 routes have every pin on met2 at their edge so far. The rest stay listed misses until the
-# primitives bring their pins out.
-ON_MET2 = ("shielded_route_met2_w0p3_s0p3_e50", "shielded_route_met2_w0p14_s0p14_e1p57")
-MISS = pytest.mark.xfail(strict=True, reason="the primitive's pins are not yet met2 shapes at the cell's edge: "
-                                             "body pins are on met1 and most signal pins lie inside the ring")
+# The met3 route's ends stay on met3: its met2 shield plane runs under the signal to the cell's edge, so a via
+# down to met2 there would land on the shield.
+ON_MET3 = ("shielded_route_met3_w0p4_s0p4_e20_n10_e20",)
+MISS = pytest.mark.xfail(strict=True, reason="the met3 route's A and B are met3 shapes at its ends, above its met2 "
+                                             "shield plane")
 
 
-@pytest.mark.parametrize("name", [name if name in ON_MET2 else pytest.param(name, marks=MISS)
+@pytest.mark.parametrize("name", [pytest.param(name, marks=MISS) if name in ON_MET3 else name
                                   for name in listed_cells()])
 def test_every_pin_is_met2_at_the_edge(built, name):
     assert pin_misses(name) == []
+
+
+@pytest.mark.parametrize("name", [name for name in listed_cells() if not name.startswith("shielded_route_")])
+def test_every_pin_is_labelled_once_on_its_met2(built, name):
+    data = record.load(BUILD / "records" / f"{name}.json")
+    layout = kdb.Layout()
+    layout.read(str(BUILD / "gds" / f"{name}.gds"))
+    top = layout.top_cell()
+    texts = {}
+    for key in ("li1.label", "met1.label", "met2.label", "met3.label", "met4.label"):
+        for shape in top.shapes(layout.layer(*pdk.LAYERS[key])).each():
+            if shape.is_text():
+                texts.setdefault(shape.text_string, []).append((key, shape.text.x, shape.text.y))
+    assert sorted(texts) == sorted(data["pins"])
+    for net, pin in data["pins"].items():
+        (key, x, y), = texts[net]
+        x1, y1, x2, y2 = (pdk.to_dbu(v) for v in pin["box"])
+        assert key == "met2.label" and x1 <= x <= x2 and y1 <= y <= y2, f"{net} is labelled off its pin"

@@ -60,13 +60,18 @@ def ring_problems(gds, data):
         problems.append("an mcon is off li1 and met1")
 
     labels = [(s.text.string, s.text.x, s.text.y)
-              for s in top.shapes(layout.layer(*pdk.LAYERS["met1.label"])).each() if s.is_text()]
+              for key in ("met1.label", "met2.label") for s in top.shapes(layout.layer(*pdk.LAYERS[key])).each()
+              if s.is_text()]
     if [text for text, _, _ in labels] != [net]:
         problems.append(f"labels {[text for text, _, _ in labels]} are not the one net {net}")
     else:
         _, x, y = labels[0]
-        if region("met1").interacting(kdb.Region(kdb.Box(x, y, x + 1, y + 1))).count() != 1:
-            problems.append(f"label {net} is not on the ring's met1")
+        spot = kdb.Region(kdb.Box(x, y, x + 1, y + 1))
+        stub = region("met2").interacting(spot)
+        if stub.count() != 1:
+            problems.append(f"label {net} is not on a met2 pin")
+        elif region("met1").interacting(region("via") & stub).count() != 1:
+            problems.append(f"the met2 pin of {net} is not joined to the ring's met1 by a via")
 
     if not (region("poly") & region("diff")).is_empty():
         problems.append("a channel is drawn")

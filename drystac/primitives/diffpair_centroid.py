@@ -1,7 +1,7 @@
 from drystac import devices as dv
 from drystac import pdk
 from drystac.primitives import Cell, check_pitch, number
-from drystac.primitives.pair import (BOTTOM, TOP, RowPlan, build_pair, continuous_nets, label_pins,
+from drystac.primitives.pair import (BOTTOM, TOP, RowPlan, build_pair, continuous_nets, label_pins, turn_centre,
                                      name_suffix, pair_record, pair_spice)
 
 PRIMITIVE = "diffpair_centroid"
@@ -74,8 +74,10 @@ def build(device, w, l, fingers, dummies=1, pitch=0.5, kit=pdk.KIT):
         drawing.vertical(gb_x, gb)
         return {"DA": da[0], "DB": db[1], "S": s_rail, "GA": ga[-1], "GB": gb[0]}
 
+    # the pins keep the turn: DB and GB leave as images of DA and GA, and S and the body by two images each
     drawing, pins, ring = build_pair(name, device, w, l, dummies, pitch, plans, rails, straps)
-    label_pins(drawing, pins)
+    centre = turn_centre(pins, [("DA", "DB"), ("GA", "GB"), ("S", "S")])
+    label_pins(drawing, pins, (centre, {"DB": "DA", "GB": "GA"}, ("S", drawing.body)))
     params = {"device": device, "w_um": w, "l_um": l, "fingers": fingers, "dummies": dummies,
               "contact_pitch_um": pitch}
     return Cell(name, drawing.canvas, pair_spice(name, device, w, l, fingers),

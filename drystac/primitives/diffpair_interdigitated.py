@@ -1,7 +1,7 @@
 from drystac import devices as dv
 from drystac import pdk
 from drystac.primitives import Cell, ParameterError, check_pitch, number
-from drystac.primitives.pair import (BOTTOM, TOP, RowPlan, build_pair, continuous_nets, label_pins,
+from drystac.primitives.pair import (BOTTOM, TOP, RowPlan, build_pair, continuous_nets, label_pins, turn_centre,
                                      name_suffix, pair_record, pair_spice, separate_islands)
 
 PRIMITIVE = "diffpair_interdigitated"
@@ -60,10 +60,13 @@ def build(device, w, l, fingers, pattern="ABBA", dummies=1, pitch=0.5, kit=pdk.K
         rails = {key: drawing.widen(box, first - half, last + half) for key, box in boxes.items()}
         ga = drawing.strap_gate("A", drawing.slot_x("left", 0))
         gb = drawing.strap_gate("B", drawing.slot_x("right", 0))
-        return {"DA": rails["da"], "DB": rails["db"], "S": rails["s_top"], "GA": ga[0], "GB": gb[0]}
+        return {"DA": rails["da"], "DB": rails["db"], "S": [rails["s_top"], rails["s_bottom"]], "GA": ga[0], "GB": gb[0]}
 
+    # the row's wiring turns onto itself with A and B exchanged, so DB and GB leave as images of DA and GA,
+    # and S and the body by two images each
     drawing, pins, ring = build_pair(name, device, w, l, dummies, pitch, [plan], rails, straps)
-    label_pins(drawing, pins)
+    centre = turn_centre(pins, [("DA", "DB"), ("GA", "GB")])
+    label_pins(drawing, pins, (centre, {"DB": "DA", "GB": "GA"}, ("S", drawing.body)))
     params = {"device": device, "w_um": w, "l_um": l, "fingers": fingers, "pattern": pattern,
               "dummies": dummies, "contact_pitch_um": pitch}
     return Cell(name, drawing.canvas, pair_spice(name, device, w, l, fingers),

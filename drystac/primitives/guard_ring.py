@@ -1,8 +1,8 @@
 from drystac import devices as dv
 from drystac import pdk, record
 from drystac.layout import Canvas
-from drystac.primitives import Cell, ParameterError, check_pitch, number, subckt
-from drystac.primitives.pair import pin_entries, ring_entry
+from drystac.primitives import Cell, ParameterError, check_pitch, number, pinout, subckt
+from drystac.primitives.pair import ring_entry
 
 PRIMITIVE = "guard_ring"
 KINDS = {"sub": "substrate", "nwell": "nwell"}
@@ -33,8 +33,7 @@ def build(kind, w, h, pitch=0.5, kit=pdk.KIT):
     ring_kind = KINDS[kind]
     net = NETS[ring_kind]
     ring = dv.tap_ring(canvas, ring_kind, (0, 0, pdk.to_dbu(w), pdk.to_dbu(h)), pdk.to_dbu(pitch), net)
-    pins = pin_entries({}, net, ring)
-    canvas.pin("met1", net, *[pdk.to_dbu(v) for v in pins[net]["box"]])
+    pins = pinout.bring_out(canvas, {}, net, ring)
     params = {"kind": kind, "w_um": w, "h_um": h, "contact_pitch_um": pitch}
     data = {
         "cell": name,

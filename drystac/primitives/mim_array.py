@@ -6,8 +6,8 @@ from dataclasses import dataclass
 from drystac import devices as dv
 from drystac import pdk, record
 from drystac.layout import Canvas, DrawError, down
-from drystac.primitives import Cell, ParameterError, check_pitch, number, subckt
-from drystac.primitives.pair import pin_entries, ring_entry
+from drystac.primitives import Cell, ParameterError, check_pitch, number, pinout, subckt
+from drystac.primitives.pair import ring_entry
 
 PRIMITIVE = "mim_array"
 BOTTOM = "BOT"
@@ -275,10 +275,6 @@ def array_record(name, params, names, counts, grid, units, trunks, pins, ring, s
         chosen = [e["centre"] for e in entries if e["capacitor"] == cap]
         centroids[cap] = [round(sum(p[0] for p in chosen) / len(chosen), 6),
                           round(sum(p[1] for p in chosen) / len(chosen), 6)]
-    entries_pins = pin_entries({}, BODY, ring)
-    for key, box in pins.items():
-        net = BOTTOM if key == BOTTOM else names[key]
-        entries_pins[net] = {"layer": "met3" if key == BOTTOM else "met4", "box": record.um_box(box)}
     pattern = pattern_text(grid)
     return {
         "cell": name,
@@ -302,7 +298,7 @@ def array_record(name, params, names, counts, grid, units, trunks, pins, ring, s
         "trunks": [{"capacitor": BOTTOM if index is None else names[index], "row": row, "box": record.um_box(box)}
                    for row, index, box in trunks],
         "rings": [ring_entry(ring, "array")],
-        "pins": entries_pins,
+        "pins": pins,
         "pair_to_ring_um": pdk.PAIR_TO_RING_UM,
     }
 
@@ -338,11 +334,9 @@ def build(w, l, capacitors, pitch=0.5, kit=pdk.KIT):
     inner = (down(bbox.left - RING_GAP), down(bbox.bottom - RING_GAP), -down(-(bbox.right + RING_GAP)),
              -down(-(bbox.top + RING_GAP)))
     ring = dv.tap_ring(canvas, "substrate", inner, pdk.to_dbu(pitch), BODY)
-    for key, box in pins.items():
-        metal = "met3" if key == BOTTOM else "met4"
-        canvas.pin(metal, BOTTOM if key == BOTTOM else names[key], *box)
-    body = pin_entries({}, BODY, ring)[BODY]
-    canvas.pin("met1", BODY, *[pdk.to_dbu(v) for v in body["box"]])
+    landings = {BOTTOM if key == BOTTOM else names[key]: ("met3" if key == BOTTOM else "met4", box)
+                for key, box in pins.items()}
+    pins = pinout.bring_out(canvas, landings, BODY, ring)
 
     params = {"w_um": w, "l_um": l, "capacitors": [[cap, n] for cap, n in capacitors], "contact_pitch_um": pitch}
     data = array_record(name, params, names, counts, grid, units, trunks, pins, ring, stub_length, pitches, note)

@@ -6,7 +6,7 @@ from drystac import devices as dv
 from drystac import pdk, record
 from drystac.layout import DrawError
 from drystac.primitives import Cell, ParameterError, check_pitch, mos_line, number, subckt
-from drystac.primitives.pair import (BOTTOM, TOP, PairDrawing, RowPlan, label_pins, name_suffix, pin_entries,
+from drystac.primitives.pair import (BOTTOM, TOP, PairDrawing, RowPlan, label_pins, name_suffix,
                                      ring_entry)
 
 ROLES = {"R": "reference", "O": "output", "r": "reference_cascode", "o": "output_cascode"}
@@ -359,7 +359,7 @@ def mirror_record(drawing, name, primitive, params, rows_letters, cascode, finge
         "fingers": entries,
         "centroids": {role: record.centroid(entries, role) for role in roles},
         "rings": [ring_entry(drawing.ring, group)],
-        "pins": pin_entries(pins, body, drawing.ring),
+        "pins": drawing.pin_entries,
         "pair_to_ring_um": pdk.PAIR_TO_RING_UM,
     }
 

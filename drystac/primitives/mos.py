@@ -1,8 +1,8 @@
 from drystac import devices as dv
 from drystac import pdk, record
 from drystac.layout import Canvas
-from drystac.primitives import Cell, check_pitch, mos_line, number, subckt
-from drystac.primitives.pair import pin_entries, ring_entry
+from drystac.primitives import Cell, check_pitch, mos_line, number, pinout, subckt
+from drystac.primitives.pair import ring_entry
 
 PRIMITIVE = "mos"
 
@@ -23,10 +23,7 @@ def build(device, w, l, fingers, pitch=0.5, kit=pdk.KIT):
     canvas = Canvas(name)
     mos = dv.draw_mos(canvas, device, w, l, fingers, pitch)
     body = dv.body_net(device)
-    for net, box in mos.pins.items():
-        canvas.pin("met2", net, *box)
-    pins = pin_entries(mos.pins, body, mos.ring)
-    canvas.pin("met1", body, *[pdk.to_dbu(v) for v in pins[body]["box"]])
+    pins = pinout.bring_out(canvas, {net: ("met2", box) for net, box in mos.pins.items()}, body, mos.ring)
     fingers_record = [{
         "row": 0,
         "index": index,

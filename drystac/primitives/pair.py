@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from drystac import devices as dv
 from drystac import pdk, record
 from drystac.layout import Canvas, DrawError
-from drystac.primitives import mos_line, number, subckt
+from drystac.primitives import mos_line, number, pinout, subckt
 
 TOP = "top"
 BOTTOM = "bottom"
@@ -280,20 +280,23 @@ def ring_entry(ring, group):
     }
 
 
-def pin_entries(pins, body_net, ring):
-    entries = {net: {"layer": "met2", "box": record.um_box(box)} for net, box in pins.items()}
-    x1, y1, x2, y2 = ring.outer
-    edge = (dv.TAP - dv.TAP_LI) // 2
-    entries[body_net] = {"layer": "met1", "box": record.um_box((x1 + edge, y2 - dv.TAP + edge, x1 + edge + 2 * dv.TAP_LI, y2 - edge))}
-    return entries
+def label_pins(drawing, pins, symmetry=None):
+    """Bring every pin and the body out to met2 on the cell's edge, and keep the record's entries."""
+    landings = {net: [("met2", box) for box in boxes] if isinstance(boxes, list) else ("met2", boxes)
+                for net, boxes in pins.items()}
+    drawing.pin_entries = pinout.bring_out(drawing.canvas, landings, drawing.body, drawing.ring, symmetry)
+    return drawing.pin_entries
 
 
-def label_pins(drawing, pins):
-    for net, box in pins.items():
-        drawing.canvas.pin("met2", net, *box)
-    entry = pin_entries({}, drawing.body, drawing.ring)[drawing.body]
-    box = [pdk.to_dbu(v) for v in entry["box"]]
-    drawing.canvas.pin("met1", drawing.body, *box)
+def turn_centre(pins, pairs):
+    """Twice the centre about which each pair's landings are images through 180 degrees, in dbu."""
+    first, second = pairs[0]
+    centre = (pins[first][0] + pins[second][2], pins[first][1] + pins[second][3])
+    for one, other in pairs:
+        a, b = pins[one], pins[other]
+        if {a[0] + b[2], a[2] + b[0]} != {centre[0]} or {a[1] + b[3], a[3] + b[1]} != {centre[1]}:
+            raise DrawError(f"the landings of {one} and {other} are not images of each other through 180 degrees")
+    return centre
 
 
 def pair_record(drawing, name, primitive, params, pattern, pins):
@@ -327,7 +330,7 @@ def pair_record(drawing, name, primitive, params, pattern, pins):
         "fingers": fingers,
         "centroids": {role: record.centroid(fingers, role) for role in ("A", "B")},
         "rings": [ring_entry(drawing.ring, "pair")],
-        "pins": pin_entries(pins, drawing.body, drawing.ring),
+        "pins": drawing.pin_entries,
         "pair_to_ring_um": pdk.PAIR_TO_RING_UM,
     }
 

@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 from drystac import devices as dv
 from drystac import pdk, record
 from drystac.layout import Canvas, DrawError, down, up
-from drystac.primitives import Cell, ParameterError, check_pitch, number, subckt
-from drystac.primitives.pair import name_suffix, pin_entries, ring_entry
+from drystac.primitives import Cell, ParameterError, check_pitch, number, pinout, subckt
+from drystac.primitives.pair import name_suffix, ring_entry
 
 PRIMITIVE = "res_array"
 BODY = "VSS"
@@ -351,9 +351,6 @@ def res_record(name, params, resistors, order, segments, straps, track_boxes, pi
         centroids[resistor] = [round(sum(p[0] for p in chosen) / len(chosen), 6),
                                round(sum(p[1] for p in chosen) / len(chosen), 6)]
     pattern = "".join("d" if slot is None else chr(ord("A") + slot) for slot in order)
-    entries_pins = pin_entries({}, BODY, ring)
-    for net, box in pins.items():
-        entries_pins[net] = {"layer": "met1", "box": record.um_box(box)}
     return {
         "cell": name,
         "primitive": PRIMITIVE,
@@ -374,7 +371,7 @@ def res_record(name, params, resistors, order, segments, straps, track_boxes, pi
         "tracks": [{"net": net, "side": side, "track": track, "box": record.um_box(box)}
                    for net, side, track, box in track_boxes],
         "rings": [ring_entry(ring, "array")],
-        "pins": entries_pins,
+        "pins": pins,
         "pair_to_ring_um": pdk.PAIR_TO_RING_UM,
     }
 
@@ -424,12 +421,9 @@ def build(w, l, resistors, dummies=1, pitch=0.5, kit=pdk.KIT):
         for x in (centre_left, centre_right):
             dv.via_at(canvas, x, (box[1] + box[3]) // 2)
 
-    pins = {}
-    for net, box in risers.items():
-        pins[net] = (box[0], box[3] - 800, box[2], box[3])
-        canvas.pin("met1", net, *pins[net])
-    body = pin_entries({}, BODY, ring)[BODY]
-    canvas.pin("met1", BODY, *[pdk.to_dbu(v) for v in body["box"]])
+    landings = {net: [("met1", box)] + [("met2", track) for owner, _, _, track in track_boxes if owner == net]
+                for net, box in risers.items()}
+    pins = pinout.bring_out(canvas, landings, BODY, ring)
 
     params = {"w_um": w, "l_um": l, "resistors": [list(entry) for entry in resistors], "dummies": dummies,
               "contact_pitch_um": pitch}

@@ -15,7 +15,7 @@ from drystac import pdk, record  # noqa: E402
 from drystac.layout import Canvas, DrawError, down, up  # noqa: E402
 from drystac.primitives import Cell, subckt  # noqa: E402
 from drystac.primitives import shielded_route as route  # noqa: E402
-from drystac.primitives.pair import pin_entries, ring_entry  # noqa: E402
+from drystac.primitives.pair import ring_entry  # noqa: E402
 
 LAYER = "met2"
 WIDTH = 0.3  # um, signal and aggressor
@@ -70,10 +70,13 @@ def ring_box(canvas):
 
 
 def add_ring(canvas, inner):
+    # the body stays a met1 pin on the ring's top left corner: these cells exist only to be extracted
     ring = dv.tap_ring(canvas, "substrate", inner, pdk.to_dbu(RING_PITCH), BODY)
-    body = pin_entries({}, BODY, ring)[BODY]
-    canvas.pin("met1", BODY, *[pdk.to_dbu(v) for v in body["box"]])
-    return ring, body
+    x1, _, _, y2 = ring.outer
+    edge = (dv.TAP - dv.TAP_LI) // 2
+    box = (x1 + edge, y2 - dv.TAP + edge, x1 + edge + 2 * dv.TAP_LI, y2 - edge)
+    canvas.pin("met1", BODY, *box)
+    return ring, {"layer": "met1", "box": record.um_box(box)}
 
 
 def case_record(name, source, pins, ring, body, shielded):

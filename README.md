@@ -28,6 +28,20 @@ Each primitive writes three files for one cell, all built from its parameters:
 | Shielded route, a signal between shield wires with shield planes above and below | `shielded_route_met3_w0p4_s0p4_e20_n10_e20` | A B SH |
 | Substrate guard ring (p+ tap to VSS) or n-well guard ring (n+ tap to VDD) | `guard_ring_sub_w5_h3`, `guard_ring_nwell_w5_h3` | VSS or VDD |
 
+### Pins
+
+Every pin of every primitive, its body included, is a met2 shape on the cell's outline, so a block reaches it
+from met2 or above without entering the cell. A straight stub carries each net from its landing inside the cell
+(a rail, a strap, a bus, a riser, or the met1 of the guard ring for the body) to the nearest side that it can
+reach clear of every other net, with its vias inside the cell. A stub runs on met2 where it can; where met2 is
+closed on every side it climbs to met3 (or met4) over the cell and drops back to a met2 pad at the edge. The
+body leaves the ring through two via1. The label sits on the pin, and the record gives each pin its box, its
+landing and the shapes of its route. `drystac/primitives/pinout.py` draws them, and the generator stops with the
+net's name if no straight stub is clear.
+
+The met3 shielded route is the one exception. Its A and B are met3 at the ends of the signal, because the met2
+shield plane runs under the signal to the cell's edge (`tests/test_pins.py` lists it as an expected failure).
+
 In a pair name, `w` is the width of one finger and `l` its length in um (`0p42` is 0.42 um), and `f` is the
 number of fingers of each device. ABBA rows and centroid pairs need an even `f`. Each pair sits in its own
 guard ring, a substrate ring for nfets and an n-well ring for pfets, and its dummies are tied to the ring.
@@ -50,16 +64,16 @@ Six pair benches (`benches/pair_*.sp`, written by `benches/pair_benches.py`) bia
 offset at equal drain currents over 40 mismatch samples at tt, ss and ff, and each matched port's capacitance at
 1 MHz, from which `benches/pair_post.py` gives the imbalance, the difference over the mean of the two. The
 project's stretch rows hold all of them, and `doc/pair_matching.md` sets them beside Pelgrom's law. From `make
-test` at tt:
+test` at tt, with the pins on met2 at the cell's edge (`doc/pins.md`):
 
 | Cell | Offset sigma, 40 samples | Gate imbalance (GA, GB) | Drain imbalance (DA, DB) |
 |---|---|---|---|
-| `diffpair_centroid_nfet_w5_l1_f6` | 0.913 mV | 0.03 % | 0.13 % |
-| `diffpair_interdigitated_abba_nfet_w5_l1_f6` | 1.098 mV | 0.03 % | 12.0 % |
-| `diffpair_centroid_pfet_w4_l1_f4` | 1.863 mV | 0.03 % | 0.14 % |
-| `diffpair_interdigitated_abba_pfet_w4_l1_f4` | 2.460 mV | 0.06 % | 21.7 % |
-| `diffpair_interdigitated_abab_nfet_w3_l1_f10` | 1.001 mV | 0.01 % | 0.37 % |
-| `diffpair_interdigitated_abab_pfet_w4_l1_f4` | 2.421 mV | 0.02 % | 1.19 % |
+| `diffpair_centroid_nfet_w5_l1_f6` | 0.913 mV | 0.03 % | 0.12 % |
+| `diffpair_interdigitated_abba_nfet_w5_l1_f6` | 1.098 mV | 0.03 % | 11.8 % |
+| `diffpair_centroid_pfet_w4_l1_f4` | 1.863 mV | 0.03 % | 0.16 % |
+| `diffpair_interdigitated_abba_pfet_w4_l1_f4` | 2.460 mV | 0.06 % | 20.9 % |
+| `diffpair_interdigitated_abab_nfet_w3_l1_f10` | 1.001 mV | 0.01 % | 0.34 % |
+| `diffpair_interdigitated_abab_pfet_w4_l1_f4` | 2.421 mV | 0.02 % | 1.09 % |
 
     python -m drystac build diffpair_centroid_nfet_w4_l1_f4
     python -m drystac build --primitive diffpair_interdigitated --device pfet --w 2 --l 0.5 --fingers 3 --pattern ABAB
@@ -109,7 +123,8 @@ M15 with M13 and M14, and M8 with M12 and M16, take the multi-output mirror (`mi
 `mirror_multi_nfet_w10_l2_r2to13to1_rows2`): one diode-connected reference and two to nine outputs of whole
 units in one common-centroid array, placed and doubled as the simple mirror, with ports DR, DO1, DO2, ..., S
 and the body. Every output is a partner of the reference and of every other output in the layout rule check,
-so all their centroids must coincide. No cascode form is offered yet.
+so all their centroids must coincide. No cascode form is offered yet: a cascode multi-output mirror is not
+drawn, and a block that needs one places a common-gate pair or a cascode mirror beside it.
 
 Two mirrors are characterised after extraction in every `signoff run`. The benches `mirror_n14` (nfet 1:4,
 10 uA into DR) and `mirror_p11` (pfet 1:1 of 80 um2 a side, 20 uA out of DR) hold DO at V(DR) and print
@@ -135,9 +150,9 @@ grid. The netlist has one kit capacitor per unit, top plate first, with no `m` o
 
 | Port | Contents |
 |---|---|
-| one per capacitor, by its name | the capacitor's top plate (the capm plate, through via3 to met4), a met4 pin |
-| BOT | every bottom plate (met3), and both plates of every dummy unit, a met3 pin |
-| VSS | the substrate ring, a met1 pin |
+| one per capacitor, by its name | the capacitor's top plate (the capm plate, through via3 to met4) |
+| BOT | every bottom plate (met3), and both plates of every dummy unit |
+| VSS | the substrate ring |
 
 The bottom plate goes to the low-impedance node of the circuit and the top plate to the node that must stay
 clean, such as the trim switch. The met3 bottom plate lies over the field with most of the array's wiring on it,
@@ -147,8 +162,8 @@ small parasitic keeps an open bit close to zero.
 
 Every unit's top plate, dummies included, leaves through the same met4 stub straight down across the channel
 below its row and lands on one via3 on its trunk (met3), or on the BOT track for a dummy. The trunks of a
-channel run to a met4 bus per capacitor at the right, which spans only its capacitor's channels and carries the
-pin. The record lists each unit with its capacitor, place and route length, and each trunk.
+channel run to a met4 bus per capacitor at the right, which spans only its capacitor's channels, and the pin
+leaves from the top of the bus. The record lists each unit with its capacitor, place and route length, and each trunk.
 
 The array sits in a substrate guard ring on VSS. The plan's ring rule holds its 0.54 um to diffusion, and the
 array has none, so that statement does not apply. We draw the ring anyway, because the plates couple to the

@@ -25,7 +25,7 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | gm/ID tables | 6 | one ngspice process per device and corner, 72 tables |
 | Mismatch coefficients | 2 | a 1000-sample Monte Carlo of each device at three areas |
 | Sizing and mirror tests | 6 | the mismatch and headroom checks and a 300-sample Monte Carlo of each multi-output mirror |
-| Planted fault copies | 8 | one cell rebuilt and held to the layout rule check each |
+| Planted fault copies | 9 | one cell rebuilt and held to the layout rule check each |
 
 ## Measured
 

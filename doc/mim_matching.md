@@ -136,6 +136,7 @@ report, a row or its note is missing, or when a row is reported at a corner othe
 The figures below are sign-off's on the extracted arrays, from `make test` at commit 5703533 on 2026-12-25
 (`signoff run signoff/drystac.toml`, read from `build/signoff/drystac/spec/values.csv`). The estimate with
 wiring takes the capacitor rows at tt.
+The pins have moved to met2 on the cell's edge since that run, and `doc/pins.md` gives how the rows moved.
 
 | Row | tt | ss | ff | Estimate with wiring, tt |
 |---|---|---|---|---|

@@ -89,6 +89,7 @@ ffe6f3d, 2026-12-25 (signoff 1.6c, extraction by Magic with parasitics "c"), rea
 `build/signoff/drystac/spec/values.csv`. The ABAB benches came later, and their rows are from the `make test` of
 the commit that adds them, whose other rows read the same as before. `tests/test_pair_bench.py` reads the same rows from
 `build/signoff/drystac/report.json`.
+The pins have moved to met2 on the cell's edge since that run, and `doc/pins.md` gives how the rows moved.
 
 | Row | tt | Range over tt, ss, ff |
 |---|---|---|

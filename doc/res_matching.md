@@ -215,6 +215,7 @@ The figures below are sign-off's on the extracted arrays, from `make test` at co
 (`signoff run signoff/drystac.toml`, read from `build/signoff/drystac/spec/values.csv`). Sign-off extracts the
 three arrays with wire resistance (`parasitics = "rc"`), so each value holds its straps, tracks, risers and head
 metal besides its segments.
+The pins have moved to met2 on the cell's edge since that run, and `doc/pins.md` gives how the rows moved.
 
 | Row | tt | ss | ff | Estimate, tt |
 |---|---|---|---|---|
