@@ -1,0 +1,29 @@
+mirror_cascode_pfet_w0p42_l0p15_r1to1 output resistance, compliance and current ratio at a real output voltage
+* Written by benches/mirror_output_benches.py. 4.39 uA out of DR puts each reference unit at gm/ID = 10 /V at tt.
+* DO is held by vdo, and vout reads the output current. compliance_v is the highest output voltage at which that current
+* is 1 % below its value at 0.9 V, and a sweep that never gets there fails its measure.
+* The cascode gate sits 1.192 V from the supply rail, the rule of drystac.characterise.mirror_output.cascode_bias.
+
+vdd vdd 0 {vdd}
+iref dr 0 4.39u
+vgc vdd gc 1.192
+vdo drive 0 dc 0.9 ac 1
+vout drive do 0
+xdut dr do gc vdd vdd mirror_cascode_pfet_w0p42_l0p15_r1to1
+
+.control
+op
+let ratio_error_pct = (-i(vout) / (1 * 4.39u) - 1) * 100
+print ratio_error_pct
+let gc_v = 1.192
+print gc_v
+ac lin 1 10 10
+let rout_kohm = 1 / real(i(vout)) / 1000
+print rout_kohm
+dc vdo 0 1.8 0.005
+let iout = -i(vout)
+meas dc imid find iout at=0.9
+let target = 0.99 * imid
+meas dc compliance_v when iout=target cross=1 from=0.9 to=1.8
+.endc
+.end

@@ -129,7 +129,26 @@ drawn, and a block that needs one places a common-gate pair or a cascode mirror 
 Two mirrors are characterised after extraction in every `signoff run`. The benches `mirror_n14` (nfet 1:4,
 10 uA into DR) and `mirror_p11` (pfet 1:1 of 80 um2 a side, 20 uA out of DR) hold DO at V(DR) and print
 `ratio_error_pct`, and the project's own stretch rows give its nominal value at tt, ss and ff and its sigma
-over 40 mismatch samples at each corner.
+over 40 mismatch samples at each corner. With DO at V(DR) both sides see the same VDS, so the nominal
+error of these two benches can only show a wrong unit count, never a systematic error of the mirror; their
+sigma rows are what they are for.
+
+Every listed simple and cascode mirror also has an output bench (`benches/mout_*.sp`, written by
+`benches/mirror_output_benches.py`) on its extracted netlist at tt, ss and ff. The bench feeds DR with the
+current that puts each reference unit at gm/ID = 10 /V at tt, holds DO at 0.9 V and prints:
+
+| Figure | Meaning |
+|---|---|
+| `ratio_error_pct` | output current over the ratio times the reference, less one, with DO at 0.9 V |
+| `rout_kohm` | small-signal output resistance at DO = 0.9 V, from a 10 Hz .ac |
+| `compliance_v` | the lowest DO voltage (nfet) or the highest (pfet) at which the output current is 1 % below its value at 0.9 V |
+| `gc_v` | the cascode gate's distance from the mirror's rail (cascode mirrors only) |
+
+A sweep that never falls 1 % fails its measure, so no compliance is printed. The cascode gate follows one rule,
+`drystac.characterise.mirror_output.cascode_bias`: the cascode's VGS plus the lower device's VDSAT plus 0.1 V,
+each from our gm/ID tables at the bench's current, taken at the corner that needs the most. The rule refuses a
+mirror whose reference cascode would leave saturation at that bias at some corner. The figures, a short sweep of
+the bias and the comparison with hand calculations are in `doc/mirror_output.md`.
 
 ### MIM arrays
 

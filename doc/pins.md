@@ -47,7 +47,7 @@ passes there.
 
 The stubs add wire to every pin, and sign-off's extracted rows moved with them. The table sets the rows of the
 `make test` of commit ea463af (read from `build/signoff/drystac/spec/values.csv` of its clean-clone CI run)
-beside those of `make test` on the commit that brings the pins out, at tt.
+beside those of `make test` on commit 63064b7, which brings the pins out, at tt.
 
 | Row | Unit | Before | After |
 |---|---|---|---|
