@@ -5,9 +5,11 @@ CONFIG := signoff/drystac.toml
 
 all: cells
 
-cells:
+# The CCII's predictions read the mismatch coefficients, so the tables come first.
+cells: gmid
 	$(PYTHON) -m drystac build --config $(CONFIG)
 	$(PYTHON) tests/cases/shield/cells.py build/cases
+	$(PYTHON) -m drystac.sizing.ccii
 
 check: cells
 	$(PYTHON) -m drystac check --config $(CONFIG)

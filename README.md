@@ -259,6 +259,28 @@ Sign-off extracts two cells of our own in `tests/cases/shield/`, the straight me
 an aggressor wire beside it, once with its shield and once without, and the project's stretch rows give the
 shielded coupling and total capacitance per um beside the bare ones (`doc/route_coupling.md`).
 
+## The CCII
+
+The CCII is the plan's folded sizing: the nfet pair M1/M2 (X on M1, Y on M2) folded into the pfet sources
+M13/M14 and cascodes M3c/M4c over the nfet mirror M3/M4, the drivers M6 (X) and M7 (Z) on the pair output with
+the fixed pfet sources M9/M10, the tail M12, and its own bias (R1 into M8, M16 into M15 for pbias, M21 into R3
+for pcas), with the Miller capacitor C1 and nulling resistor R2 from X to the pair output. `python3 -m
+drystac.sizing.ccii` (part of `make cells`) writes the schematic `build/spice/ccii.spice` from its device table,
+one kit device per finger with its junction area and perimeter, runs its operating point at tt, ss and ff with Y
+at 0.9 V, refuses it if any device but a diode keeps less than 0.1 V of VDS over VDSAT, and writes the currents
+and margins to `build/ccii/sizes.json`.
+
+| Port | Direction | Description |
+|---|---|---|
+| Y | input | high-impedance voltage input, biased at 0.9 V |
+| X | inout | low-impedance voltage follower output and current input |
+| Z | output | high-impedance current output |
+| VDD, VSS | supply | 1.8 V and 0 V; the bias is inside the block |
+
+The benches `follower`, `conveyor`, `xport`, `offset` and `step` (`benches/*.sp`, written by hand) print the
+binding rows, and sign-off judges each on the schematic until the layout exists. `doc/ccii.md` gives the
+figures beside the plan's reference.
+
 ## Layout rule check
 
 DRC and LVS can't see a pair off its centroid, a missing dummy or a ring butted to the pair, so every built
@@ -308,11 +330,13 @@ sign-off refuses.
 | cover | the shield wires are drawn at the spacing and width along both sides round every bend, and both planes cover the route's full width, all flush with the signal's ends |
 | vias | no via row of either wire has a gap over the recorded pitch, from either end |
 
-How each fact is taken from the GDS is described in `doc/layout_rules.md`. Eight planted faults in
+How each fact is taken from the GDS is described in `doc/layout_rules.md`. Nine planted faults in
 `tests/faults/` (a dummy deleted, a pair off its centroid, a ring opened, a ring butted to its pair, a mirror
 unit swapped, a MIM dummy unit deleted, two resistor segments swapped, a multi-output mirror's output unit
-swapped with a reference unit) are listed in `signoff/drystac.toml` and must each be caught by this check in
-every `signoff run`.
+swapped with a reference unit, and the pin stubs drawn without their vias) are listed in
+`signoff/drystac.toml` and must each be caught by this check in every `signoff run`. Two more patch the CCII's
+device table and must be caught by its rows: M7 a finger wider than M6 (`spec:alpha0`) and the Miller
+capacitor left out (`spec:stability` and `spec:settling`).
 
 ## Getting started
 

@@ -16,8 +16,8 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Common-gate pairs and multi-output mirrors | 6 | the same |
 | Single MOS cells | 3 | the same |
 | Guard ring cells | 3 | KLayout DRC, Magic DRC and extraction (LVS refuses a cell with no device) |
-| Benches times corners | 90 | the four mirror, twelve mirror output, three MIM, three resistor, two route and six pair benches at tt, ss and ff |
-| Mismatch samples | 1920 | the mirror, MIM, resistor and pair benches, 40 samples at each of tt, ss and ff |
+| Benches times corners | 120 | the four mirror, twelve mirror output, three MIM, three resistor, two route, six pair and four CCII benches at tt, ss and ff, and the CCII step bench at six loads and Y levels at each |
+| Mismatch samples | 2160 | the mirror, MIM, resistor, pair, CCII conveyor and CCII offset benches, 40 samples at each of tt, ss and ff |
 | Pelgrom tests | 207 | six operating points and a 200-sample Monte Carlo of two nfets in pytest |
 | MIM tests | 2504 | three one-unit decks and a 2500-sample Monte Carlo of the 1:2 pair in one ngspice process |
 | Resistor tests | 1009 | nine one-segment decks and a 1000-sample Monte Carlo of the 1:4 pair in one ngspice process |
@@ -26,7 +26,7 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Mismatch coefficients | 2 | a 1000-sample Monte Carlo of each device at three areas |
 | Sizing and mirror tests | 6 | the mismatch and headroom checks and a 300-sample Monte Carlo of each multi-output mirror |
 | Mirror output tests | 3 | two operating points on the schematic and one sweep that never falls 1 % |
-| Planted fault copies | 9 | one cell rebuilt and held to the layout rule check each |
+| Planted fault copies | 12 | nine cells rebuilt and held to the layout rule check, and three CCII schematics rebuilt and held to one row each (alpha0's 120 samples, or stability's and settling's 18 steps), after one clean run of every row |
 
 ## Measured
 

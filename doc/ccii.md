@@ -164,6 +164,96 @@ finger (nfet 9/1 at 23.7 uA) reads 0.7173 V against 0.7161 V. The nfet finger at
 0.7147 V against 0.7210 and 0.7136 V. The diode's VDS equals its VGS where the table has 0.9 V, so the small
 difference is expected.
 
+## Schematic
+
+The schematic is the plan's fourth, folded sizing. `python3 -m drystac.sizing.ccii` (part of `make cells`)
+writes it as the generated netlist `build/spice/ccii.spice` from the device table in `drystac/sizing/ccii.py`,
+one kit device per finger with `ad`, `as`, `pd` and `ps` of a 0.29 um source or drain beside the gate, as the
+primitives draw it. Every device width is a whole number of fingers on the 5 nm grid. The plan's tail, 130/2 in
+14 fingers, would need 9.286 um fingers, so M12 is 13 fingers of 10/2. The passives are kit devices too: R1
+and R3 are `res_xhigh_po_0p35` of 20 and 16 um, C1 a 23 x 23 um `cap_mim_m3_1` and R2 a `res_xhigh_po_1p41` of
+1.45 um. The block holds no ideal element, and its bias is its own.
+
+The same command runs the operating point at tt, ss and ff (sign-off's models, 27 °C, 1.8 V) with Y and Z at
+0.9 V and 0.5 pF at X, and refuses the schematic if any device but a diode keeps less than 0.1 V of VDS over
+VDSAT. It writes each device's current, margin, gm and gds to `build/ccii/sizes.json`. The tail M12 has the
+least margin, 0.138, 0.135 and 0.138 V at tt, ss and ff, against 0.138, 0.136 and 0.138 V in the plan.
+
+| Device | Type | W/L (um), fingers | Role | Current tt / ss / ff (uA) | VDS - VDSAT tt / ss / ff (V) |
+|---|---|---|---|---|---|
+| M1 | nfet | 40 / 1.2, 4 | input pair, X side | 24.8 / 21.4 / 29.4 | 1.073 / 1.099 / 1.045 |
+| M2 | nfet | 40 / 1.2, 4 | input pair, Y side | 24.8 / 21.4 / 29.5 | 1.073 / 1.099 / 1.045 |
+| M13 | pfet | 96 / 4, 10 | folding source | 46.9 / 40.5 / 55.4 | 0.205 / 0.202 / 0.207 |
+| M14 | pfet | 96 / 4, 10 | folding source | 46.9 / 40.5 / 55.5 | 0.205 / 0.203 / 0.207 |
+| M3C | pfet | 20 / 0.35, 2 | folding cascode | 22.1 / 19.1 / 26.0 | 0.538 / 0.555 / 0.516 |
+| M4C | pfet | 20 / 0.35, 2 | folding cascode | 22.1 / 19.1 / 26.0 | 0.549 / 0.564 / 0.528 |
+| M3 | nfet | 9 / 1.5, 1 | mirror diode | 22.1 / 19.1 / 26.0 | diode |
+| M4 | nfet | 9 / 1.5, 1 | mirror output | 22.1 / 19.1 / 26.0 | 0.559 / 0.572 / 0.546 |
+| M6 | nfet | 36 / 1, 4 | X driver | 94.7 / 81.6 / 112.2 | 0.764 / 0.771 / 0.755 |
+| M7 | nfet | 36 / 1, 4 | Z driver | 94.7 / 81.6 / 112.2 | 0.764 / 0.771 / 0.755 |
+| M9 | pfet | 90 / 2, 10 | X source | 94.7 / 81.6 / 112.2 | 0.678 / 0.692 / 0.661 |
+| M10 | pfet | 90 / 2, 10 | Z source | 94.7 / 81.6 / 112.2 | 0.678 / 0.691 / 0.661 |
+| M12 | nfet | 130 / 2, 13 | tail | 49.6 / 42.8 / 58.9 | 0.138 / 0.135 / 0.138 |
+| M8 | nfet | 20 / 2, 2 | bias diode | 8.0 / 6.9 / 9.5 | diode |
+| M16 | nfet | 10 / 2, 1 | pbias sink | 4.0 / 3.4 / 4.7 | 0.443 / 0.453 / 0.427 |
+| M15 | pfet | 8 / 4, 1 | pbias diode | 4.0 / 3.4 / 4.7 | diode |
+| M21 | pfet | 1 / 5, 1 | pcas diode | 2.2 / 2.0 / 2.4 | diode |
+
+### Against the reference
+
+The benches are plain decks written by hand: `follower` (beta0 at 1 kHz, the -3 dB bandwidth of Vx/Vy and the
+supply current), `conveyor` (alpha0 = Iz/Ix at 1 kHz and its -3 dB frequency), `xport` (Rx at 1 kHz),
+`offset` (Vx - Vy) and `step` (overshoot and 1 % settling after a 10 mV step at Y from 0.7, 0.9 and 1.1 V, with
+0.5 pF or the filter's 2.7 pF in series with 25 kohm at X). The step bench prints no settling time unless Vx has
+stayed within 1 % of the step over its last 60 ns, so a loop that never settles fails its row. Sign-off judges
+each row on the schematic (`ROW/schematic`) at tt, ss and ff, the offset and alpha0 rows over 40 mismatch
+samples at each corner. Each row passes at every corner. From `make test` on the commit that adds the
+schematic, read from `build/signoff/drystac/spec/values.csv`, with the worst case of each row's Y levels and
+loads, beside the plan's reference:
+
+| Row | Limit | tt ours / reference | ss ours / reference | ff ours / reference |
+|---|---|---|---|---|
+| beta0 | 0.98 to 1.02 | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0001 / 1.0001 |
+| bandwidth | 100 MHz or more | 173.5 MHz / 154.5 MHz | 157.8 MHz / 134.9 MHz | 193.5 MHz / 175.5 MHz |
+| alpha0 | 0.97 to 1.03 | 0.976 to 1.022 / 0.981 to 1.020 | 0.974 to 1.023 / 0.980 to 1.022 | 0.979 to 1.020 / 0.983 to 1.018 |
+| rx | 100 ohm or less | 2.80 ohm / 2.9 ohm | 3.10 ohm / 3.2 ohm | 2.51 ohm / 2.6 ohm |
+| offset | within 5 mV | 3.54 mV / 3.52 mV | 3.61 mV / 3.59 mV | 3.47 mV / 3.45 mV |
+| supply | 400 uA or less | 297 uA / 298 uA | 257 uA / 256 uA | 352 uA / 353 uA |
+| stability | 25 % or less | 5.8 % / 4.8 % | 0.1 % / 0.1 % | 13.3 % / 12.3 % |
+| settling | 50 ns or less | 13.5 ns / 13.2 ns | 18.1 ns / 17.8 ns | 11.0 ns / 10.8 ns |
+
+The plan's figures include 80 fF at X and 40 fF at Z for the shielded routes of the layout, which the schematic
+leaves out. That may be why our bandwidth reads 18 to 23 MHz higher, but no run with those loads was made. The
+ff overshoot of 13.3 % against 12.3 % is the worst of the six cases, at xload 1 and Y = 1.1 V.
+
+Two planted faults come with the rows, each a patch of the device table. `m7_wide` gives M7 a fifth finger,
+and `spec:alpha0` fails on the schematic. `compensation_open` leaves C1 out, the loop rings (in a tt run of the step
+bench a 10 mV step peaks about 0.9 V high), and both `spec:stability` and `spec:settling` fail.
+
+### Predictions against the benches
+
+The sizing module predicts three figures from the operating point at tt and compares them with sign-off's
+schematic rows in `tests/test_ccii.py`:
+
+| Figure | Prediction | Predicted | Bench | Held to |
+|---|---|---|---|---|
+| Offset sigma | Pelgrom, the pair with M13/M14 and M3/M4 referred to the input by gm, our A_VT | 1.136 mV | 1.118 mV | 1.3 times |
+| Rx | 1 / (gm6 A1), with A1 = gm2 times the resistance at OUT | 2.78 ohm | 2.80 ohm | 1.3 times |
+| Bandwidth | the Miller crossover gm1 / (2 pi C1), C1 at 2 fF/um2 | 69.7 MHz | 173.5 MHz | 1.5 times, an expected failure |
+| Supply | the operating point's supply current | 297.5 uA | 297.5 uA | 1 % |
+
+The bench sigma of the offset is a sixth of the span between the row's two 3-sigma bounds. The closed-loop
+bandwidth lies 2.5 times above the Miller crossover, as the plan found for the reference sizing, and its cause
+is not analysed yet, so that comparison stays in the tests as an expected failure.
+
+### Still open
+
+- The sizing does not yet start from the targets. The device table is the plan's reference, and the code checks
+  it (grid, kit sizes, headroom at every corner) and predicts from it, but it does not choose currents, gm/ID
+  and lengths from Rx, bandwidth, supply, offset, alpha0 and overshoot (`project:sizing:ccii`).
+- The loads of the shielded routes (80 fF at X, 40 fF at Z) are not in the schematic benches.
+- The start-up bench and the crossings are not run yet (`drystac:spec:startup`, `project:crossings:ccii`).
+
 ## Mismatch coefficients
 
 We define A_VT as the slope of sigma(VT_A - VT_B) of a pair of single-finger devices against 1/sqrt(W L),
@@ -311,8 +401,14 @@ system CPU together on this machine, ngspice included.
 - The table VGS of the study's pfet diode finger and of the M6 driver finger must agree with an ngspice op run
   within 2 %. Missing tables, an ID/W beyond a table and an unknown corner each fail.
 
-`make test` does not run `python3 -m drystac.sizing.mismatch` yet, so its `gmid` step must also write
-`build/gmid/mismatch.json` (about 26 core-seconds) before these tests can pass in CI.
+- `tests/test_ccii.py` holds the generated netlist to one kit device per finger with its junction terms and
+  no `m` or `mult`, refuses a finger off the grid, below the kit's size or with no fingers, refuses a margin of
+  99 mV at one corner while 100 mV passes, leaves diodes out of the rule, picks the least margin in either order,
+  fails a missing or garbled netlist, an unknown corner and the kit `nokit`, and compares the predictions with
+  sign-off's rows as the table above gives.
+
+`make gmid`, which `make cells` runs first, writes `build/gmid/mismatch.json` (about 26 core-seconds), because
+the CCII's offset prediction reads it.
 
 ## Not done
 
