@@ -42,3 +42,4 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Pairs balanced, one device per finger, pair benches | the same | 412 s | 597 s |
 | ABAB pair benches | the same | 549 s | 773 s |
 | Common-gate pairs, multi-output mirrors and their benches, gm/ID tables, mismatch and headroom | the same | 635 s | 874 s |
+| Pins on met2, mirror output benches, the CCII schematic with its benches and two faults | the same | 842 s | 1224 s |
