@@ -189,3 +189,92 @@ def test_schematic_without_miller_capacitor_predicts_no_bandwidth():
     table = {"M1": {"gm_us": 500.0}}
     assert ccii.bandwidth_mhz(table, [part for part in ccii.PASSIVES if part.name != "C1"]) is None
     assert ccii.bandwidth_mhz(table) == pytest.approx(500 / (2 * 3.141592653589793 * 23 * 23 * 2) * 1e3)
+
+
+# TARGETS
+def test_targets_come_from_the_locked_rows():
+    goal = ccii.targets()
+    assert (goal.rx_ohm, goal.bandwidth_mhz, goal.supply_ua, goal.offset_mv) == (100, 100, 400, 5)
+    assert (goal.alpha_low, goal.alpha_high, goal.overshoot_pct) == (0.97, 1.03, 25)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(SizingError, match="missing"):
+        ccii.targets(tmp_path / "absent.toml")
+
+
+def test_garbled_limits_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(SizingError, match="no \\[\\[spec\\]\\] rows"):
+        ccii.targets(path)
+
+
+def test_row_without_its_bound_fails(tmp_path):
+    text = ccii.LIMITS.read_text().replace('figure = "xport.rx_ohm"\nmax = 100', 'figure = "xport.rx_ohm"')
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError, match="row rx has no max"):
+        ccii.targets(path)
+
+
+UNIT = [Mos("M1", "nfet", 1, 1, 1, "F1", "X", "T", ""), Mos("M13", "pfet", 2, 1, 1, "F1", "P", "VDD", ""),
+        Mos("M3", "nfet", 2, 1, 1, "N1", "N1", "VSS", "")]
+UNIT_TABLE = {"M1": {"gm_us": 100.0}, "M13": {"gm_us": 30.0}, "M3": {"gm_us": 40.0}}
+UNIT_AVT = {"nfet": 1.0, "pfet": 1.0}
+OTHERS_3SIGMA = 3 * (0.3 ** 2 + 0.4 ** 2) ** 0.5  # 1.5 mV from M13 and M3 alone
+
+
+def test_pair_area_for_a_known_case():
+    area = ccii.pair_area_needed(UNIT_TABLE, UNIT_AVT, 3 * (0.5 ** 2 + 0.5 ** 2) ** 0.5, UNIT)
+    assert area == pytest.approx(2 / 0.5 ** 2)
+
+
+def test_offset_just_over_the_others_is_sized():
+    assert ccii.pair_area_needed(UNIT_TABLE, UNIT_AVT, OTHERS_3SIGMA + 0.001, UNIT) > 1000
+
+
+def test_offset_just_under_the_others_is_refused():
+    with pytest.raises(SizingError, match="folding sources and the mirror alone"):
+        ccii.pair_area_needed(UNIT_TABLE, UNIT_AVT, OTHERS_3SIGMA - 0.001, UNIT)
+
+
+def built_point(corner="tt"):
+    return built_sizes()["headroom"][corner]
+
+
+def test_driver_area_grows_as_the_band_squared():
+    avt = {"nfet": 3.709, "pfet": 5.926}
+    wide = ccii.driver_area_needed(built_point(), avt, 0.03, "tt")
+    narrow = ccii.driver_area_needed(built_point(), avt, 0.015, "tt")
+    assert narrow == pytest.approx(4 * wide)
+
+
+def test_band_with_no_room_is_refused():
+    with pytest.raises(SizingError, match="no room"):
+        ccii.driver_area_needed(built_point(), {"nfet": 3.709, "pfet": 5.926}, 0, "tt")
+
+
+def judged(supply_ua):
+    data = built_sizes()
+    goal = ccii.Targets(100, 100, supply_ua, 5, 0.97, 1.03, 25)
+    from drystac.sizing import mismatch
+    return ccii.judge_targets(goal, data["headroom"], data["supply_ua"], mismatch.load())
+
+
+def test_supply_target_just_above_the_prediction_passes():
+    rows = judged(built_sizes()["supply_ua"]["ff"] + 0.1)
+    assert {row["target"] for row in rows} >= {"offset", "pair area", "alpha0", "driver area", "supply", "rx"}
+
+
+def test_supply_target_just_below_the_prediction_is_refused():
+    with pytest.raises(SizingError, match="supply at ff"):
+        judged(built_sizes()["supply_ua"]["ff"] - 0.1)
+
+
+def test_alpha_sigma_within_1p3_of_the_monte_carlo():
+    data = built_sizes()
+    from drystac.sizing import mismatch
+    predicted = ccii.alpha_sigma(data["headroom"]["tt"], mismatch.load(), "tt")
+    measured = ccii.sample_sigma(VALUES, "alpha0", "tt")
+    assert 1 / 1.3 <= predicted / measured <= 1.3, f"predicted {predicted:.5f}, Monte Carlo {measured:.5f}"

@@ -235,6 +235,118 @@ def predictions(table, supply_ua, avt):
             "bw_mhz": bandwidth_mhz(table), "supply_ua": supply_ua}
 
 
+# TARGETS
+LIMITS = ROOT / "signoff" / "drystac.limits.toml"
+TARGET_ROWS = {"rx_ohm": ("rx", "max"), "bandwidth_mhz": ("bandwidth", "min"), "supply_ua": ("supply", "max"),
+               "offset_mv": ("offset", "max"), "alpha_low": ("alpha0", "min"), "alpha_high": ("alpha0", "max"),
+               "overshoot_pct": ("stability", "max")}
+
+
+@dataclass(frozen=True)
+class Targets:
+    rx_ohm: float
+    bandwidth_mhz: float
+    supply_ua: float
+    offset_mv: float
+    alpha_low: float
+    alpha_high: float
+    overshoot_pct: float
+
+
+def targets(path=LIMITS):
+    """The binding rows' limits from the locked specification."""
+    import tomllib
+
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"limits {path} are missing")
+    try:
+        rows = {row["name"]: row for row in tomllib.loads(path.read_text())["spec"]}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise SizingError(f"{path} holds no [[spec]] rows ({error})") from None
+    found = {}
+    for key, (row, bound) in TARGET_ROWS.items():
+        value = rows.get(row, {}).get(bound)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SizingError(f"{path}: row {row} has no {bound} to size to")
+        found[key] = float(value)
+    return Targets(**found)
+
+
+def slope_exponent(device, corner, length, density, folder=None, step=1.05):
+    """d ln(gm) / d ln(ID) at a current density, from the gm/ID tables: 1 in weak inversion, 1/2 in strong."""
+    from drystac.sizing import gmid, headroom
+
+    def gm_id(value):
+        vgs = headroom.table_vgs(device, corner, length, value, 0.9, folder)
+        return gmid.lookup(device, corner, length, "gm_id", vgs=vgs, vds=0.9, folder=folder)
+
+    import math
+    return 1 + (math.log(gm_id(density * step)) - math.log(gm_id(density / step))) / (2 * math.log(step))
+
+
+def alpha_sigma(table, avt, corner, devices=DEVICES, folder=None):
+    """Sigma of alpha0 from the threshold mismatch of M6 and M7, whose gates are one node while Z is held.
+
+    A threshold difference moves M7's current by gm/ID times it, and gm follows the current with the table's
+    exponent, so alpha0 moves by their product.
+    """
+    driver = by_name(devices)["M6"]
+    point = table["M6"]
+    gm_id = point["gm_us"] / point["current_ua"]
+    exponent = slope_exponent(driver.device, corner, driver.l, point["current_ua"] / driver.w, folder)
+    threshold = (2 ** 0.5) * avt[driver.device] / (driver.w * driver.l) ** 0.5 / 1000  # V
+    return exponent * gm_id * threshold
+
+
+def pair_area_needed(table, avt, offset_mv, devices=DEVICES):
+    """The least W L of M1 and M2 in um2 for which abs(mean) + 3 sigma of the offset stays within offset_mv."""
+    sizes = by_name(devices)
+    gm_input = table["M1"]["gm_us"]
+    others = 0.0
+    for name, device in (("M13", "pfet"), ("M3", "nfet")):
+        mos = sizes[name]
+        others += ((2 ** 0.5) * avt[device] / (mos.w * mos.l) ** 0.5 * table[name]["gm_us"] / gm_input) ** 2
+    room = (offset_mv / 3) ** 2 - others
+    if room <= 0:
+        raise SizingError(f"the folding sources and the mirror alone give a 3 sigma offset of "
+                          f"{3 * others ** 0.5:.2f} mV, over the {offset_mv:g} mV target, at any pair size")
+    return 2 * avt["nfet"] ** 2 / room
+
+
+def driver_area_needed(table, avt, band, corner, devices=DEVICES, folder=None):
+    """The least W L of M6 and M7 in um2 for which 3 sigma of alpha0 stays within band of 1."""
+    driver = by_name(devices)["M6"]
+    present = alpha_sigma(table, avt, corner, devices, folder)
+    if band <= 0:
+        raise SizingError(f"an alpha0 band of {band:g} leaves no room for mismatch")
+    return driver.w * driver.l * (3 * present / band) ** 2
+
+
+def judge_targets(goal, tables, supply, avt, devices=DEVICES, folder=None):
+    """Each target against its prediction at the corner the plan sizes it at; a missed one is refused."""
+    sizes = by_name(devices)
+    band = min(1 - goal.alpha_low, goal.alpha_high - 1)
+    rows = []
+    for corner in CORNERS:
+        table = tables[corner]
+        rows.append(("offset", corner, 3 * offset_sigma_mv(table, avt, devices), goal.offset_mv, "max"))
+        rows.append(("pair area", corner, sizes["M1"].w * sizes["M1"].l,
+                     pair_area_needed(table, avt, goal.offset_mv, devices), "min"))
+        rows.append(("alpha0", corner, 3 * alpha_sigma(table, avt, corner, devices, folder), band, "max"))
+        rows.append(("driver area", corner, sizes["M6"].w * sizes["M6"].l,
+                     driver_area_needed(table, avt, band, corner, devices, folder), "min"))
+    rows.append(("supply", "ff", supply["ff"], goal.supply_ua, "max"))
+    rows.append(("rx", "ss", rx_ohm(tables["ss"]), goal.rx_ohm, "max"))
+    missed = [row for row in rows if (row[2] > row[3] if row[4] == "max" else row[2] < row[3])]
+    if missed:
+        text = ", ".join(f"{name} at {corner}: {value:.4g} against {limit:.4g}" for name, corner, value, limit, _
+                         in missed)
+        raise SizingError(f"targets missed: {text}")
+    return [{"target": name, "corner": corner, "value": value, "limit": limit, "bound": bound}
+            for name, corner, value, limit, bound in rows]
+
+
 # SIGN-OFF FIGURES
 def row_entries(path, row, where):
     """Every value that sign-off's spec/values.csv gives a row at one place; a missing or garbled file fails."""
@@ -290,11 +402,12 @@ def main(argv=None):
         check_headroom(tables)
         avt = mismatch.load()
         predicted = {corner: predictions(tables[corner], supply[corner], avt) for corner in CORNERS}
+        judged = judge_targets(targets(), tables, supply, avt)
     except PelgromError as error:
         print(f"ccii: {error}", file=sys.stderr)
         return 1
     sizes = {"devices": [asdict(mos) for mos in DEVICES], "passives": [asdict(part) for part in PASSIVES],
-             "headroom": tables, "supply_ua": supply, "x_v": x_level, "predicted": predicted}
+             "headroom": tables, "supply_ua": supply, "x_v": x_level, "predicted": predicted, "targets": judged}
     (build / "ccii").mkdir(parents=True, exist_ok=True)
     (build / "ccii" / "sizes.json").write_text(json.dumps(sizes, indent=1) + "\n")
     print(f"wrote {path} and {build / 'ccii' / 'sizes.json'}")

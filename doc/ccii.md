@@ -241,16 +241,39 @@ schematic rows in `tests/test_ccii.py`:
 | Rx | 1 / (gm6 A1), with A1 = gm2 times the resistance at OUT | 2.78 ohm | 2.80 ohm | 1.3 times |
 | Bandwidth | the Miller crossover gm1 / (2 pi C1), C1 at 2 fF/um2 | 69.7 MHz | 173.5 MHz | 1.5 times, an expected failure |
 | Supply | the operating point's supply current | 297.5 uA | 297.5 uA | 1 % |
+| alpha0 sigma | M6/M7 threshold mismatch times gm/ID times the table's d ln gm / d ln ID | 0.696 % | 0.753 % | 1.3 times |
 
 The bench sigma of the offset is a sixth of the span between the row's two 3-sigma bounds. The closed-loop
 bandwidth lies 2.5 times above the Miller crossover, as the plan found for the reference sizing, and its cause
 is not analysed yet, so that comparison stays in the tests as an expected failure.
 
+### Targets
+
+The sizing module reads the limits of the binding rows from the locked specification and judges the schematic
+against each target that it can predict, at the corner the plan sizes it at, and it refuses the schematic if
+one is missed. The offset and alpha0 targets also give the least gate area that M1/M2 and M6/M7 need. alpha0
+moves with the threshold difference of M6 and M7, because their gates are one node while Z is held: M7's
+current moves by gm/ID times the difference, and gm follows the current with the exponent d ln gm / d ln ID
+that the gm/ID tables give at M6's density (0.62 at tt). From `build/ccii/sizes.json`, which `make cells` writes:
+
+| Target | Judged at | Predicted tt / ss / ff | Limit |
+|---|---|---|---|
+| Offset, 3 sigma | every corner | 3.41 / 3.48 / 3.33 mV | 5 mV |
+| M1/M2 area | every corner | 48 um2 | at least 13.4 / 13.7 / 13.0 um2 |
+| alpha0, 3 sigma | every corner | 0.0209 / 0.0229 / 0.0193 | 0.03 |
+| M6/M7 area | every corner | 36 um2 | at least 17.5 / 21.0 / 14.8 um2 |
+| Supply | ff | 351.9 uA | 400 uA |
+| Rx | ss | 3.08 ohm | 100 ohm |
+
+The reference sizing meets every one of these with room: the pair has 3.5 times the area the offset needs, and
+the drivers 1.7 to 2.4 times the area alpha0 needs. Bandwidth and overshoot have no prediction that we trust (the
+Miller estimate reads 2.5 times low), so the step and follower benches alone hold them.
+
 ### Still open
 
-- The sizing does not yet start from the targets. The device table is the plan's reference, and the code checks
-  it (grid, kit sizes, headroom at every corner) and predicts from it, but it does not choose currents, gm/ID
-  and lengths from Rx, bandwidth, supply, offset, alpha0 and overshoot (`project:sizing:ccii`).
+- The sizing does not yet choose the devices. The device table is the plan's reference, and the code checks it
+  (grid, kit sizes, headroom at every corner), predicts from it and judges it against the targets, but it does
+  not pick currents, gm/ID and lengths from the targets (`project:sizing:ccii`).
 - The loads of the shielded routes (80 fF at X, 40 fF at Z) are not in the schematic benches.
 - The start-up bench and the crossings are not run yet (`drystac:spec:startup`, `project:crossings:ccii`).
 
@@ -405,7 +428,10 @@ system CPU together on this machine, ngspice included.
   no `m` or `mult`, refuses a finger off the grid, below the kit's size or with no fingers, refuses a margin of
   99 mV at one corner while 100 mV passes, leaves diodes out of the rule, picks the least margin in either order,
   fails a missing or garbled netlist, an unknown corner and the kit `nokit`, and compares the predictions with
-  sign-off's rows as the table above gives.
+  sign-off's rows as the table above gives. It reads the targets from the locked rows and fails a missing or
+  garbled limits file or a row without its bound, sizes the pair just over the offset that the folding sources
+  and mirror give alone and refuses it just under, holds the driver area to the square of the alpha0 band,
+  and refuses a supply target 0.1 uA under the prediction while 0.1 uA over passes.
 
 `make gmid`, which `make cells` runs first, writes `build/gmid/mismatch.json` (about 26 core-seconds), because
 the CCII's offset prediction reads it.
