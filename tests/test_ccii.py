@@ -278,3 +278,18 @@ def test_alpha_sigma_within_1p3_of_the_monte_carlo():
     predicted = ccii.alpha_sigma(data["headroom"]["tt"], mismatch.load(), "tt")
     measured = ccii.sample_sigma(VALUES, "alpha0", "tt")
     assert 1 / 1.3 <= predicted / measured <= 1.3, f"predicted {predicted:.5f}, Monte Carlo {measured:.5f}"
+
+
+def test_missing_gm_id_tables_fail(tmp_path):
+    with pytest.raises(PelgromError):
+        ccii.alpha_sigma(built_point(), {"nfet": 3.709, "pfet": 5.926}, "tt", folder=tmp_path)
+
+
+def test_garbled_gm_id_table_fails(tmp_path):
+    import shutil
+    for path in (BUILD / "gmid").glob("nfet_tt_l*.csv"):
+        shutil.copy(path, tmp_path / path.name)
+    table = tmp_path / "nfet_tt_l1.csv"
+    table.write_text(table.read_text().replace("0.9,0.5,", "0.9,zero,", 1))
+    with pytest.raises(PelgromError):
+        ccii.alpha_sigma(built_point(), {"nfet": 3.709, "pfet": 5.926}, "tt", folder=tmp_path)
