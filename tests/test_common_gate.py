@@ -5,6 +5,7 @@ import shutil
 import klayout.db as kdb
 import pytest
 
+from mirror_cases import SHAPE_LIMITS, drawn_centres
 from drystac import cli, pdk, record
 from drystac.checks import layout_rules as rules
 from drystac.devices import ParameterError
@@ -50,19 +51,7 @@ LIMITS = [
     (dict(ratio=(1, 2)), dict(ratio=(1,)), "ratio"),
     (dict(ratio=[1, 2]), dict(ratio=3), "ratio"),
     (dict(ratio=(1, 2)), dict(ratio="1:2"), "ratio"),
-    (dict(fingers=1), dict(fingers=0), "fingers"),
-    (dict(dummies=1), dict(dummies=0), "dummies"),
-    (dict(rows=1), dict(rows=0), "rows"),
-    (dict(rows=2), dict(rows=3), "rows"),
-    (dict(w=0.42), dict(w=0.415), "width"),
-    (dict(l=0.15), dict(l=0.145), "length"),
-    (dict(w=0.425), dict(w=0.423), "width .* grid"),
-    (dict(l=0.155), dict(l=0.152), "length .* grid"),
-    (dict(device="nfet"), dict(device="nmos"), "device 'nmos'"),
-    (dict(device="pfet"), dict(device="pmos"), "device 'pmos'"),
-    (dict(kit="sky130A"), dict(kit="nokit"), "kit 'nokit'"),
-    (dict(pitch=0.36), dict(pitch=0.355), "pitch"),
-]
+] + SHAPE_LIMITS
 
 
 @pytest.mark.parametrize("inside, outside, says", LIMITS)
@@ -164,24 +153,7 @@ DRAWN = [((2, 3), "nfet", 1, 1), ((3, 2), "nfet", 1, 1), ((2, 3), "pfet", 2, 2),
 @pytest.mark.parametrize("ratio, device, fingers, rows", DRAWN)
 def test_centroids_of_the_drawn_channels(tmp_path, ratio, device, fingers, rows):
     name = common_gate.cell_name(device, 1, 0.5, ratio, fingers, rows)
-    assert cli.main(["build", "--build", str(tmp_path), name]) == 0
-    data = record.load(tmp_path / "records" / f"{name}.json")
-    layout = read(tmp_path / "gds" / f"{name}.gds")
-    dbu = layout.dbu
-
-    boxes = []
-    for polygon in (region(layout, "poly") & region(layout, "diff")).merged().each():
-        assert polygon.is_box(), f"{name}: channel {polygon} is not a rectangle"
-        box = polygon.bbox()
-        boxes.append((box.left, box.bottom, box.right, box.top))
-    recorded = {tuple(round(v / dbu) for v in f["box"]): f["role"] for f in data["fingers"]}
-    assert sorted(boxes) == sorted(recorded), f"{name}: drawn channels and record fingers differ"
-
-    centres = {}
-    for x1, y1, x2, y2 in boxes:
-        centres.setdefault(recorded[(x1, y1, x2, y2)], []).append(((x1 + x2) / 2 * dbu, (y1 + y2) / 2 * dbu))
-    drawn = {role: [sum(c[axis] for c in points) / len(points) for axis in (0, 1)]
-             for role, points in centres.items() if role != "dummy"}
+    data, centres, drawn = drawn_centres(tmp_path, name)
     assert sorted(drawn) == sorted(data["centroids"]) == ["output", "reference"]
     for role, point in drawn.items():
         assert point == pytest.approx(data["centroids"][role], abs=0.001), f"{name}: {role} centroid"

@@ -223,3 +223,26 @@ def test_cascode_rout_is_five_times_the_simple_mirrors(built, simple, cascode):
     low = mirror_output.corner_values(VALUES, row(simple, "rout"))["tt"]
     high = mirror_output.corner_values(VALUES, row(cascode, "rout"))["tt"]
     assert high >= 5 * low, f"{cascode} {high:.0f} kohm against {simple} {low:.0f} kohm"
+
+
+# THE BIAS SWEEP OF doc/mirror_output.md
+def test_sweep_at_the_rule_repeats_sign_offs_figures(built, tmp_path):
+    # our own run of the sweep deck against sign-off's run of the committed bench, both extracted, at tt
+    cascode = mirror(CASCODE)
+    current = mirror_output.reference_current_ua(cascode)
+    bias, _ = mirror_output.cascode_bias(cascode, current)
+    netlist = BUILD / "signoff" / "drystac" / "netlists" / f"{CASCODE}.spice"
+    (result,) = mirror_output.bias_sweep(cascode, current, [bias], netlist, tmp_path)
+    for figure in ("rout", "compliance"):
+        signed = mirror_output.corner_values(VALUES, row(CASCODE, figure))["tt"]
+        assert result[f"{figure}_kohm" if figure == "rout" else "compliance_v"] == pytest.approx(signed, rel=0.01)
+
+
+def test_sweep_of_a_simple_mirror_is_refused(built, tmp_path):
+    with pytest.raises(BiasError, match="no cascode"):
+        mirror_output.bias_sweep(mirror(SIMPLE), 10, [1.0], BUILD / "spice" / f"{SIMPLE}.spice", tmp_path)
+
+
+def test_sweep_on_a_missing_netlist_fails(built, tmp_path):
+    with pytest.raises(MirrorOutputError, match="1.069"):
+        mirror_output.bias_sweep(mirror(CASCODE), 9.55, [1.069], tmp_path / "absent.spice", tmp_path)

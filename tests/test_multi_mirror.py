@@ -7,14 +7,13 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT
+from mirror_cases import SHAPE_LIMITS, drawn_centres
 from drystac import cli, pdk, record
 from drystac.checks import layout_rules as rules
 from drystac.devices import ParameterError
 from drystac.primitives import multi_mirror
 
 SMALL = dict(device="nfet", w=0.42, l=0.15, ratio=(1, 1, 1))
-DIFF = (65, 20)
-POLY = (66, 20)
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 BODY = {"nfet": "VSS", "pfet": "VDD"}
 SIGNED = ["mirror_multi_nfet_w10_l2_r2to13to1_rows2", "mirror_multi_pfet_w8_l4_r1to12to12",
@@ -51,18 +50,7 @@ LIMITS = [
     (dict(ratio=(1,) * 10), dict(ratio=(1,) * 11), "at most 9 outputs, not 10"),
     (dict(ratio=[1, 2, 2]), dict(ratio=3), "ratio"),
     (dict(ratio=(1, 2, 2)), dict(ratio="1:2:2"), "ratio"),
-    (dict(fingers=1), dict(fingers=0), "fingers"),
-    (dict(dummies=1), dict(dummies=0), "dummies"),
-    (dict(rows=1), dict(rows=0), "rows"),
-    (dict(rows=2), dict(rows=3), "rows"),
-    (dict(w=0.42), dict(w=0.415), "width"),
-    (dict(l=0.15), dict(l=0.145), "length"),
-    (dict(w=0.425), dict(w=0.423), "width .* grid"),
-    (dict(device="nfet"), dict(device="nmos"), "device 'nmos'"),
-    (dict(device="pfet"), dict(device="pmos"), "device 'pmos'"),
-    (dict(kit="sky130A"), dict(kit="nokit"), "kit 'nokit'"),
-    (dict(pitch=0.36), dict(pitch=0.355), "pitch"),
-]
+] + SHAPE_LIMITS
 
 
 @pytest.mark.parametrize("inside, outside, says", LIMITS)
@@ -153,43 +141,10 @@ DRAWN = [
 ]
 
 
-def drawn_channels(path):
-    """Channel boxes in dbu, as poly AND diff of the written GDS."""
-    layout = kdb.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-
-    def region(layer):
-        return kdb.Region(top.begin_shapes_rec(layout.layer(*layer)))
-
-    boxes = []
-    for polygon in (region(POLY) & region(DIFF)).merged().each():
-        assert polygon.is_box(), f"{path.name}: channel {polygon} is not a rectangle"
-        box = polygon.bbox()
-        boxes.append((box.left, box.bottom, box.right, box.top))
-    return boxes, layout.dbu
-
-
 @pytest.mark.parametrize("counts, device, fingers, rows", DRAWN)
 def test_centroids_of_the_drawn_channels(tmp_path, counts, device, fingers, rows):
     name = multi_mirror.cell_name(device, 1, 0.5, counts, fingers, rows)
-    assert cli.main(["build", "--build", str(tmp_path), name]) == 0
-    data = record.load(tmp_path / "records" / f"{name}.json")
-    boxes, dbu = drawn_channels(tmp_path / "gds" / f"{name}.gds")
-
-    recorded = {}
-    for finger in data["fingers"]:
-        box = tuple(round(v / dbu) for v in finger["box"])
-        assert box not in recorded, f"{name}: two fingers of the record share the box {finger['box']}"
-        recorded[box] = finger["role"]
-    assert sorted(boxes) == sorted(recorded), f"{name}: drawn channels and record fingers differ"
-
-    centres = {}
-    for box in boxes:
-        x1, y1, x2, y2 = box
-        centres.setdefault(recorded[box], []).append(((x1 + x2) / 2 * dbu, (y1 + y2) / 2 * dbu))
-    drawn = {role: [sum(c[axis] for c in points) / len(points) for axis in (0, 1)]
-             for role, points in centres.items() if role != "dummy"}
+    data, centres, drawn = drawn_centres(tmp_path, name)
 
     assert sorted(drawn) == sorted(roles(counts)) == sorted(data["centroids"])
     for role, point in drawn.items():

@@ -170,3 +170,31 @@ def test_twin_leaves_by_two_images():
     stubs = [um(shape["box"]) for shape in entries["S"]["route"] if shape["layer"] == "met2"]
     assert len(stubs) == 2 and stubs[1] == list(turned(stubs[0], centre))
     assert all(at_edge(stub) for stub in stubs)
+
+
+# VIAS
+def test_via_keeps_via_spacing_exactly():
+    # a met1 landing whose only way out is north, and a lone via of another net beside the via the stub needs
+    landing = (4840, 8000, 5160, 9000)
+    walls = [("met2", (0, 7000, 10000, 7320)), ("met2", (3400, 7500, 3720, 9990)), ("met2", (6280, 7500, 6600, 9990)),
+             ("met3", FRAME), ("met4", FRAME)]
+    for gap, allowed in ((170, True), (165, False)):
+        left = 5075 + gap  # the stub's via spans 4925 to 5075
+        canvas = canvas_with(("met1", landing), *walls, ("via", (left, 8675, left + 150, 8825)))
+        if allowed:
+            entries = pinout.bring_out(canvas, {"X": ("met1", landing)})
+            assert um(entries["X"]["box"])[3] == FRAME[3]
+        else:
+            with pytest.raises(DrawError, match="no straight stub brings X"):
+                pinout.bring_out(canvas, {"X": ("met1", landing)})
+
+
+def test_pin_never_reaches_past_its_stub():
+    # a landing 20 nm from the top edge gives a stub of 300 nm, shorter than the usual pin depth
+    landing = (4840, 9700, 5160, 9980)
+    canvas = canvas_with(("met2", landing))
+    entries = pinout.bring_out(canvas, {"X": ("met2", landing)})
+    box = um(entries["X"]["box"])
+    stubs = [um(shape["box"]) for shape in entries["X"]["route"] if shape["layer"] == "met2"]
+    assert box[3] == FRAME[3]
+    assert any(s[0] <= box[0] and s[1] <= box[1] and box[2] <= s[2] and box[3] <= s[3] for s in stubs)

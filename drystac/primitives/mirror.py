@@ -90,7 +90,8 @@ def check(device, w, l, ratio, fingers, rows, dummies, pitch, kit, counts=DIODE.
 
 
 def cell_name(primitive, device, w, l, ratio, fingers=1, rows=1, dummies=1, pitch=0.5):
-    name = f"{primitive}_{device}_w{number(w)}_l{number(l)}_r{ratio[0]}to{ratio[1]}"
+    counts = "to".join(str(count) for count in ratio)
+    name = f"{primitive}_{device}_w{number(w)}_l{number(l)}_r{counts}"
     if fingers != 1:
         name += f"_f{fingers}"
     if rows != 1:

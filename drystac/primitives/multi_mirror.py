@@ -1,8 +1,7 @@
 from drystac import devices as dv
 from drystac import pdk
-from drystac.primitives import ParameterError, check_pitch, number
+from drystac.primitives import ParameterError, check_pitch
 from drystac.primitives import mirror
-from drystac.primitives.pair import name_suffix
 
 PRIMITIVE = "mirror_multi"
 OUTPUTS = (2, 9)  # one letter 1 to 9 per output in the pattern
@@ -72,13 +71,7 @@ def check(device, w, l, ratio, fingers, rows, dummies, pitch, kit):
 
 
 def cell_name(device, w, l, ratio, fingers=1, rows=1, dummies=1, pitch=0.5):
-    counts = "to".join(str(count) for count in ratio)
-    name = f"{PRIMITIVE}_{device}_w{number(w)}_l{number(l)}_r{counts}"
-    if fingers != 1:
-        name += f"_f{fingers}"
-    if rows != 1:
-        name += f"_rows{rows}"
-    return name + name_suffix(dummies, pitch)
+    return mirror.cell_name(PRIMITIVE, device, w, l, ratio, fingers, rows, dummies, pitch)
 
 
 def build(device, w, l, ratio, fingers=1, rows=1, dummies=1, pitch=0.5, kit=pdk.KIT):

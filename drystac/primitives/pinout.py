@@ -251,8 +251,8 @@ class Router:
         x1, y1, x2, y2 = stub
         if travel == TARGET:
             depth = PIN_DEPTH
-            pin = {"N": (x1, y2 - depth, x2, y2), "S": (x1, y1, x2, y1 + depth),
-                   "E": (x2 - depth, y1, x2, y2), "W": (x1, y1, x1 + depth, y2)}[direction]
+            pin = {"N": (x1, max(y1, y2 - depth), x2, y2), "S": (x1, y1, x2, min(y2, y1 + depth)),
+                   "E": (max(x1, x2 - depth), y1, x2, y2), "W": (x1, y1, min(x2, x1 + depth), y2)}[direction]
             return pin, []
         size = max(cut.size + 2 * max(cut.below[1], cut.above[1]) for pair, cut in CUTS.items()
                    if pair in levels(TARGET, travel))
