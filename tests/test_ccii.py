@@ -142,9 +142,10 @@ def test_rx_within_1p3_of_the_xport_bench():
     assert 1 / 1.3 <= ratio <= 1.3, f"1 / (gm6 A1) {predicted()['rx_ohm']:.2f} ohm, bench {measured:.2f} ohm"
 
 
-@pytest.mark.xfail(strict=True, reason="the closed-loop bandwidth lies 2.5 times above the Miller crossover "
-                                       "gm1 / (2 pi C1), as the plan found for the reference sizing, and the cause "
-                                       "is not analysed yet")
+@pytest.mark.xfail(strict=True, reason="the Miller crossover gm1 / (2 pi C1) leaves out the nulling resistor: "
+                                       "with gm1 R2 near 1 the loop gain stops falling above 1 / (2 pi R2 C1), and "
+                                       "the closed-loop bandwidth lies 2.5 to 3 times above it. The loop model of "
+                                       "tests/test_loop.py predicts it")
 def test_bandwidth_within_1p5_of_the_follower_bench():
     measured = ccii.bench_figure(VALUES, "bandwidth", "tt")
     ratio = predicted()["bw_mhz"] / measured
@@ -257,7 +258,7 @@ def test_band_with_no_room_is_refused():
 
 def judged(supply_ua):
     data = built_sizes()
-    goal = ccii.Targets(100, 100, supply_ua, 5, 0.97, 1.03, 25)
+    goal = ccii.Targets(100, 100, supply_ua, 5, 0.97, 1.03, 25, 50)
     from drystac.sizing import mismatch
     return ccii.judge_targets(goal, data["headroom"], data["supply_ua"], mismatch.load())
 

@@ -1,7 +1,8 @@
-"""The folded CCII: its devices, the generated schematic netlist and the headroom check at every corner."""
+"""The folded CCII: its devices, the compensation sized from the targets, the generated netlist and its checks."""
 
 import argparse
 import json
+import math
 import re
 import sys
 from dataclasses import asdict, dataclass
@@ -19,6 +20,8 @@ PORTS = ("Y", "X", "Z", "VDD", "VSS")
 CORNERS = ("tt", "ss", "ff")
 VDD = 1.8
 Y_BIAS = 0.9
+Z_BIAS = 0.9  # Z is held here in every bench
+Y_LEVELS = (0.7, 0.9, 1.1)  # the step bench's levels
 MARGIN_V = 0.1  # VDS - VDSAT that every device keeps at every corner with Y at its bias
 FINGER_EXTENT_UM = 0.29  # source or drain diffusion beyond a gate, as the primitives draw it
 MIM_FF_PER_UM2 = 2.0
@@ -119,36 +122,53 @@ def probes(mos):
     """The first finger's drain-source voltage, saturation voltage and current, as ngspice names them."""
     model = pdk.MOS_MODELS[mos.device]
     point = f"@m.xdut.x{mos.name.lower()}_1.m{model}"
-    return {key: f"{point}[{key}]" for key in ("vds", "vdsat", "id", "gm", "gds")}
+    return {key: f"{point}[{key}]" for key in ("vds", "vdsat", "id", *SMALL_SIGNAL)}
 
 
-def headroom_deck(corner, netlist_path, devices=DEVICES, kit=pdk.KIT):
-    lines = [f"Headroom of {CELL} at Y = {Y_BIAS:g} V, {corner}", *res.header(corner, res.kit_folder(kit)),
+# Small-signal figures of each device as ngspice names them, taken for the whole device (every finger):
+# conductances in uS; the intrinsic charge derivatives cXY = dQX/dVY in fF with their sign (cgs is negative
+# where the gate-source capacitance is positive); the junctions capbd and capbs and the overlaps cgdo and cgso.
+CONDUCTANCES = ("gm", "gds", "gmbs")
+CHARGES = ("cgg", "cgd", "cgs", "cdg", "cdd", "cds", "cbg", "cbd", "cbs")
+FIXED = ("capbd", "capbs", "cgdo", "cgso")
+SMALL_SIGNAL = CONDUCTANCES + CHARGES + FIXED
+
+
+def unit(key):
+    return f"{key}_us" if key in CONDUCTANCES else f"{key}_ff"
+
+
+def headroom_deck(corner, netlist_path, devices=DEVICES, kit=pdk.KIT, y_level=Y_BIAS):
+    lines = [f"Headroom of {CELL} at Y = {y_level:g} V, {corner}", *res.header(corner, res.kit_folder(kit)),
              ".temp 27", f".param vdd={VDD:g}", f".include {Path(netlist_path).resolve()}",
-             "vdd vdd 0 {vdd}", f"vy y 0 {Y_BIAS:g}", "cx x 0 0.5p", f"vz z 0 {Y_BIAS:g}",
+             "vdd vdd 0 {vdd}", f"vy y 0 {y_level:g}", "cx x 0 0.5p", f"vz z 0 {Z_BIAS:g}",
              f"xdut y x z vdd 0 {CELL}", ".control", "set numdgt=8", "op"]
     names = []
     for mos in devices:
         tag = mos.name.lower()
         probe = probes(mos)
+        each = f"* {mos.fingers}"
         lines += [f"let {tag}_vds = abs({probe['vds']})", f"let {tag}_vdsat = abs({probe['vdsat']})",
-                  f"let {tag}_id = abs({probe['id']}) * 1e6 * {mos.fingers}",
-                  f"let {tag}_gm = {probe['gm']} * 1e6 * {mos.fingers}",
-                  f"let {tag}_gds = {probe['gds']} * 1e6 * {mos.fingers}"]
-        names += [f"{tag}_vds", f"{tag}_vdsat", f"{tag}_id", f"{tag}_gm", f"{tag}_gds"]
+                  f"let {tag}_id = abs({probe['id']}) * 1e6 {each}",
+                  *(f"let {tag}_{key} = {probe[key]} * {1e6 if key in CONDUCTANCES else 1e15:g} {each}"
+                    for key in SMALL_SIGNAL)]
+        names += [f"{tag}_vds", f"{tag}_vdsat", f"{tag}_id"] + [f"{tag}_{key}" for key in SMALL_SIGNAL]
     lines += ["let idd_ua = -i(vdd) * 1e6", "let x_v = v(x)"]
     names += ["idd_ua", "x_v"]
     lines += ["print " + " ".join(names), ".endc", ".end", ""]
     return "\n".join(lines), names
 
 
-def headroom(corner, netlist_path, folder, devices=DEVICES):
-    """Each device's VDS, VDSAT, current in uA, gm and gds in uS at one corner, Y at its bias, 0.5 pF at X."""
-    text, names = headroom_deck(corner, netlist_path, devices)
-    values, _ = mim.run_timed(text, Path(folder) / corner, names)
-    table = {mos.name: {"vds_v": values[f"{mos.name.lower()}_vds"], "vdsat_v": values[f"{mos.name.lower()}_vdsat"],
-                        "current_ua": values[f"{mos.name.lower()}_id"], "gm_us": values[f"{mos.name.lower()}_gm"],
-                        "gds_us": values[f"{mos.name.lower()}_gds"]} for mos in devices}
+def headroom(corner, netlist_path, folder, devices=DEVICES, y_level=Y_BIAS):
+    """Each device's VDS, VDSAT, current in uA and small-signal figures at one corner and Y level, 0.5 pF at X."""
+    text, names = headroom_deck(corner, netlist_path, devices, y_level=y_level)
+    values, _ = mim.run_timed(text, Path(folder) / f"{corner}_y{y_level:g}", names)
+    table = {}
+    for mos in devices:
+        tag = mos.name.lower()
+        table[mos.name] = {"vds_v": values[f"{tag}_vds"], "vdsat_v": values[f"{tag}_vdsat"],
+                           "current_ua": values[f"{tag}_id"]}
+        table[mos.name].update({unit(key): values[f"{tag}_{key}"] for key in SMALL_SIGNAL})
     return table, values["idd_ua"], values["x_v"]
 
 
@@ -230,16 +250,16 @@ def bandwidth_mhz(table, passives=PASSIVES):
     return table["M1"]["gm_us"] / (2 * 3.141592653589793 * capacitance) * 1e3
 
 
-def predictions(table, supply_ua, avt):
+def predictions(table, supply_ua, avt, passives=PASSIVES):
     return {"offset_sigma_mv": offset_sigma_mv(table, avt), "rx_ohm": rx_ohm(table),
-            "bw_mhz": bandwidth_mhz(table), "supply_ua": supply_ua}
+            "bw_mhz": bandwidth_mhz(table, passives), "supply_ua": supply_ua}
 
 
 # TARGETS
 LIMITS = ROOT / "signoff" / "drystac.limits.toml"
 TARGET_ROWS = {"rx_ohm": ("rx", "max"), "bandwidth_mhz": ("bandwidth", "min"), "supply_ua": ("supply", "max"),
                "offset_mv": ("offset", "max"), "alpha_low": ("alpha0", "min"), "alpha_high": ("alpha0", "max"),
-               "overshoot_pct": ("stability", "max")}
+               "overshoot_pct": ("stability", "max"), "settle_ns": ("settling", "max")}
 
 
 @dataclass(frozen=True)
@@ -251,6 +271,7 @@ class Targets:
     alpha_low: float
     alpha_high: float
     overshoot_pct: float
+    settle_ns: float
 
 
 def targets(path=LIMITS):
@@ -323,8 +344,12 @@ def driver_area_needed(table, avt, band, corner, devices=DEVICES, folder=None):
     return driver.w * driver.l * (3 * present / band) ** 2
 
 
-def judge_targets(goal, tables, supply, avt, devices=DEVICES, folder=None):
-    """Each target against its prediction at the corner the plan sizes it at; a missed one is refused."""
+def judge_targets(goal, tables, supply, avt, devices=DEVICES, folder=None, dynamic=None):
+    """Each target against its prediction at the corner the plan sizes it at; a missed one is refused.
+
+    dynamic gives the loop model's figures with the route at X ("bw_mhz_ss", "overshoot_pct_ff" and
+    "settle_ns_worst"), as choose_compensation returns them.
+    """
     sizes = by_name(devices)
     band = min(1 - goal.alpha_low, goal.alpha_high - 1)
     rows = []
@@ -338,6 +363,10 @@ def judge_targets(goal, tables, supply, avt, devices=DEVICES, folder=None):
                      driver_area_needed(table, avt, band, corner, devices, folder), "min"))
     rows.append(("supply", "ff", supply["ff"], goal.supply_ua, "max"))
     rows.append(("rx", "ss", rx_ohm(tables["ss"]), goal.rx_ohm, "max"))
+    if dynamic is not None:
+        rows.append(("bandwidth", "ss", dynamic["bw_mhz_ss"], goal.bandwidth_mhz, "min"))
+        rows.append(("overshoot", "ff", dynamic["overshoot_pct_ff"], goal.overshoot_pct, "max"))
+        rows.append(("settling", "worst", dynamic["settle_ns_worst"], goal.settle_ns, "max"))
     missed = [row for row in rows if (row[2] > row[3] if row[4] == "max" else row[2] < row[3])]
     if missed:
         text = ", ".join(f"{name} at {corner}: {value:.4g} against {limit:.4g}" for name, corner, value, limit, _
@@ -345,6 +374,93 @@ def judge_targets(goal, tables, supply, avt, devices=DEVICES, folder=None):
         raise SizingError(f"targets missed: {text}")
     return [{"target": name, "corner": corner, "value": value, "limit": limit, "bound": bound}
             for name, corner, value, limit, bound in rows]
+
+
+# COMPENSATION
+ROUTE_X_FF = 80.0  # the shielded route at X that the plan's reference figures include
+# The plan's reference figures (The CCII, the fourth sizing), with the route loads in: the bandwidth at the worst
+# Y level with 0.5 pF at X, and the worst overshoot and 1 % settling over the step cases.
+REFERENCE = {"bw_mhz": {"tt": 154.5, "ss": 134.9, "ff": 175.5}, "overshoot_pct": {"tt": 4.8, "ss": 0.1, "ff": 12.3},
+             "settle_ns": {"tt": 13.2, "ss": 17.8, "ff": 10.8}}
+C1_SIDES_UM = tuple(range(15, 31))  # square MIM plates on a whole um, within the kit's 30 um
+R2_LENGTHS_UM = tuple(round(0.8 + 0.05 * count, 2) for count in range(35))  # 0.8 to 2.5 um of res_xhigh_po_1p41
+STEP_RECORD_S = 100e-9
+STEP_SAMPLE_S = 50e-12
+
+
+def compensated(passives, side_um, r2_um):
+    """The passives with C1 a square of side_um and R2 a 1.41 um wide segment of r2_um."""
+    if not (pdk.MIM_MIN_UM <= side_um <= pdk.MIM_MAX_UM):
+        raise SizingError(f"a C1 side of {side_um:g} um lies outside the kit's {pdk.MIM_MIN_UM:g} to "
+                          f"{pdk.MIM_MAX_UM:g} um")
+    if r2_um < pdk.RES_MIN_L_UM or not pdk.on_grid(r2_um):
+        raise SizingError(f"an R2 of {r2_um:g} um is shorter than {pdk.RES_MIN_L_UM:g} um or off the grid")
+    sizes = {"C1": f"W={side_um:g} L={side_um:g}", "R2": f"L={r2_um:g}"}
+    return tuple(Passive(part.name, part.model, part.nodes, sizes.get(part.name, part.size), part.role)
+                 for part in passives)
+
+
+def loop_figures(points, corner, devices, passives, route_f=ROUTE_X_FF * 1e-15, cases=None, loads=None):
+    """Bandwidth in MHz (worst Y level, 0.5 pF), overshoot in % and settling in ns (worst step case) at a corner.
+
+    points maps each Y level to the operating point's table there. A case that never settles gives an infinite
+    settling time. cases limits the figures to compute (any of "bw_mhz", "overshoot_pct", "settle_ns"), and
+    loads the step's X loads (loop.LOADS, all three unless given).
+    """
+    import numpy as np
+
+    from drystac.sizing import loop
+
+    cases = cases or ("bw_mhz", "overshoot_pct", "settle_ns")
+    times = np.arange(0, STEP_RECORD_S + STEP_SAMPLE_S / 2, STEP_SAMPLE_S)
+    found = {"bw_mhz": math.inf, "overshoot_pct": 0.0, "settle_ns": 0.0}
+    for y_level, table in sorted(points.items()):
+        if "bw_mhz" in cases:
+            _, bandwidth = loop.bandwidth_hz(loop.network(table, devices, passives, corner, 1, route_f=route_f))
+            found["bw_mhz"] = min(found["bw_mhz"], bandwidth / 1e6)
+        if "overshoot_pct" in cases or "settle_ns" in cases:
+            for load in loads or loop.LOADS:
+                net = loop.network(table, devices, passives, corner, load, route_f=route_f)
+                overshoot, settle = loop.step_figures(times, loop.step_modal(net, times))
+                found["overshoot_pct"] = max(found["overshoot_pct"], overshoot)
+                found["settle_ns"] = max(found["settle_ns"], math.inf if settle is None else settle * 1e9)
+    return {key: found[key] for key in cases}
+
+
+def choose_compensation(points, goal, devices=DEVICES, passives=PASSIVES, sides=C1_SIDES_UM,
+                        lengths=R2_LENGTHS_UM):
+    """The least C1 (then the R2 with the greatest least margin) that meets the targets and the plan's figures.
+
+    points maps each corner to {Y level: operating point}. Each target is judged at the corner the plan sizes it
+    at: the bandwidth at ss must reach the limit and the reference, the overshoot at ff must stay within both,
+    and the settling at every corner within the limit. Returns the side, the length and the figures.
+    """
+    need_bw = max(goal.bandwidth_mhz, REFERENCE["bw_mhz"]["ss"])
+    need_os = min(goal.overshoot_pct, REFERENCE["overshoot_pct"]["ff"])
+    for side in sorted(sides):
+        best = None
+        for length in lengths:
+            trial = compensated(passives, side, length)
+            overshoot = loop_figures(points["ff"], "ff", devices, trial, cases=("overshoot_pct",))["overshoot_pct"]
+            if overshoot > need_os:
+                continue
+            bandwidth = loop_figures(points["ss"], "ss", devices, trial, cases=("bw_mhz",))["bw_mhz"]
+            if bandwidth < need_bw:
+                continue
+            settle = max(loop_figures(points[corner], corner, devices, trial, cases=("settle_ns",))["settle_ns"]
+                         for corner in CORNERS)
+            if settle > goal.settle_ns:
+                continue
+            margin = min(bandwidth / goal.bandwidth_mhz - 1, 1 - overshoot / goal.overshoot_pct,
+                         1 - settle / goal.settle_ns)
+            if best is None or margin > best[0]:
+                best = (margin, length, {"bw_mhz_ss": bandwidth, "overshoot_pct_ff": overshoot,
+                                         "settle_ns_worst": settle, "least_margin": margin})
+        if best is not None:
+            return side, best[1], best[2]
+    raise SizingError(f"no C1 of {min(sides)} to {max(sides)} um a side with R2 of {min(lengths):g} to "
+                      f"{max(lengths):g} um gives {need_bw:g} MHz at ss, at most {need_os:g} % overshoot at ff "
+                      f"and {goal.settle_ns:g} ns settling at every corner")
 
 
 # SIGN-OFF FIGURES
@@ -386,30 +502,65 @@ def bench_figure(path, row, corner):
 
 
 # COMMAND
+def bench_predictions(points, devices, passives):
+    """The loop's figures as the benches take them, with no route at X: the follower's bandwidth at Y = 0.9 V
+    with 0.5 pF, and the step's worst overshoot and settling over its three Y levels and its two loads."""
+    figures = {}
+    for corner in CORNERS:
+        found = loop_figures({Y_BIAS: points[corner][Y_BIAS]}, corner, devices, passives, route_f=0.0,
+                             cases=("bw_mhz",))
+        found.update(loop_figures(points[corner], corner, devices, passives, route_f=0.0,
+                                  cases=("overshoot_pct", "settle_ns"), loads=(1, 2)))
+        figures[corner] = found
+    return figures
+
+
+def size(build, devices=DEVICES, passives=PASSIVES, limits=LIMITS):
+    """Sizes the compensation from the targets, checks and judges the rest, and writes the netlist and record."""
+    check_devices(devices)
+    goal = targets(limits)
+    avt = mismatch.load()
+    path = build / "spice" / f"{CELL}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(netlist(devices, passives))  # C1 and R2 carry no DC, so the operating point is theirs too
+    runs = build / "ccii" / "runs"
+    points, supply, x_level = {}, {}, {}
+    for corner in CORNERS:
+        points[corner] = {}
+        for y_level in Y_LEVELS:
+            table, idd, x_v = headroom(corner, path, runs, devices, y_level)
+            points[corner][y_level] = table
+            if y_level == Y_BIAS:
+                supply[corner], x_level[corner] = idd, x_v
+    tables = {corner: points[corner][Y_BIAS] for corner in CORNERS}
+    check_headroom(tables, devices=devices)
+    side, length, dynamic = choose_compensation(points, goal, devices, passives)
+    chosen = compensated(passives, side, length)
+    path.write_text(netlist(devices, chosen))
+    predicted = {corner: predictions(tables[corner], supply[corner], avt, chosen) for corner in CORNERS}
+    for corner, figures in bench_predictions(points, devices, chosen).items():
+        predicted[corner].update({f"loop_{key}": value for key, value in figures.items()})
+    judged = judge_targets(goal, tables, supply, avt, devices, dynamic=dynamic)
+    sizes = {"devices": [asdict(mos) for mos in devices], "passives": [asdict(part) for part in chosen],
+             "compensation": {"c1_side_um": side, "r2_length_um": length, "route_x_ff": ROUTE_X_FF, **dynamic},
+             "headroom": tables, "by_y_level": {corner: {f"{y:g}": points[corner][y] for y in Y_LEVELS}
+                                                for corner in CORNERS},
+             "supply_ua": supply, "x_v": x_level, "predicted": predicted, "targets": judged}
+    (build / "ccii").mkdir(parents=True, exist_ok=True)
+    (build / "ccii" / "sizes.json").write_text(json.dumps(sizes, indent=1) + "\n")
+    return path, sizes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=str(BUILD), help="build folder")
     args = parser.parse_args(argv)
     build = Path(args.build)
     try:
-        check_devices()
-        path = build / "spice" / f"{CELL}.spice"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(netlist())
-        tables, supply, x_level = {}, {}, {}
-        for corner in CORNERS:
-            tables[corner], supply[corner], x_level[corner] = headroom(corner, path, build / "ccii" / "runs")
-        check_headroom(tables)
-        avt = mismatch.load()
-        predicted = {corner: predictions(tables[corner], supply[corner], avt) for corner in CORNERS}
-        judged = judge_targets(targets(), tables, supply, avt)
+        path, _ = size(build)
     except PelgromError as error:
         print(f"ccii: {error}", file=sys.stderr)
         return 1
-    sizes = {"devices": [asdict(mos) for mos in DEVICES], "passives": [asdict(part) for part in PASSIVES],
-             "headroom": tables, "supply_ua": supply, "x_v": x_level, "predicted": predicted, "targets": judged}
-    (build / "ccii").mkdir(parents=True, exist_ok=True)
-    (build / "ccii" / "sizes.json").write_text(json.dumps(sizes, indent=1) + "\n")
     print(f"wrote {path} and {build / 'ccii' / 'sizes.json'}")
     return 0
 

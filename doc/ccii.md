@@ -166,18 +166,21 @@ difference is expected.
 
 ## Schematic
 
-The schematic is the plan's fourth, folded sizing. `python3 -m drystac.sizing.ccii` (part of `make cells`)
-writes it as the generated netlist `build/spice/ccii.spice` from the device table in `drystac/sizing/ccii.py`,
-one kit device per finger with `ad`, `as`, `pd` and `ps` of a 0.29 um source or drain beside the gate, as the
-primitives draw it. Every device width is a whole number of fingers on the 5 nm grid. The plan's tail, 130/2 in
-14 fingers, would need 9.286 um fingers, so M12 is 13 fingers of 10/2. The passives are kit devices too: R1
-and R3 are `res_xhigh_po_0p35` of 20 and 16 um, C1 a 23 x 23 um `cap_mim_m3_1` and R2 a `res_xhigh_po_1p41` of
-1.45 um. The block holds no ideal element, and its bias is its own.
+The schematic is the plan's fourth, folded sizing, with its compensation sized from the targets.
+`python3 -m drystac.sizing.ccii` (part of `make cells`) writes it as the generated netlist
+`build/spice/ccii.spice` from the device table in `drystac/sizing/ccii.py`, one kit device per finger with `ad`,
+`as`, `pd` and `ps` of a 0.29 um source or drain beside the gate, as the primitives draw it. Every device width
+is a whole number of fingers on the 5 nm grid. The plan's tail, 130/2 in 14 fingers, would need 9.286 um
+fingers, so M12 is 13 fingers of 10/2. The passives are kit devices too: R1 and R3 are `res_xhigh_po_0p35` of 20
+and 16 um, and C1 (`cap_mim_m3_1`) and R2 (`res_xhigh_po_1p41`) are chosen by the sizing, which gives a 24 x 24
+um plate and a 1.65 um segment where the plan has 23 x 23 um and 1.45 um (see The loop and the compensation). The
+block holds no ideal element, and its bias is its own.
 
-The same command runs the operating point at tt, ss and ff (sign-off's models, 27 °C, 1.8 V) with Y and Z at
-0.9 V and 0.5 pF at X, and refuses the schematic if any device but a diode keeps less than 0.1 V of VDS over
-VDSAT. It writes each device's current, margin, gm and gds to `build/ccii/sizes.json`. The tail M12 has the
-least margin, 0.138, 0.135 and 0.138 V at tt, ss and ff, against 0.138, 0.136 and 0.138 V in the plan.
+The same command runs the operating point at tt, ss and ff (sign-off's models, 27 °C, 1.8 V) with Z at 0.9 V,
+0.5 pF at X and Y at 0.7, 0.9 and 1.1 V. It refuses the schematic if any device but a diode keeps less than
+0.1 V of VDS over VDSAT with Y at 0.9 V. It writes each device's current, margin and small-signal figures to
+`build/ccii/sizes.json`. The tail M12 has the least margin, 0.138, 0.135 and 0.138 V at tt, ss and ff, against
+0.138, 0.136 and 0.138 V in the plan.
 
 | Device | Type | W/L (um), fingers | Role | Current tt / ss / ff (uA) | VDS - VDSAT tt / ss / ff (V) |
 |---|---|---|---|---|---|
@@ -199,6 +202,55 @@ least margin, 0.138, 0.135 and 0.138 V at tt, ss and ff, against 0.138, 0.136 an
 | M15 | pfet | 8 / 4, 1 | pbias diode | 4.0 / 3.4 / 4.7 | diode |
 | M21 | pfet | 1 / 5, 1 | pcas diode | 2.2 / 2.0 / 2.4 | diode |
 
+### The loop and the compensation
+
+`drystac/sizing/loop.py` builds the small-signal loop from the operating point. Each device enters with its gm,
+gds and gmbs, its intrinsic capacitance matrix (the charge derivatives that ngspice reports, which are not
+reciprocal in saturation), its drain and source junctions and its gate overlaps, all taken over every finger.
+R1, R2 and R3 take the kit's resistance and C1 the kit's capacitance at the corner. VDD, VSS and Z are AC ground,
+Y is the input, and X carries the bench's load. The model gives the follower's -3 dB bandwidth from a frequency
+sweep, as the bench measures it (the first falling crossing of beta0 / sqrt(2)), and the 10 mV step from its
+natural modes. A trapezoidal integration with the bench's 50 ps edge serves as its check.
+
+Three checks in `tests/test_loop.py` hold the model. An RC section and a gm-C loop with a damping of 0.5 give
+their hand figures: 1 / (2 pi R C) and R C ln 100 for the first, and 16.30 % overshoot and a -3 dB frequency of
+w0 sqrt((1 + sqrt 5) / 2) for the second, each within 0.05 points or 0.01 %. The modal step and the
+integration agree within 0.1 % of the step. At tt, |Vx| and the pair output from the model agree with an
+ngspice `.ac` run of the same netlist within 3 % at 1, 30, 100 and 300 MHz. A first version that took only the
+gate's two capacitances and left out the overlaps and the drain's charge read 100.7 MHz against the bench's
+173.5 MHz for the plan's compensation, and its pair output was 21 % low at 100 MHz.
+
+The model also explains why the plan found the closed-loop bandwidth above the crossover of its loop gain. R2
+is close to 1 / gm1: gm1 R2 is 1.01, 1.03 and 0.99 at tt, ss and ff for the plan's 1.45 um. Above
+1 / (2 pi R2 C1), about 68 MHz, C1 no longer integrates the pair's current, and the loop gain stops falling near
+gm1 R2. With the plan's C1 and R2 scaled in the model at tt:
+
+| R2 | gm1 R2 | Bandwidth | Overshoot | 1 % settling |
+|---|---|---|---|---|
+| 0 | 0 | 122.5 MHz (peaking) | 57.7 % | does not settle |
+| 1095 ohm | 0.51 | 117.2 MHz | 17.8 % | 15.4 ns |
+| 2191 ohm (the plan's) | 1.01 | 174.1 MHz | 4.4 % | 9.6 ns |
+| 3286 ohm | 1.52 | 223.5 MHz | 20.1 % | 32.9 ns |
+
+These are the follower at Y = 0.9 V with 0.5 pF, a tt run of the model on the plan's schematic.
+
+The sizing chooses C1 and R2 from the targets with this model. It adds the shielded route's 80 fF at X, which
+the plan's reference figures include, and judges each figure at the corner that the plan sizes it at:
+
+- the bandwidth at ss, the worst of the three Y levels, must reach both the limit (100 MHz) and the plan's
+  134.9 MHz;
+- the overshoot at ff, the worst of the three Y levels and the three loads (0.5 pF, the filter's 2.7 pF with
+  25 kohm, and both), must stay within both the limit (25 %) and the plan's 12.3 %;
+- the 1 % settling at every corner must stay within the limit (50 ns).
+
+It takes the least C1 for which some R2 meets all three, from 15 to 30 um a side in whole um, and for that C1
+the R2 from 0.8 to 2.5 um in 0.05 um steps with the greatest least margin to the three limits. That is
+C1 = 24 x 24 um and R2 = 1.65 um: 160.1 MHz at ss, 10.5 % at ff and 22.2 ns at the worst corner (ss), with the
+route. No compensation in the range also keeps the settling within the plan's 17.8 ns. With the route, the plan's
+own 23 x 23 um and 1.45 um read 134.1 MHz, 14.2 % and 18.4 ns in the model, and with 23 um sides no R2 from 0.8
+to 2.5 um meets all three. The plan's figures are 0.8 MHz and 1.9 points better than the model gives for its own sizing, for
+reasons not traced. The search takes about 5 s of one core.
+
 ### Against the reference
 
 The benches are plain decks written by hand: `follower` (beta0 at 1 kHz, the -3 dB bandwidth of Vx/Vy and the
@@ -207,45 +259,54 @@ supply current), `conveyor` (alpha0 = Iz/Ix at 1 kHz and its -3 dB frequency), `
 0.5 pF or the filter's 2.7 pF in series with 25 kohm at X). The step bench prints no settling time unless Vx has
 stayed within 1 % of the step over its last 60 ns, so a loop that never settles fails its row. Sign-off judges
 each row on the schematic (`ROW/schematic`) at tt, ss and ff, the offset and alpha0 rows over 40 mismatch
-samples at each corner. Each row passes at every corner. From `make test` on the commit that adds the
-schematic, read from `build/signoff/drystac/spec/values.csv`, with the worst case of each row's Y levels and
-loads, beside the plan's reference:
+samples at each corner. Each row passes at every corner. From `signoff run signoff/drystac.toml` on the working
+tree of the commit that sizes the compensation, read from `build/signoff/drystac/spec/values.csv`, with the worst
+case of each row's Y levels and loads, beside the plan's reference:
 
 | Row | Limit | tt ours / reference | ss ours / reference | ff ours / reference |
 |---|---|---|---|---|
 | beta0 | 0.98 to 1.02 | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0001 / 1.0001 |
-| bandwidth | 100 MHz or more | 173.5 MHz / 154.5 MHz | 157.8 MHz / 134.9 MHz | 193.5 MHz / 175.5 MHz |
+| bandwidth | 100 MHz or more | 196.1 MHz / 154.5 MHz | 180.3 MHz / 134.9 MHz | 214.5 MHz / 175.5 MHz |
 | alpha0 | 0.97 to 1.03 | 0.976 to 1.022 / 0.981 to 1.020 | 0.974 to 1.023 / 0.980 to 1.022 | 0.979 to 1.020 / 0.983 to 1.018 |
 | rx | 100 ohm or less | 2.80 ohm / 2.9 ohm | 3.10 ohm / 3.2 ohm | 2.51 ohm / 2.6 ohm |
 | offset | within 5 mV | 3.54 mV / 3.52 mV | 3.61 mV / 3.59 mV | 3.47 mV / 3.45 mV |
 | supply | 400 uA or less | 297 uA / 298 uA | 257 uA / 256 uA | 352 uA / 353 uA |
-| stability | 25 % or less | 5.8 % / 4.8 % | 0.1 % / 0.1 % | 13.3 % / 12.3 % |
-| settling | 50 ns or less | 13.5 ns / 13.2 ns | 18.1 ns / 17.8 ns | 11.0 ns / 10.8 ns |
+| stability | 25 % or less | 4.1 % / 4.8 % | 0.1 % / 0.1 % | 9.8 % / 12.3 % |
+| settling | 50 ns or less | 16.2 ns / 13.2 ns | 21.6 ns / 17.8 ns | 13.3 ns / 10.8 ns |
 
-The plan's figures include 80 fF at X and 40 fF at Z for the shielded routes of the layout, which the schematic
-leaves out. That may be why our bandwidth reads 18 to 23 MHz higher, but no run with those loads was made. The
-ff overshoot of 13.3 % against 12.3 % is the worst of the six cases, at xload 1 and Y = 1.1 V.
+The plan's figures include 80 fF at X and 40 fF at Z for the shielded routes of the layout, which the
+schematic benches leave out; for the plan's compensation the loop model says the route costs 7 MHz of
+bandwidth at tt and ss and adds 1.7 points of overshoot at ff. With the plan's compensation the same benches gave 173.5, 157.8 and 193.5 MHz, 5.8, 0.1 and
+13.3 % and 13.5, 18.1 and 11.0 ns (the sign-off run of the commit that added the schematic). The new
+compensation buys 21 to 23 MHz of bandwidth and 1.7 and 3.6 points of overshoot (tt and ff) for 2.3 to 3.5 ns
+of settling. alpha0, Rx,
+offset and supply do not depend on C1 and R2, and read as before. The offset and alpha0 bounds are each 40
+samples at one seed set, so their differences from the plan's lie well inside the 99 % band of a 40-sample
+sigma (0.72 to 1.30 times).
 
-Two planted faults come with the rows, each a patch of the device table. `m7_wide` gives M7 a fifth finger,
-and `spec:alpha0` fails on the schematic. `compensation_open` leaves C1 out, the loop rings (in a tt run of the step
-bench a 10 mV step peaks about 0.9 V high), and both `spec:stability` and `spec:settling` fail.
+Two planted faults come with the rows. `m7_wide` gives M7 a fifth finger in the device table, and `spec:alpha0`
+fails on the schematic. `compensation_open` leaves C1 out of the netlist that the sizing writes (after the
+sizing has chosen it), the loop rings (in a tt run of the step bench a 10 mV step peaks about 0.9 V high), and
+both `spec:stability` and `spec:settling` fail.
 
 ### Predictions against the benches
 
-The sizing module predicts three figures from the operating point at tt and compares them with sign-off's
-schematic rows in `tests/test_ccii.py`:
+The sizing module predicts these figures from the operating point and compares them with sign-off's schematic
+rows in `tests/test_ccii.py` and `tests/test_loop.py` (values from the sign-off run named above):
 
-| Figure | Prediction | Predicted | Bench | Held to |
+| Figure | Prediction | Predicted tt / ss / ff | Bench tt / ss / ff | Held to |
 |---|---|---|---|---|
-| Offset sigma | Pelgrom, the pair with M13/M14 and M3/M4 referred to the input by gm, our A_VT | 1.136 mV | 1.118 mV | 1.3 times |
-| Rx | 1 / (gm6 A1), with A1 = gm2 times the resistance at OUT | 2.78 ohm | 2.80 ohm | 1.3 times |
-| Bandwidth | the Miller crossover gm1 / (2 pi C1), C1 at 2 fF/um2 | 69.7 MHz | 173.5 MHz | 1.5 times, an expected failure |
+| Offset sigma | Pelgrom, the pair with M13/M14 and M3/M4 referred to the input by gm, our A_VT | 1.136 mV at tt | 1.118 mV at tt | 1.3 times |
+| Rx | 1 / (gm6 A1), with A1 = gm2 times the resistance at OUT | 2.78 ohm at tt | 2.80 ohm at tt | 1.3 times |
+| Bandwidth | the loop model, Y = 0.9 V, 0.5 pF | 196.7 / 180.7 / 215.2 MHz | 196.1 / 180.3 / 214.5 MHz | 1.05 times |
+| Overshoot | the loop model, worst of the step bench's six cases | 3.7 / 0.1 / 9.2 % | 4.1 / 0.1 / 9.8 % | 1.5 points or 20 % |
+| Settling | the loop model, worst of the six cases | 16.8 / 22.4 / 13.2 ns | 16.2 / 21.6 / 13.3 ns | 1.2 times |
+| Bandwidth | the Miller crossover gm1 / (2 pi C1), C1 at 2 fF/um2 | 64.0 MHz at tt | 196.1 MHz at tt | 1.5 times, an expected failure |
 | Supply | the operating point's supply current | 297.5 uA | 297.5 uA | 1 % |
 | alpha0 sigma | M6/M7 threshold mismatch times gm/ID times the table's d ln gm / d ln ID | 0.696 % | 0.753 % | 1.3 times |
 
-The bench sigma of the offset is a sixth of the span between the row's two 3-sigma bounds. The closed-loop
-bandwidth lies 2.5 times above the Miller crossover, as the plan found for the reference sizing, and its cause
-is not analysed yet, so that comparison stays in the tests as an expected failure.
+The bench sigma of the offset is a sixth of the span between the row's two 3-sigma bounds. The Miller crossover
+stays in the tests as an expected failure: it leaves out R2, which sets the bandwidth here (see above).
 
 ### Targets
 
@@ -264,17 +325,20 @@ that the gm/ID tables give at M6's density (0.62 at tt). From `build/ccii/sizes.
 | M6/M7 area | every corner | 36 um2 | at least 17.5 / 21.0 / 14.8 um2 |
 | Supply | ff | 351.9 uA | 400 uA |
 | Rx | ss | 3.08 ohm | 100 ohm |
+| Bandwidth, with the route | ss | 160.1 MHz | 100 MHz |
+| Overshoot, with the route | ff | 10.5 % | 25 % |
+| Settling, with the route | worst corner | 22.2 ns | 50 ns |
 
-The reference sizing meets every one of these with room: the pair has 3.5 times the area the offset needs, and
-the drivers 1.7 to 2.4 times the area alpha0 needs. Bandwidth and overshoot have no prediction that we trust (the
-Miller estimate reads 2.5 times low), so the step and follower benches alone hold them.
+The reference devices meet every one of these with room: the pair has 3.5 times the area the offset needs, and
+the drivers 1.7 to 2.4 times the area alpha0 needs.
 
 ### Still open
 
-- The sizing does not yet choose the devices. The device table is the plan's reference, and the code checks it
-  (grid, kit sizes, headroom at every corner), predicts from it and judges it against the targets, but it does
-  not pick currents, gm/ID and lengths from the targets (`project:sizing:ccii`).
-- The loads of the shielded routes (80 fF at X, 40 fF at Z) are not in the schematic benches.
+- The sizing chooses the compensation only. The currents, gm/ID and lengths of the devices are the plan's, which
+  the code checks (grid, kit sizes, headroom at every corner), predicts from and judges against the targets,
+  but does not pick from them (`project:sizing:ccii`).
+- The loads of the shielded routes (80 fF at X, 40 fF at Z) are in the compensation search but not in the
+  schematic benches.
 - The start-up bench and the crossings are not run yet (`drystac:spec:startup`, `project:crossings:ccii`).
 
 ## Mismatch coefficients
@@ -432,6 +496,15 @@ system CPU together on this machine, ngspice included.
   garbled limits file or a row without its bound, sizes the pair just over the offset that the folding sources
   and mirror give alone and refuses it just under, holds the driver area to the square of the alpha0 band,
   and refuses a supply target 0.1 uA under the prediction while 0.1 uA over passes.
+- `tests/test_loop.py` holds the loop model to the hand figures of an RC section and a gm-C loop, the modal
+  step to the integration, and the CCII's network to an ngspice `.ac` run; it fails a ringing record's settling
+  time, a garbled record, a runaway loop, a gain that never falls, a missing device or figure, an unknown load,
+  a negative route and a passive with no small-signal form. It compares the loop's bandwidth, overshoot and
+  settling with sign-off's schematic rows at tt, ss and ff. The compensation search, on stand-in figures, takes
+  the least C1 and then the R2 with the greater margin in either order, moves on when a figure lies just past its
+  bound (12.31 % against 12.3 %, 134.89 MHz against 134.9 MHz, 50.01 ns against 50 ns), and refuses a range where
+  nothing meets. Plates and segments the kit can't draw are refused, and bandwidth, overshoot and settling
+  targets just past the built figures are refused while ones just inside pass.
 
 `make gmid`, which `make cells` runs first, writes `build/gmid/mismatch.json` (about 26 core-seconds), because
 the CCII's offset prediction reads it.
