@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/drystac.toml
 
-.PHONY: all cells check signoff gmid test mim-compare clean
+.PHONY: all cells check signoff gmid test mim-compare distortion zcascode clean
 
 all: cells
 
@@ -28,6 +28,14 @@ test: signoff check gmid
 # The MIM bank and pair with equal stubs beside the usual routing, outside CI
 mim-compare:
 	$(PYTHON) tests/cases/mim_usual/compare.py
+
+# The follower's distortion study of doc/ccii.md, outside CI
+distortion:
+	$(PYTHON) tests/cases/distortion/study.py
+
+# The cascode attempts at Z of doc/ccii.md, outside CI
+zcascode:
+	$(PYTHON) tests/cases/zcascode/study.py
 
 clean:
 	rm -rf build

@@ -124,17 +124,23 @@ Findings
      - M9 takes its current from Vx, 123 uA at 0.9 V and 15.5 uA at 0.7 V, so a 10 mV step overshoots by
        66 % at 0.7 V (tt) and by 190 % at ss and -40 °C, while the rows stepped only at 0.9 V.
      - escape
-     - The locked ``stability`` and ``settling`` rows step at Y = 0.7, 0.9 and 1.1 V. The X stage takes a
-       bias that does not follow Vx, and its compensation is set at the lowest-current end of the swing.
-     - Not built yet. Open as ``drystac:spec:stability``, ``drystac:spec:settling`` and
-       ``project:sizing:ccii``.
+     - The locked ``stability`` and ``settling`` rows step at Y = 0.7, 0.9 and 1.1 V. M9 and M10 are fixed
+       sources on PBIAS, so the X stage's bias does not follow Vx, and the sizing chooses C1 and R2 over all
+       three levels and three loads.
+     - ``benches/step.sp`` on the schematic in every ``signoff run`` (worst overshoot 5.3, 1.1 and 10.8 % at
+       tt, ss and ff), and the loop model's search and its comparison with the bench in
+       ``tests/test_loop.py``. Open as ``drystac:spec:stability`` and ``drystac:spec:settling`` until the
+       layout exists.
    * - T2
      - R5 alone gives 1.93 nA of the 2.27 nA rms output noise, so 60 dB of dynamic range needs 0.32 V peak
        at X. The study's stage stops near 1.05 V, and its filter reaches 52.9 dB at tt.
      - blocking
      - The X and input stages are sized for 0.58 to 1.22 V at ss, and THD is also measured at 0.65 Vpp.
        If the range cannot be reached, the row stays listed with its figure and this analysis.
-     - Not built yet. Open as ``project:stretch:dynamic_range`` and ``project:stretch:thd``.
+     - The ``thd_wide`` row (0.65 Vpp around 1.0 V, 0.039 to 0.086 % at 27 °C) in every ``signoff run``,
+       checked by our FFT in ``tests/test_ports.py``, and ``make distortion``, which states the X range by
+       the bandwidth at its ends (100 MHz from 0.700 to 1.625 V at ss). The folded stage reaches 0.58 V at
+       ss only with 12 MHz of bandwidth there. Open as ``project:stretch:dynamic_range``.
    * - T3
      - The passives put the cutoff 22.5 % low at ss and the CCII lowers it a further 9 %, so a bank floor of
        x0.77 reaches only -9.5 % at ss.
@@ -148,7 +154,9 @@ Findings
      - escape
      - The locked ``startup`` row reads the supply current, and the bench fails its measure unless
        abs(Vx - Vy) is under 5 mV at the end of each ramp. No inner device is probed.
-     - Not built yet. Open as ``drystac:spec:startup``.
+     - ``benches/startup.sp`` on the schematic in every ``signoff run`` (1.0000 at tt, ss and ff), and the
+       planted fault ``cascode_bias_open``, whose bias starts while X misses Y by 25 to 29 mV, caught by
+       ``spec:startup``. Open as ``drystac:spec:startup`` until the layout exists.
 
 Second review
 -------------
@@ -302,7 +310,10 @@ a broken block or a planted fault through is an ``escape``.
      - The filter's signal ground is 1.0 V, the X range is stated by the bandwidth at its ends, and the
        project's THD row at 0.65 Vpp is centred on 1.0 V. Its 1.49 % at ss and -40 °C around 0.9 V is a
        listed crossing miss.
-     - Not built yet. Open as ``project:crossings:lpf`` and ``project:stretch:dynamic_range``.
+     - ``make distortion`` (``doc/ccii.md``, Distortion at 0.65 Vpp): the tail leaves saturation at
+       0.725 to 0.745 V, and 0.65 Vpp around 0.9 V gives 1.68 % at ss and -40 °C against 0.146 % around
+       1.0 V. The ``thd_wide`` row holds the 1.0 V centre in every ``signoff run``. Open as
+       ``project:crossings:ccii``, ``project:crossings:lpf`` and ``project:stretch:dynamic_range``.
    * - D2
      - The block's mirror-image segments named the third sizing's nets. In the folded cell the pair drains go
        to the folding sources and cascodes, so a check of the named segment would fail a correct CCII.
@@ -360,3 +371,21 @@ These come from our own runs while a primitive was built, not from a review of t
        ends of its diffusion and faces the end dummies. The README says so.
      - ``tests/test_pair_balance.py`` (the metal of A and B in every listed pair from the GDS) and the pair
        benches' imbalance rows of every ``signoff run``.
+   * - M4
+     - The Miller estimate gm1 / (2 pi C1) put the follower's bandwidth at 70 MHz where the bench read
+       173.5 MHz, so it could not choose C1. A first loop model with the gate's two capacitances alone read
+       100.7 MHz, its pair output 21 % low at 100 MHz.
+     - blocking
+     - The loop model takes every device's charge matrix, junctions and overlaps from the operating point and
+       holds R2, which sets the crossover with gm1 R2 near 1. The sizing chooses C1 and R2 with it.
+     - ``tests/test_loop.py``: hand figures of an RC and a gm-C loop, an ngspice ``.ac`` run of the CCII
+       within 3 %, and the bench's bandwidth, overshoot and settling at tt, ss and ff.
+   * - M5
+     - The start-up bench with transient steps of up to 1 us left the copy with the 1 us ramp at X = 2.69 V,
+       above VDD, with 5 mA flowing back into the supply, while steps of at most 10 ns settle it at 0.900 V
+       in 2 us. The row would have failed a block that starts.
+     - blocking
+     - Each ramp has a transient of its own, 60 us with steps of at most 10 ns for the fast ramp and 1.1 ms
+       with steps of at most 200 ns for the slow one.
+     - ``benches/startup.sp`` in every ``signoff run`` (1.0000 at tt, ss and ff), and the planted fault
+       ``cascode_bias_open`` for the other sense.

@@ -57,7 +57,8 @@ class Passive:
     role: str
 
 
-# The plan's reference sizing, the fourth: the nfet pair folded into pfet sources and cascodes over an nfet mirror.
+# The plan's reference sizing, the fourth: the nfet pair folded into pfet sources and cascodes over an nfet mirror,
+# with cascodes on the X and Z stages for Rz, each kind on a bias line of its own.
 DEVICES = (
     Mos("M1", "nfet", 40, 1.2, 4, "F1", "X", "TAIL", "input pair, X side"),
     Mos("M2", "nfet", 40, 1.2, 4, "F2", "Y", "TAIL", "input pair, Y side"),
@@ -67,19 +68,27 @@ DEVICES = (
     Mos("M4C", "pfet", 20, 0.35, 2, "OUT", "PCAS", "F2", "folding cascode"),
     Mos("M3", "nfet", 9, 1.5, 1, "N1", "N1", "VSS", "mirror diode"),
     Mos("M4", "nfet", 9, 1.5, 1, "OUT", "N1", "VSS", "mirror output"),
-    Mos("M6", "nfet", 36, 1, 4, "X", "OUT", "VSS", "X driver"),
-    Mos("M7", "nfet", 36, 1, 4, "Z", "OUT", "VSS", "Z driver"),
-    Mos("M9", "pfet", 90, 2, 10, "X", "PBIAS", "VDD", "X source"),
-    Mos("M10", "pfet", 90, 2, 10, "Z", "PBIAS", "VDD", "Z source"),
+    Mos("M6", "nfet", 36, 1, 4, "XN", "OUT", "VSS", "X driver"),
+    Mos("M7", "nfet", 36, 1, 4, "ZN", "OUT", "VSS", "Z driver"),
+    Mos("M6C", "nfet", 18, 0.25, 2, "X", "NCZ", "XN", "X driver cascode"),
+    Mos("M7C", "nfet", 18, 0.25, 2, "Z", "NCZ", "ZN", "Z driver cascode"),
+    Mos("M9", "pfet", 90, 2, 10, "XP", "PBIAS", "VDD", "X source"),
+    Mos("M10", "pfet", 90, 2, 10, "ZP", "PBIAS", "VDD", "Z source"),
+    Mos("M9C", "pfet", 90, 0.35, 10, "X", "PCZ", "XP", "X source cascode"),
+    Mos("M10C", "pfet", 90, 0.35, 10, "Z", "PCZ", "ZP", "Z source cascode"),
     Mos("M12", "nfet", 130, 2, 13, "TAIL", "NBIAS", "VSS", "tail"),
     Mos("M8", "nfet", 20, 2, 2, "NBIAS", "NBIAS", "VSS", "bias diode"),
     Mos("M16", "nfet", 10, 2, 1, "PBIAS", "NBIAS", "VSS", "pbias sink"),
     Mos("M15", "pfet", 8, 4, 1, "PBIAS", "PBIAS", "VDD", "pbias diode"),
     Mos("M21", "pfet", 1, 5, 1, "PCAS", "PCAS", "VDD", "pcas diode"),
+    Mos("M22", "nfet", 1, 8, 1, "NCZ", "NCZ", "VSS", "Z cascode bias diode, nfet"),
+    Mos("M23", "pfet", 1, 5, 1, "PCZ", "PCZ", "VDD", "Z cascode bias diode, pfet"),
 )
 PASSIVES = (
     Passive("R1", "sky130_fd_pr__res_xhigh_po_0p35", ("VDD", "NBIAS", "VSS"), "L=20", "bias resistor"),
     Passive("R3", "sky130_fd_pr__res_xhigh_po_0p35", ("PCAS", "VSS", "VSS"), "L=16", "pcas resistor"),
+    Passive("R4", "sky130_fd_pr__res_xhigh_po_0p35", ("VDD", "NCZ", "VSS"), "L=16", "ncz resistor"),
+    Passive("R5", "sky130_fd_pr__res_xhigh_po_0p35", ("PCZ", "VSS", "VSS"), "L=16", "pcz resistor"),
     Passive("C1", pdk.MIM_MODEL, ("X", "MILLER"), "W=23 L=23", "Miller capacitor"),
     Passive("R2", "sky130_fd_pr__res_xhigh_po_1p41", ("MILLER", "OUT", "VSS"), "L=1.45", "nulling resistor"),
 )

@@ -263,12 +263,14 @@ shielded coupling and total capacitance per um beside the bare ones (`doc/route_
 
 The CCII is the plan's folded sizing: the nfet pair M1/M2 (X on M1, Y on M2) folded into the pfet sources
 M13/M14 and cascodes M3c/M4c over the nfet mirror M3/M4, the drivers M6 (X) and M7 (Z) on the pair output with
-the fixed pfet sources M9/M10, the tail M12, and its own bias (R1 into M8, M16 into M15 for pbias, M21 into R3
-for pcas), with the Miller capacitor C1 and nulling resistor R2 from X to the pair output. `python3 -m
+the fixed pfet sources M9/M10, each of the four cascoded (M6c/M7c, M9c/M10c) for a high Rz, the tail M12, and its
+own bias (R1 into M8, M16 into M15 for pbias, M21 into R3 for pcas, R4 into M22 and M23 into R5 for the Z
+cascodes), with the Miller capacitor C1 and nulling resistor R2 from X to the pair output. `python3 -m
 drystac.sizing.ccii` (part of `make cells`) writes the schematic `build/spice/ccii.spice` from its device table,
 one kit device per finger with its junction area and perimeter, runs its operating point at tt, ss and ff with Y
-at 0.9 V, refuses it if any device but a diode keeps less than 0.1 V of VDS over VDSAT, and writes the currents
-and margins to `build/ccii/sizes.json`.
+at 0.7, 0.9 and 1.1 V, refuses it if any device but a diode keeps less than 0.1 V of VDS over VDSAT at 0.9 V,
+chooses C1 and R2 from the bandwidth, overshoot and settling targets with a small-signal model of the loop, and
+writes the sizes, currents, margins and predictions to `build/ccii/sizes.json`.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -277,9 +279,12 @@ and margins to `build/ccii/sizes.json`.
 | Z | output | high-impedance current output |
 | VDD, VSS | supply | 1.8 V and 0 V; the bias is inside the block |
 
-The benches `follower`, `conveyor`, `xport`, `offset` and `step` (`benches/*.sp`, written by hand) print the
-binding rows, and sign-off judges each on the schematic until the layout exists. `doc/ccii.md` gives the
-figures beside the plan's reference.
+The benches `follower`, `conveyor`, `xport`, `offset`, `step` and `startup` (`benches/*.sp`, written by hand)
+print the binding rows, and sign-off judges each on the schematic until the layout exists. `yport`, `zport`,
+`thd` and `thd_wide` print the port impedances and the distortion, and `benches/thd_fft.py` takes our own FFT
+of each THD run. `doc/ccii.md` gives the figures beside the plan's reference. Two studies run outside CI:
+`make distortion` (the follower's distortion and its X range by bandwidth) and `make zcascode` (the cascode
+attempts at Z).
 
 ## Layout rule check
 
@@ -334,9 +339,9 @@ How each fact is taken from the GDS is described in `doc/layout_rules.md`. Nine 
 `tests/faults/` (a dummy deleted, a pair off its centroid, a ring opened, a ring butted to its pair, a mirror
 unit swapped, a MIM dummy unit deleted, two resistor segments swapped, a multi-output mirror's output unit
 swapped with a reference unit, and the pin stubs drawn without their vias) are listed in
-`signoff/drystac.toml` and must each be caught by this check in every `signoff run`. Two more patch the CCII's
-device table and must be caught by its rows: M7 a finger wider than M6 (`spec:alpha0`) and the Miller
-capacitor left out (`spec:stability` and `spec:settling`).
+`signoff/drystac.toml` and must each be caught by this check in every `signoff run`. Three more patch the
+CCII's sizing and must be caught by its rows: M7 a finger wider than M6 (`spec:alpha0`), the Miller capacitor
+left out (`spec:stability` and `spec:settling`) and the pcas resistor R3 left out (`spec:startup`).
 
 ## Getting started
 

@@ -166,41 +166,49 @@ difference is expected.
 
 ## Schematic
 
-The schematic is the plan's fourth, folded sizing, with its compensation sized from the targets.
+The schematic is the plan's fourth, folded sizing, with cascodes on the X and Z stages for Rz (see Rz and the
+cascodes at Z) and its compensation sized from the targets.
 `python3 -m drystac.sizing.ccii` (part of `make cells`) writes it as the generated netlist
 `build/spice/ccii.spice` from the device table in `drystac/sizing/ccii.py`, one kit device per finger with `ad`,
 `as`, `pd` and `ps` of a 0.29 um source or drain beside the gate, as the primitives draw it. Every device width
 is a whole number of fingers on the 5 nm grid. The plan's tail, 130/2 in 14 fingers, would need 9.286 um
-fingers, so M12 is 13 fingers of 10/2. The passives are kit devices too: R1 and R3 are `res_xhigh_po_0p35` of 20
-and 16 um, and C1 (`cap_mim_m3_1`) and R2 (`res_xhigh_po_1p41`) are chosen by the sizing, which gives a 24 x 24
-um plate and a 1.65 um segment where the plan has 23 x 23 um and 1.45 um (see The loop and the compensation). The
-block holds no ideal element, and its bias is its own.
+fingers, so M12 is 13 fingers of 10/2. The passives are kit devices too: R1, R3, R4 and R5 are
+`res_xhigh_po_0p35` of 20, 16, 16 and 16 um, and C1 (`cap_mim_m3_1`) and R2 (`res_xhigh_po_1p41`) are chosen by
+the sizing, which gives a 25 x 25 um plate and a 1.6 um segment where the plan has 23 x 23 um and 1.45 um (see The
+loop and the compensation). The block holds no ideal element, and its bias is its own.
 
 The same command runs the operating point at tt, ss and ff (sign-off's models, 27 °C, 1.8 V) with Z at 0.9 V,
 0.5 pF at X and Y at 0.7, 0.9 and 1.1 V. It refuses the schematic if any device but a diode keeps less than
 0.1 V of VDS over VDSAT with Y at 0.9 V. It writes each device's current, margin and small-signal figures to
 `build/ccii/sizes.json`. The tail M12 has the least margin, 0.138, 0.135 and 0.138 V at tt, ss and ff, against
-0.138, 0.136 and 0.138 V in the plan.
+0.138, 0.136 and 0.138 V in the plan. The cascodes take about 0.5 V from M6 and M9, whose VDS - VDSAT falls
+from 0.76 and 0.68 V to 0.23 and 0.20 V at tt.
 
 | Device | Type | W/L (um), fingers | Role | Current tt / ss / ff (uA) | VDS - VDSAT tt / ss / ff (V) |
 |---|---|---|---|---|---|
 | M1 | nfet | 40 / 1.2, 4 | input pair, X side | 24.8 / 21.4 / 29.4 | 1.073 / 1.099 / 1.045 |
 | M2 | nfet | 40 / 1.2, 4 | input pair, Y side | 24.8 / 21.4 / 29.5 | 1.073 / 1.099 / 1.045 |
 | M13 | pfet | 96 / 4, 10 | folding source | 46.9 / 40.5 / 55.4 | 0.205 / 0.202 / 0.207 |
-| M14 | pfet | 96 / 4, 10 | folding source | 46.9 / 40.5 / 55.5 | 0.205 / 0.203 / 0.207 |
+| M14 | pfet | 96 / 4, 10 | folding source | 46.9 / 40.5 / 55.4 | 0.205 / 0.203 / 0.207 |
 | M3C | pfet | 20 / 0.35, 2 | folding cascode | 22.1 / 19.1 / 26.0 | 0.538 / 0.555 / 0.516 |
-| M4C | pfet | 20 / 0.35, 2 | folding cascode | 22.1 / 19.1 / 26.0 | 0.549 / 0.564 / 0.528 |
+| M4C | pfet | 20 / 0.35, 2 | folding cascode | 22.1 / 19.1 / 26.0 | 0.546 / 0.562 / 0.526 |
 | M3 | nfet | 9 / 1.5, 1 | mirror diode | 22.1 / 19.1 / 26.0 | diode |
-| M4 | nfet | 9 / 1.5, 1 | mirror output | 22.1 / 19.1 / 26.0 | 0.559 / 0.572 / 0.546 |
-| M6 | nfet | 36 / 1, 4 | X driver | 94.7 / 81.6 / 112.2 | 0.764 / 0.771 / 0.755 |
-| M7 | nfet | 36 / 1, 4 | Z driver | 94.7 / 81.6 / 112.2 | 0.764 / 0.771 / 0.755 |
-| M9 | pfet | 90 / 2, 10 | X source | 94.7 / 81.6 / 112.2 | 0.678 / 0.692 / 0.661 |
-| M10 | pfet | 90 / 2, 10 | Z source | 94.7 / 81.6 / 112.2 | 0.678 / 0.691 / 0.661 |
+| M4 | nfet | 9 / 1.5, 1 | mirror output | 22.1 / 19.1 / 26.0 | 0.562 / 0.575 / 0.548 |
+| M6 | nfet | 36 / 1, 4 | X driver | 93.7 / 80.7 / 110.9 | 0.232 / 0.229 / 0.236 |
+| M7 | nfet | 36 / 1, 4 | Z driver | 93.7 / 80.7 / 110.9 | 0.232 / 0.229 / 0.236 |
+| M6C | nfet | 18 / 0.25, 2 | X driver cascode | 93.7 / 80.7 / 110.9 | 0.433 / 0.446 / 0.415 |
+| M7C | nfet | 18 / 0.25, 2 | Z driver cascode | 93.7 / 80.7 / 110.9 | 0.433 / 0.446 / 0.415 |
+| M9 | pfet | 90 / 2, 10 | X source | 93.7 / 80.7 / 110.9 | 0.197 / 0.195 / 0.197 |
+| M10 | pfet | 90 / 2, 10 | Z source | 93.7 / 80.7 / 110.9 | 0.197 / 0.195 / 0.197 |
+| M9C | pfet | 90 / 0.35, 10 | X source cascode | 93.7 / 80.7 / 110.9 | 0.365 / 0.385 / 0.342 |
+| M10C | pfet | 90 / 0.35, 10 | Z source cascode | 93.7 / 80.7 / 110.9 | 0.365 / 0.385 / 0.342 |
 | M12 | nfet | 130 / 2, 13 | tail | 49.6 / 42.8 / 58.9 | 0.138 / 0.135 / 0.138 |
 | M8 | nfet | 20 / 2, 2 | bias diode | 8.0 / 6.9 / 9.5 | diode |
 | M16 | nfet | 10 / 2, 1 | pbias sink | 4.0 / 3.4 / 4.7 | 0.443 / 0.453 / 0.427 |
 | M15 | pfet | 8 / 4, 1 | pbias diode | 4.0 / 3.4 / 4.7 | diode |
 | M21 | pfet | 1 / 5, 1 | pcas diode | 2.2 / 2.0 / 2.4 | diode |
+| M22 | nfet | 1 / 8, 1 | NCZ diode, the nfet cascodes' bias | 5.2 / 4.5 / 5.9 | diode |
+| M23 | pfet | 1 / 5, 1 | PCZ diode, the pfet cascodes' bias | 2.2 / 2.0 / 2.4 | diode |
 
 ### The loop and the compensation
 
@@ -244,12 +252,14 @@ the plan's reference figures include, and judges each figure at the corner that 
 - the 1 % settling at every corner must stay within the limit (50 ns).
 
 It takes the least C1 for which some R2 meets all three, from 15 to 30 um a side in whole um, and for that C1
-the R2 from 0.8 to 2.5 um in 0.05 um steps with the greatest least margin to the three limits. That is
-C1 = 24 x 24 um and R2 = 1.65 um: 160.1 MHz at ss, 10.5 % at ff and 22.2 ns at the worst corner (ss), with the
-route. No compensation in the range also keeps the settling within the plan's 17.8 ns. With the route, the plan's
-own 23 x 23 um and 1.45 um read 134.1 MHz, 14.2 % and 18.4 ns in the model, and with 23 um sides no R2 from 0.8
-to 2.5 um meets all three. The plan's figures are 0.8 MHz and 1.9 points better than the model gives for its own sizing, for
-reasons not traced. The search takes about 5 s of one core.
+the R2 from 0.8 to 2.5 um in 0.05 um steps with the greatest least margin to the three limits. For the
+schematic with its cascodes that is C1 = 25 x 25 um and R2 = 1.6 um: 157.8 MHz at ss, 11.4 % at ff and 23.4 ns
+at the worst corner (ss), with the route. Before the cascodes were added the same search chose 24 x 24 um and
+1.65 um (160.1 MHz, 10.5 % and 22.2 ns). Neither keeps the settling within the plan's 17.8 ns, and no
+compensation in the range does. With the route, the plan's own 23 x 23 um and 1.45 um on the plan's devices read
+134.1 MHz, 14.2 % and 18.4 ns in the model, and with 23 um sides no R2 from 0.8 to 2.5 um meets all three. The
+plan's figures are 0.8 MHz and 1.9 points better than the model gives for its own sizing, for reasons not
+traced. The search takes about 5 s of one core.
 
 ### Against the reference
 
@@ -260,29 +270,28 @@ supply current), `conveyor` (alpha0 = Iz/Ix at 1 kHz and its -3 dB frequency), `
 stayed within 1 % of the step over its last 60 ns, so a loop that never settles fails its row. Sign-off judges
 each row on the schematic (`ROW/schematic`) at tt, ss and ff, the offset and alpha0 rows over 40 mismatch
 samples at each corner. Each row passes at every corner. From `signoff run signoff/drystac.toml` on the working
-tree of the commit that sizes the compensation, read from `build/signoff/drystac/spec/values.csv`, with the worst
+tree of the commit that adds the cascodes at Z, read from `build/signoff/drystac/spec/values.csv`, with the worst
 case of each row's Y levels and loads, beside the plan's reference:
 
 | Row | Limit | tt ours / reference | ss ours / reference | ff ours / reference |
 |---|---|---|---|---|
 | beta0 | 0.98 to 1.02 | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 1.0001 / 1.0001 |
-| bandwidth | 100 MHz or more | 196.1 MHz / 154.5 MHz | 180.3 MHz / 134.9 MHz | 214.5 MHz / 175.5 MHz |
-| alpha0 | 0.97 to 1.03 | 0.976 to 1.022 / 0.981 to 1.020 | 0.974 to 1.023 / 0.980 to 1.022 | 0.979 to 1.020 / 0.983 to 1.018 |
-| rx | 100 ohm or less | 2.80 ohm / 2.9 ohm | 3.10 ohm / 3.2 ohm | 2.51 ohm / 2.6 ohm |
+| bandwidth | 100 MHz or more | 192.8 MHz / 154.5 MHz | 177.3 MHz / 134.9 MHz | 210.0 MHz / 175.5 MHz |
+| alpha0 | 0.97 to 1.03 | 0.977 to 1.021 / 0.981 to 1.020 | 0.975 to 1.023 / 0.980 to 1.022 | 0.979 to 1.019 / 0.983 to 1.018 |
+| rx | 100 ohm or less | 2.86 ohm / 2.9 ohm | 3.18 ohm / 3.2 ohm | 2.57 ohm / 2.6 ohm |
 | offset | within 5 mV | 3.54 mV / 3.52 mV | 3.61 mV / 3.59 mV | 3.47 mV / 3.45 mV |
-| supply | 400 uA or less | 297 uA / 298 uA | 257 uA / 256 uA | 352 uA / 353 uA |
-| stability | 25 % or less | 4.1 % / 4.8 % | 0.1 % / 0.1 % | 9.8 % / 12.3 % |
-| settling | 50 ns or less | 16.2 ns / 13.2 ns | 21.6 ns / 17.8 ns | 13.3 ns / 10.8 ns |
+| supply | 400 uA or less | 303 uA / 298 uA | 261 uA / 256 uA | 358 uA / 353 uA |
+| stability | 25 % or less | 5.3 % / 4.8 % | 1.1 % / 0.1 % | 10.8 % / 12.3 % |
+| settling | 50 ns or less | 17.3 ns / 13.2 ns | 23.0 ns / 17.8 ns | 14.0 ns / 10.8 ns |
 
 The plan's figures include 80 fF at X and 40 fF at Z for the shielded routes of the layout, which the
-schematic benches leave out; for the plan's compensation the loop model says the route costs 7 MHz of
-bandwidth at tt and ss and adds 1.7 points of overshoot at ff. With the plan's compensation the same benches gave 173.5, 157.8 and 193.5 MHz, 5.8, 0.1 and
-13.3 % and 13.5, 18.1 and 11.0 ns (the sign-off run of the commit that added the schematic). The new
-compensation buys 21 to 23 MHz of bandwidth and 1.7 and 3.6 points of overshoot (tt and ff) for 2.3 to 3.5 ns
-of settling. alpha0, Rx,
-offset and supply do not depend on C1 and R2, and read as before. The offset and alpha0 bounds are each 40
-samples at one seed set, so their differences from the plan's lie well inside the 99 % band of a 40-sample
-sigma (0.72 to 1.30 times).
+schematic benches leave out. For the plan's compensation the loop model says the route costs 7 MHz of bandwidth
+at tt and ss and adds 1.7 points of overshoot at ff. The plan's devices with the plan's compensation gave 173.5,
+157.8 and 193.5 MHz, 5.8, 0.1 and 13.3 % and 13.5, 18.1 and 11.0 ns on the same benches (the sign-off run of the
+commit that added the schematic). Against those, the cascodes at Z with the compensation chosen for them give
+17 to 20 MHz more bandwidth and 2.5 points less overshoot at ff, for 3.0 to 4.9 ns more settling and 5 uA more
+supply, and Rx rises by 2 % (2.80 to 2.86 ohm at tt). The offset and alpha0 bounds are each 40 samples at one seed set, so their differences
+from the plan's lie well inside the 99 % band of a 40-sample sigma (0.72 to 1.30 times).
 
 Two planted faults come with the rows. `m7_wide` gives M7 a fifth finger in the device table, and `spec:alpha0`
 fails on the schematic. `compensation_open` leaves C1 out of the netlist that the sizing writes (after the
@@ -296,14 +305,14 @@ rows in `tests/test_ccii.py` and `tests/test_loop.py` (values from the sign-off 
 
 | Figure | Prediction | Predicted tt / ss / ff | Bench tt / ss / ff | Held to |
 |---|---|---|---|---|
-| Offset sigma | Pelgrom, the pair with M13/M14 and M3/M4 referred to the input by gm, our A_VT | 1.136 mV at tt | 1.118 mV at tt | 1.3 times |
-| Rx | 1 / (gm6 A1), with A1 = gm2 times the resistance at OUT | 2.78 ohm at tt | 2.80 ohm at tt | 1.3 times |
-| Bandwidth | the loop model, Y = 0.9 V, 0.5 pF | 196.7 / 180.7 / 215.2 MHz | 196.1 / 180.3 / 214.5 MHz | 1.05 times |
-| Overshoot | the loop model, worst of the step bench's six cases | 3.7 / 0.1 / 9.2 % | 4.1 / 0.1 / 9.8 % | 1.5 points or 20 % |
-| Settling | the loop model, worst of the six cases | 16.8 / 22.4 / 13.2 ns | 16.2 / 21.6 / 13.3 ns | 1.2 times |
-| Bandwidth | the Miller crossover gm1 / (2 pi C1), C1 at 2 fF/um2 | 64.0 MHz at tt | 196.1 MHz at tt | 1.5 times, an expected failure |
-| Supply | the operating point's supply current | 297.5 uA | 297.5 uA | 1 % |
-| alpha0 sigma | M6/M7 threshold mismatch times gm/ID times the table's d ln gm / d ln ID | 0.696 % | 0.753 % | 1.3 times |
+| Offset sigma | Pelgrom, the pair with M13/M14 and M3/M4 referred to the input by gm, our A_VT | 1.136 mV at tt | 1.121 mV at tt | 1.3 times |
+| Rx | 1 / (gm6 A1), with A1 = gm2 times the resistance at OUT | 2.82 ohm at tt | 2.86 ohm at tt | 1.3 times |
+| Bandwidth | the loop model, Y = 0.9 V, 0.5 pF | 193.3 / 177.9 / 210.7 MHz | 192.8 / 177.3 / 210.0 MHz | 1.05 times |
+| Overshoot | the loop model, worst of the step bench's six cases | 4.9 / 0.8 / 10.2 % | 5.3 / 1.1 / 10.8 % | 1.5 points or 20 % |
+| Settling | the loop model, worst of the six cases | 18.0 / 23.8 / 14.0 ns | 17.3 / 23.0 / 14.0 ns | 1.2 times |
+| Bandwidth | the Miller crossover gm1 / (2 pi C1), C1 at 2 fF/um2 | 59.0 MHz at tt | 192.8 MHz at tt | 1.5 times, an expected failure |
+| Supply | the operating point's supply current | 302.7 uA | 302.7 uA | 1 % |
+| alpha0 sigma | M6/M7 threshold mismatch times gm/ID times the table's d ln gm / d ln ID | 0.698 % | 0.728 % | 1.3 times |
 
 The bench sigma of the offset is a sixth of the span between the row's two 3-sigma bounds. The Miller crossover
 stays in the tests as an expected failure: it leaves out R2, which sets the bandwidth here (see above).
@@ -321,25 +330,178 @@ that the gm/ID tables give at M6's density (0.62 at tt). From `build/ccii/sizes.
 |---|---|---|---|
 | Offset, 3 sigma | every corner | 3.41 / 3.48 / 3.33 mV | 5 mV |
 | M1/M2 area | every corner | 48 um2 | at least 13.4 / 13.7 / 13.0 um2 |
-| alpha0, 3 sigma | every corner | 0.0209 / 0.0229 / 0.0193 | 0.03 |
-| M6/M7 area | every corner | 36 um2 | at least 17.5 / 21.0 / 14.8 um2 |
-| Supply | ff | 351.9 uA | 400 uA |
-| Rx | ss | 3.08 ohm | 100 ohm |
-| Bandwidth, with the route | ss | 160.1 MHz | 100 MHz |
-| Overshoot, with the route | ff | 10.5 % | 25 % |
-| Settling, with the route | worst corner | 22.2 ns | 50 ns |
+| alpha0, 3 sigma | every corner | 0.0209 / 0.0228 / 0.0191 | 0.03 |
+| M6/M7 area | every corner | 36 um2 | at least 17.5 / 20.7 / 14.7 um2 |
+| Supply | ff | 357.8 uA | 400 uA |
+| Rx | ss | 3.13 ohm | 100 ohm |
+| Bandwidth, with the route | ss | 157.8 MHz | 100 MHz |
+| Overshoot, with the route | ff | 11.4 % | 25 % |
+| Settling, with the route | worst corner | 23.4 ns | 50 ns |
 
 The reference devices meet every one of these with room: the pair has 3.5 times the area the offset needs, and
 the drivers 1.7 to 2.4 times the area alpha0 needs.
 
 ### Still open
 
-- The sizing chooses the compensation only. The currents, gm/ID and lengths of the devices are the plan's, which
-  the code checks (grid, kit sizes, headroom at every corner), predicts from and judges against the targets,
-  but does not pick from them (`project:sizing:ccii`).
+- The sizing chooses the compensation only. The currents, gm/ID and lengths of the devices are the plan's (and
+  the study's for the cascodes at Z), which the code checks (grid, kit sizes, headroom at every corner), predicts
+  from and judges against the targets, but does not pick from them (`project:sizing:ccii`).
 - The loads of the shielded routes (80 fF at X, 40 fF at Z) are in the compensation search but not in the
   schematic benches.
-- The start-up bench and the crossings are not run yet (`drystac:spec:startup`, `project:crossings:ccii`).
+- The crossings are not run by a bench of the project yet (`project:crossings:ccii`). The two studies below ran
+  some of them, and the follower misses 100 MHz at ss, -40 °C and Y = 0.7 V.
+
+## Ports, start-up and distortion
+
+Six more hand-written benches measure the rest of the study's figures on the schematic (chapter 3.3, and the
+plan's bench table). Sign-off runs each at tt, ss and ff. The figures below are from `signoff run
+signoff/drystac.toml` on the working tree of the commit that adds these benches and the cascodes at Z, read from
+`build/signoff/drystac/spec/values.csv`.
+
+| Bench | Set-up | Figures |
+|---|---|---|
+| `startup` | two copies of the block, VDD (and Y and Z with it) ramped from 0 V in 1 us and in 1 ms, every node from 0 V | `idd_ratio` |
+| `xport` | Y and Z held, a current source at X | `rx_ohm` at 1 kHz, `rx_dc_ohm`, the least-squares slope of Vx over a DC sweep from -10 to +10 uA |
+| `yport` | AC 1 V at Y, 0.5 pF at X, Z held | `ry_gohm` = 1 / Re(Yy) and `cy_ff` = Im(Yy) / (2 pi f), both at 1 kHz |
+| `zport` | Y held, X on a DC current source of 0 A with 0.5 pF, Z fed through a 1 GH inductor, AC 1 A into Z | `rz_kohm` at 1 kHz, `cz_ff` from the -3 dB frequency of Zz |
+| `thd` | 0.4 Vpp at 1 MHz around 0.9 V at Y, 0.5 pF at X | `thd_pct` from ngspice's Fourier analysis of the last of ten periods, `thd_fft_pct` from our FFT |
+| `thd_wide` | 0.65 Vpp at 1 MHz around 1.0 V at Y, Z at 1.0 V | the same two figures |
+
+| Row | tt ours / reference | ss ours / reference | ff ours / reference |
+|---|---|---|---|
+| startup (0.9 to 1.1) | 1.0000 / 1.000 | 1.0000 / 1.000 | 1.0000 / 1.000 |
+| rx_dc | 2.868 ohm | 3.182 ohm | 2.570 ohm |
+| rz (stretch, 500 kohm or more) | 3780 kohm / 131 kohm | 4557 kohm / 149 kohm | 3057 kohm / 112 kohm |
+| cz | 59.2 fF | 62.1 fF | 56.0 fF |
+| ry | -71,000 Gohm | -58,000 Gohm | -88,000 Gohm |
+| cy | 82.0 fF | 81.9 fF | 82.2 fF |
+| thd (stretch, 1 % or less) | 0.039 % / 0.033 % | 0.059 % / 0.049 % | 0.027 % / 0.023 % |
+| thd_wide (our own row) | 0.058 % | 0.086 % | 0.039 % |
+
+- The start-up bench runs each copy in a transient of its own, because with steps of up to 1 us a first
+  version of the deck left the 1 us copy with X at 2.69 V, above VDD, and 5 mA flowing back into the supply.
+  With steps of at most 10 ns over 60 us the same copy settles with X at 0.900 V in 2 us, so that state was
+  the solver's, not the circuit's. The slow copy keeps steps of at most 200 ns. The bias (R1 into M8) has no
+  start-up device and no state without current, so the plan's `startup_removed` fault has nothing to remove.
+  A planted fault of our own, `cascode_bias_open`, leaves R3 out of the netlist. The bias from R1 still starts,
+  but PCAS rises and the folding cascodes starve, so X misses Y by 29 and 25 mV at the ends of the two records
+  (tt) and the bench prints no figure. This is the escape of review case T4, and `spec:startup` catches it.
+- Rx from the DC slope lies 0.16, 0.22 and 0.11 % above Rx from the `.ac` impedance at tt, ss and ff, inside
+  the 5 % that `tests/test_ports.py` holds it to. The sweep moves Vx by only 56 uV in all (20 uA times
+  2.8 ohm), so the deck tightens `reltol`, `vntol` and `abstol`. We did not run it with the default tolerances.
+- The yport bench finds no resistive corner. The kit's fets carry no gate leakage, so Yy is Cy alone down to
+  1 uHz, and its small real part is negative (-1.35e-14 S at 1 kHz, growing as f squared). The follower's phase
+  lag turns part of the bootstrapped gate-source capacitance into a negative conductance. We print Ry as
+  1 / Re(Yy), which is negative and enormous, and Cy as the susceptance over 2 pi f. A corner frequency of Zy
+  does not exist at any positive Ry.
+- The hand figure of Cy (`drystac/sizing/ports.py`) takes M2's gate capacitance from the gm/ID tables at its
+  current density (234 fF at tt). Of it, the share 2n / (3n - 1) goes to the channel and so to the source, which
+  follows Y by 1/n because X follows Y, with n = 1.42 from the tables' peak gm/ID of 27.2 /V (1 / n kT/q).
+  The gate-drain overlap carries all of Vy. That gives 102 fF against the bench's 82 fF at tt, 1.25 times. The
+  hand figure of Cz adds the drain junction, the gate-drain overlap and the drain's own charge derivative of
+  the two devices on Z (the cascodes M7C and M10C) at the operating point, 54.9 fF against the bench's 59.2 fF,
+  0.93 times.
+- Our FFT (`drystac/characterise/thd.py`, run by sign-off as the bench's post script `benches/thd_fft.py`)
+  takes the record that each THD run writes, resamples it onto a uniform grid and reads harmonics 2 to 9 over
+  the last five whole periods. It agrees with ngspice's figure within 0.02 % of the figure at every corner of
+  both benches, where the test allows 10 %.
+
+### Rz and the cascodes at Z
+
+Rz is a stretch row at 500 kohm or more, and the plain Z stage (M7 into M10) gave 130.5, 148.4 and 112.5 kohm at
+tt, ss and ff. M7 carried 83 % of the conductance at Z (gds 6.35 uS against M10's 1.33 uS at tt). A cascode on
+M7 alone would pull alpha0 off 1, so every attempt cascodes M6 as well as M7, and M9 with M10 where the pfet side
+is cascoded. Each kind of cascode has a bias line of its own: NCZ from a 16 um `res_xhigh_po_0p35` out of VDD
+into the nfet diode M22 (1/8), and PCZ from the pfet diode M23 (1/5) into a 16 um resistor to VSS. NCZ sits at
+1.19 to 1.20 V with 4.5 to 6.0 uA, and PCZ at 0.25 to 0.27 V with 2.0 to 2.5 uA. `tests/cases/zcascode/study.py`
+(outside CI, 324 ngspice runs in about 5 minutes with 3 at once) builds each attempt from the device table and
+runs the project's benches on it at 27 °C and at the two crossings below. The figures are from its tables.
+
+| Attempt | Added | Rz tt / ss / ff | Overshoot at ff, 24/1.65 | C1/R2 re-chosen | Overshoot at ff then | Supply at ff |
+|---|---|---|---|---|---|---|
+| 0, plain | none | 130.5 / 148.4 / 112.5 kohm | 9.75 % | 24 x 24 um, 1.65 um | 9.75 % | 351.9 uA |
+| 1 | nfet 90/0.35 and pfet 90/0.35 cascodes | 5386 / 6428 / 4388 kohm | 22.6 % | 26 x 26 um, 1.5 um | 11.2 % | 357.8 uA |
+| 2 | nfet 18/0.25 and pfet 90/0.35 cascodes | 3780 / 4557 / 3057 kohm | 16.0 % | 25 x 25 um, 1.6 um | 10.8 % | 357.8 uA |
+| 3 | nfet 18/0.25 cascodes only | 654 / 769 / 543 kohm | 15.6 % | 25 x 25 um, 1.55 um | 9.8 % | 357.9 uA |
+
+- Attempt 1 reaches 4.4 to 6.4 Mohm, but the wide nfet cascode puts its charge on the node between M6 and M6C,
+  a pole inside the loop, and the overshoot at ff rises to 22.6 % with the old compensation. A 26 um plate
+  brings it back to 11.2 % for 17 % more C1 area and 9 to 10 MHz of bandwidth.
+- Attempt 2 cuts the nfet cascodes to 18/0.25, which a loop-model screen of sizes (not kept in the tree) found to
+  gain little below. Rz falls to 3.1 to 4.6 Mohm, because the short cascode's gm/gds is lower, and Cz falls to
+  56 to 62 fF. Every added device keeps at least 0.34 V over VDSAT at Y = 0.9 V and 0.14 V at 0.7 and 1.1 V,
+  M12 stays the least device, the X range does not change, and the Z swing over which the current transfer
+  holds within 1 % for a differential 20 uA widens from 0.72 to 1.11 V to 0.34 to 1.70 V.
+- Attempt 3 leaves M9 and M10 plain. Rz then stops at 543 kohm at ff, because 1 / gds10 alone is 750, 880 and
+  624 kohm, and at ff, 125 °C and 1.62 V it reads 442 kohm, under the goal.
+
+We adopt attempt 2. It meets the Rz goal six times over at every corner and at both crossings run (2.84 Mohm
+at ff, 125 °C and 1.62 V), for 5 uA of supply, 85 um2 of gate area (72 of it in the cascodes), two resistors and
+a 25 um plate in place of 24 um. The sizing's compensation search picks that plate and a 1.6 um R2 by itself (The loop and the
+compensation). Both the plain design and attempt 2 miss the bandwidth at ss, -40 °C and Y = 0.7 V (49.1 and
+44.3 MHz against 100 MHz), because the tail leaves saturation there (Distortion at 0.65 Vpp); the cascodes cost
+4.8 MHz of it. alpha0 was run without mismatch in the study (0.999999 at every corner) and is judged over 40
+samples by sign-off.
+
+### Distortion at 0.65 Vpp
+
+The filter needs 0.65 Vpp at X (review cases T2 and D1). `make distortion` (`tests/cases/distortion/study.py`,
+outside CI, 308 ngspice runs in about 7 minutes with 3 at once) runs the follower of the schematic with its
+cascodes at tt, ss and ff at 27 °C and at ss and -40 °C, with the THD benches' method (ten periods, Fourier
+analysis of the last, harmonics 2 to 9). The figures below are from its tables.
+
+| THD at 1 MHz | tt | ss | ff | ss, -40 °C |
+|---|---|---|---|---|
+| 0.65 Vpp around 1.0 V | 0.058 % | 0.086 % | 0.039 % | 0.146 % |
+| 0.65 Vpp around 0.9 V | 0.451 % | 0.679 % | 0.302 % | 1.680 % |
+| 0.4 Vpp around 0.9 V | 0.039 % | 0.059 % | 0.027 % | 0.096 % |
+
+Around 0.9 V at ss and -40 °C the swing gives 1.68 %, where the plan's reference gave 1.49 %. That is the
+crossing miss the plan lists, and it stays with `project:crossings:ccii` and `project:stretch:dynamic_range`.
+
+The distortion comes from the tail M12 leaving saturation at the low peak.
+
+- M12 leaves saturation at Y = 0.725 to 0.745 V. At 0.575 V (the low peak around 0.9 V) it is 61 to 75 mV into
+  triode and the tail carries 9.6 uA at ss against 42.8 uA at 0.9 V (2.9 uA at ss and -40 °C), so the
+  follower's bandwidth there is 12.2 MHz (4.6 MHz). At 0.675 V (the low peak around 1.0 V) it is still 32 to
+  39 mV into triode, the tail has lost 30 % of its current at ss and 49 % at ss and -40 °C, and the bandwidth is
+  42.9 MHz (31.2 MHz).
+- At the low peaks the next device is the cascode M6C (93 to 124 mV over VDSAT at 0.575 V at 27 °C) or the
+  folding source M13 (122 mV at ss and -40 °C).
+- With M12 replaced by an ideal source of its own current (a diagnostic only), THD at 1 MHz falls from 1.680 to
+  0.013 % around 0.9 V and from 0.146 to 0.012 % around 1.0 V, both at ss and -40 °C.
+- Part of it is static. The DC error Vx - Vy bends from -0.01 to -0.03 mV at the centres to -1.16 to
+  -1.36 mV at 0.575 V at 27 °C (-3.59 mV at ss and -40 °C), which alone gives 0.322 % around 0.9 V at ss and
+  -40 °C, close to the 0.374 % measured at 100 kHz. The larger part grows with frequency (0.374, 0.647, 1.680
+  and 3.602 % at 0.1, 0.3, 1 and 3 MHz), as the loop gain falls with the tail current at the low peak.
+- Centring on 1.0 V lowers THD 7.7 to 11.5 times, but the low peak still lies 50 to 70 mV below the tail's
+  edge.
+
+The pfet cascodes at Z cost swing at the top. M9C keeps only 19 to 63 mV over VDSAT at Y = 1.225 V at 27 °C,
+and at 1.325 V (the high peak around 1.0 V) it is 34 to 77 mV into triode (55 mV over at ss and -40 °C). Its
+edge lies near 1.25 to 1.29 V at 27 °C, so the window between the edges of M12 and M9C is 0.52 to 0.56 V, less
+than the 0.65 V swing, and no centre keeps every device saturated over it. Around 1.0 V this costs little:
+THD at 1 MHz reads 0.058 and 0.086 % at tt and ss against 0.054 and 0.080 % before the cascodes, and the
+bandwidth at 1.325 V is 169 to 205 MHz. Raising PCZ would move margin from M9 (0.20 V at Y = 0.9 V) to M9C, and
+that has not been tried.
+
+The X range stated by the bandwidth at its ends, from the follower bench with Y swept on a 25 mV grid:
+
+| Corner | Bandwidth 100 MHz or more | Bandwidth 10 MHz or more | M12 at its edge |
+|---|---|---|---|
+| tt | 0.675 to 1.625 V | 0.550 to 1.8 V | 0.725 V |
+| ss | 0.700 to 1.625 V | 0.575 to 1.8 V | 0.728 V |
+| ff | 0.650 to 1.650 V | 0.525 to 1.8 V | 0.725 V |
+| ss, -40 °C | 0.725 to 1.675 V | 0.625 to 1.8 V | 0.745 V |
+
+The bandwidth drops in a step rather than smoothly at the low end (at ss, 165.6 MHz at 0.7 V and 42.9 MHz at
+0.675 V). A throwaway run of the gain curves on the design before the cascodes (not kept in the tree) showed a
+dip below the shelf above 1 / (2 pi R2 C1) which, once under 1 / sqrt(2), takes the first falling crossing.
+beta0 leaves 0.98 to 1.02 below 0.6 V at 27 °C and below 0.65 V at ss and -40 °C (1.0249 to 1.1009 at 0.575 V),
+before the bandwidth reaches 10 MHz, and reads 0.839 to 0.855 at 1.8 V.
+
+The compensation search covers tt, ss and ff at 27 °C only, and no step was run at -40 °C, so that crossing's
+overshoot is not known yet (`project:crossings:ccii`).
 
 ## Mismatch coefficients
 
@@ -505,6 +667,15 @@ system CPU together on this machine, ngspice included.
   bound (12.31 % against 12.3 %, 134.89 MHz against 134.9 MHz, 50.01 ns against 50 ns), and refuses a range where
   nothing meets. Plates and segments the kit can't draw are refused, and bandwidth, overshoot and settling
   targets just past the built figures are refused while ones just inside pass.
+
+- `tests/test_ports.py` holds Rx from the DC slope to the `.ac` figure within 5 % at every corner, our FFT
+  to ngspice's Fourier THD within 10 % for both THD benches at every corner and to its own row from the record
+  that sign-off's run left, and the hand figures of Cy and Cz to the port benches within 1.5 times. It adds the
+  drains on Z in either order and fails a missing device, a missing or garbled figure and missing gm/ID tables.
+- `tests/test_thd.py` feeds the FFT a synthetic sine with a 1 % third and a 0.1 % second harmonic and the
+  reverse, a pure sine, a record with jittered sample times and a record that settles late, and fails a
+  record shorter than one period (one of exactly one period passes), a gap it can't resample, times that do not
+  increase, a missing, empty or garbled file and a flat record.
 
 `make gmid`, which `make cells` runs first, writes `build/gmid/mismatch.json` (about 26 core-seconds), because
 the CCII's offset prediction reads it.
