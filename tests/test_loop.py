@@ -281,3 +281,19 @@ def test_loop_targets_just_past_are_refused(key, field, offset, refused):
             judge()
     else:
         assert {row["target"] for row in judge()} >= {"bandwidth", "overshoot", "settling"}
+
+
+def test_nulling_resistor_sets_the_crossover():
+    """Without R2 the loop rings, and near 1 / gm1 it gives the bandwidth with the least overshoot."""
+    data = json.loads(SIZES.read_text())
+    passives = tuple(Passive(part["name"], part["model"], tuple(part["nodes"]), part["size"], part["role"])
+                     for part in data["passives"])
+    r2 = loop.passive_value(next(part for part in passives if part.name == "R2"), "tt")
+    times = np.arange(0, 100e-9 + 25e-12, 50e-12)
+    found = {}
+    for scale in (1e-6, 0.5, 1.0, 1.5):
+        net = loop.network(data["headroom"]["tt"], ccii.DEVICES, passives, "tt", 1, values={"R2": scale * r2})
+        found[scale] = (loop.bandwidth_hz(net)[1], loop.step_figures(times, loop.step_modal(net, times))[0])
+    assert min(found, key=lambda scale: found[scale][1]) == 1.0
+    assert found[1.0][0] > 1.5 * max(found[1e-6][0], found[0.5][0])
+    assert found[1e-6][1] > 25 and found[1.5][1] > 25

@@ -29,7 +29,7 @@ def row(cell, figure):
 # DECKS
 def test_every_listed_mirror_has_a_deck():
     cells = SCRIPT.listed_mirrors()
-    assert len(cells) == 12
+    assert len(cells) == 13
     assert {cell.split("_")[1] for cell in cells} == {"simple", "cascode"}
     assert {cell.split("_")[2] for cell in cells} == {"nfet", "pfet"}
 

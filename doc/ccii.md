@@ -231,16 +231,16 @@ gate's two capacitances and left out the overlaps and the drain's charge read 10
 The model also explains why the plan found the closed-loop bandwidth above the crossover of its loop gain. R2
 is close to 1 / gm1: gm1 R2 is 1.01, 1.03 and 0.99 at tt, ss and ff for the plan's 1.45 um. Above
 1 / (2 pi R2 C1), about 68 MHz, C1 no longer integrates the pair's current, and the loop gain stops falling near
-gm1 R2. With the plan's C1 and R2 scaled in the model at tt:
+gm1 R2. With the schematic's C1 and R2 (25 x 25 um and 1.6 um, gm1 R2 = 1.12) and R2 scaled, the model gives
+at tt, Y = 0.9 V and 0.5 pF (`test_nulling_resistor_sets_the_crossover` in `tests/test_loop.py` holds the
+order of these figures):
 
 | R2 | gm1 R2 | Bandwidth | Overshoot | 1 % settling |
 |---|---|---|---|---|
-| 0 | 0 | 122.5 MHz (peaking) | 57.7 % | does not settle |
-| 1095 ohm | 0.51 | 117.2 MHz | 17.8 % | 15.4 ns |
-| 2191 ohm (the plan's) | 1.01 | 174.1 MHz | 4.4 % | 9.6 ns |
-| 3286 ohm | 1.52 | 223.5 MHz | 20.1 % | 32.9 ns |
-
-These are the follower at Y = 0.9 V with 0.5 pF, a tt run of the model on the plan's schematic.
+| 0 | 0 | 115.9 MHz (peaking) | 55.4 % | not within 40 ns |
+| 1206 ohm | 0.56 | 107.8 MHz | 10.1 % | 14.5 ns |
+| 2412 ohm (the schematic's) | 1.12 | 193.3 MHz | 3.5 % | 15.0 ns |
+| 3618 ohm | 1.68 | 221.3 MHz | 31.5 % | not within 40 ns |
 
 The sizing chooses C1 and R2 from the targets with this model. It adds the shielded route's 80 fF at X, which
 the plan's reference figures include, and judges each figure at the corner that the plan sizes it at:
@@ -341,6 +341,29 @@ that the gm/ID tables give at M6's density (0.62 at tt). From `build/ccii/sizes.
 The reference devices meet every one of these with room: the pair has 3.5 times the area the offset needs, and
 the drivers 1.7 to 2.4 times the area alpha0 needs.
 
+### Cells for the layout
+
+Each device group of the schematic maps to one primitive cell, as the plan's group table asks. The library list
+of `signoff/drystac.toml` holds every transistor group's cell, so sign-off runs DRC, LVS and extraction on each
+and `make test` holds each to its layout rule check. The passives can't be drawn as sized yet.
+
+| Group | Cell | State |
+|---|---|---|
+| M1/M2 | `diffpair_centroid_nfet_w10_l1p2_f4` | listed |
+| M3/M4 | `mirror_simple_nfet_w9_l1p5_r1to1` | listed |
+| M3C/M4C | `common_gate_pfet_w10_l0p35_r2to2` | listed |
+| M6/M7 | `common_gate_nfet_w9_l1_r4to4` | listed |
+| M6C/M7C | `common_gate_nfet_w9_l0p25_r2to2` | listed |
+| M9/M10 | `common_gate_pfet_w9_l2_r10to10_rows2` | listed |
+| M9C/M10C | `common_gate_pfet_w9_l0p35_r10to10_rows2` | listed |
+| M8, M12, M16 | `mirror_multi_nfet_w10_l2_r2to13to1_rows2` | listed |
+| M15, M13, M14 | `mirror_multi_pfet_w8_l4_r1to12to12` | listed, but the schematic's M13/M14 are 10 fingers of 9.6/4 and must become 12 of 8/4 |
+| M21, M23 | `mos_pfet_w1_l5_f1` | listed |
+| M22 | `mos_nfet_w1_l8_f1` | listed |
+| R1, R3, R4, R5 | a `res_array` of 0.35 um segments | not drawable as sized: an array holds one segment length, and R1 is 20 um against 16 um |
+| R2 | a `res_array` of 1.41 um segments | an array needs at least two resistors, and R2 stands alone |
+| C1 | a `mim_array` | an array needs at least two capacitors, and C1 is one 25 x 25 um plate |
+
 ### Still open
 
 - The sizing chooses the compensation only. The currents, gm/ID and lengths of the devices are the plan's (and
@@ -348,6 +371,7 @@ the drivers 1.7 to 2.4 times the area alpha0 needs.
   from and judges against the targets, but does not pick from them (`project:sizing:ccii`).
 - The loads of the shielded routes (80 fF at X, 40 fF at Z) are in the compensation search but not in the
   schematic benches.
+- The passives and M13/M14 must be regrouped before the layout can place them (Cells for the layout).
 - The crossings are not run by a bench of the project yet (`project:crossings:ccii`). The two studies below ran
   some of them, and the follower misses 100 MHz at ss, -40 °C and Y = 0.7 V.
 
