@@ -155,7 +155,7 @@ Findings
      - The locked ``startup`` row reads the supply current, and the bench fails its measure unless
        abs(Vx - Vy) is under 5 mV at the end of each ramp. No inner device is probed.
      - ``benches/startup.sp`` on the schematic in every ``signoff run`` (1.0000 at tt, ss and ff), and the
-       planted fault ``cascode_bias_open``, whose bias starts while X misses Y by 25 to 29 mV, caught by
+       planted fault ``cascode_bias_open``, whose bias starts while X misses Y by 26 to 30 mV, caught by
        ``spec:startup``. Open as ``drystac:spec:startup`` until the layout exists.
 
 Second review

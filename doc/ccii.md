@@ -215,7 +215,7 @@ from 0.76 and 0.68 V to 0.23 and 0.20 V at tt.
 `drystac/sizing/loop.py` builds the small-signal loop from the operating point. Each device enters with its gm,
 gds and gmbs, its intrinsic capacitance matrix (the charge derivatives that ngspice reports, which are not
 reciprocal in saturation), its drain and source junctions and its gate overlaps, all taken over every finger.
-R1, R2 and R3 take the kit's resistance and C1 the kit's capacitance at the corner. VDD, VSS and Z are AC ground,
+Every resistor takes the kit's resistance and C1 the kit's capacitance at the corner. VDD, VSS and Z are AC ground,
 Y is the input, and X carries the bench's load. The model gives the follower's -3 dB bandwidth from a frequency
 sweep, as the bench measures it (the first falling crossing of beta0 / sqrt(2)), and the 10 mV step from its
 natural modes. A trapezoidal integration with the bench's 50 ps edge serves as its check.
@@ -255,8 +255,8 @@ It takes the least C1 for which some R2 meets all three, from 15 to 30 um a side
 the R2 from 0.8 to 2.5 um in 0.05 um steps with the greatest least margin to the three limits. For the
 schematic with its cascodes that is C1 = 25 x 25 um and R2 = 1.6 um: 157.8 MHz at ss, 11.4 % at ff and 23.4 ns
 at the worst corner (ss), with the route. Before the cascodes were added the same search chose 24 x 24 um and
-1.65 um (160.1 MHz, 10.5 % and 22.2 ns). Neither keeps the settling within the plan's 17.8 ns, and no
-compensation in the range does. With the route, the plan's own 23 x 23 um and 1.45 um on the plan's devices read
+1.65 um (160.1 MHz, 10.5 % and 22.2 ns). Neither keeps the settling within the plan's 17.8 ns, and a run of
+the search with that bound added found no compensation in the range that does on the plan's devices. With the route, the plan's own 23 x 23 um and 1.45 um on the plan's devices read
 134.1 MHz, 14.2 % and 18.4 ns in the model, and with 23 um sides no R2 from 0.8 to 2.5 um meets all three. The
 plan's figures are 0.8 MHz and 1.9 points better than the model gives for its own sizing, for reasons not
 traced. The search takes about 5 s of one core.
@@ -408,18 +408,18 @@ signoff/drystac.toml` on the working tree of the commit that adds these benches 
   the solver's, not the circuit's. The slow copy keeps steps of at most 200 ns. The bias (R1 into M8) has no
   start-up device and no state without current, so the plan's `startup_removed` fault has nothing to remove.
   A planted fault of our own, `cascode_bias_open`, leaves R3 out of the netlist. The bias from R1 still starts,
-  but PCAS rises and the folding cascodes starve, so X misses Y by 29 and 25 mV at the ends of the two records
+  but PCAS rises and the folding cascodes starve, so X misses Y by 30 and 26 mV at the ends of the two records
   (tt) and the bench prints no figure. This is the escape of review case T4, and `spec:startup` catches it.
 - Rx from the DC slope lies 0.16, 0.22 and 0.11 % above Rx from the `.ac` impedance at tt, ss and ff, inside
-  the 5 % that `tests/test_ports.py` holds it to. The sweep moves Vx by only 56 uV in all (20 uA times
-  2.8 ohm), so the deck tightens `reltol`, `vntol` and `abstol`. We did not run it with the default tolerances.
+  the 5 % that `tests/test_ports.py` holds it to. The sweep moves Vx by only 57 uV in all (20 uA times
+  2.9 ohm), so the deck tightens `reltol`, `vntol` and `abstol`. We did not run it with the default tolerances.
 - The yport bench finds no resistive corner. The kit's fets carry no gate leakage, so Yy is Cy alone down to
-  1 uHz, and its small real part is negative (-1.35e-14 S at 1 kHz, growing as f squared). The follower's phase
+  1 uHz, and its small real part is negative (-1.41e-14 S at 1 kHz, growing as f squared). The follower's phase
   lag turns part of the bootstrapped gate-source capacitance into a negative conductance. We print Ry as
   1 / Re(Yy), which is negative and enormous, and Cy as the susceptance over 2 pi f. A corner frequency of Zy
   does not exist at any positive Ry.
 - The hand figure of Cy (`drystac/sizing/ports.py`) takes M2's gate capacitance from the gm/ID tables at its
-  current density (234 fF at tt). Of it, the share 2n / (3n - 1) goes to the channel and so to the source, which
+  current density (238 fF at tt). Of it, the share 2n / (3n - 1) goes to the channel and so to the source, which
   follows Y by 1/n because X follows Y, with n = 1.42 from the tables' peak gm/ID of 27.2 /V (1 / n kT/q).
   The gate-drain overlap carries all of Vy. That gives 102 fF against the bench's 82 fF at tt, 1.25 times. The
   hand figure of Cz adds the drain junction, the gate-drain overlap and the drain's own charge derivative of
