@@ -297,3 +297,20 @@ def test_nulling_resistor_sets_the_crossover():
     assert min(found, key=lambda scale: found[scale][1]) == 1.0
     assert found[1.0][0] > 1.5 * max(found[1e-6][0], found[0.5][0])
     assert found[1e-6][1] > 25 and found[1.5][1] > 25
+
+
+@pytest.mark.parametrize("order", [(0.7, 1.1), (1.1, 0.7)])
+def test_loop_figures_take_the_worst_level_and_load(monkeypatch, order):
+    """The least bandwidth and the greatest overshoot and settling over Y levels and loads, in either order."""
+    worse, better = order
+    figures = {(worse, 1): (90e6, 20.0, 30e-9), (better, 1): (150e6, 5.0, 10e-9),
+               (worse, 2): (None, 1.0, 12e-9), (better, 2): (None, 2.0, None)}
+    monkeypatch.setattr(loop, "network", lambda table, devices, passives, corner, load, route_f=0.0: (table, load))
+    monkeypatch.setattr(loop, "bandwidth_hz", lambda net: (1.0, figures[net][0]))
+    monkeypatch.setattr(loop, "step_modal", lambda net, times: net)
+    monkeypatch.setattr(loop, "step_figures", lambda times, net: figures[net][1:])
+    points = {worse: worse, better: better}
+    found = ccii.loop_figures(points, "tt", (), (), loads=(1, 2))
+    assert found["bw_mhz"] == pytest.approx(90)
+    assert found["overshoot_pct"] == pytest.approx(20)
+    assert found["settle_ns"] == math.inf  # a case that never settles is the worst

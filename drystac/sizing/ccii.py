@@ -311,7 +311,6 @@ def slope_exponent(device, corner, length, density, folder=None, step=1.05):
         vgs = headroom.table_vgs(device, corner, length, value, 0.9, folder)
         return gmid.lookup(device, corner, length, "gm_id", vgs=vgs, vds=0.9, folder=folder)
 
-    import math
     return 1 + (math.log(gm_id(density * step)) - math.log(gm_id(density / step))) / (2 * math.log(step))
 
 

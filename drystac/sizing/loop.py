@@ -3,10 +3,10 @@
 Every device of the schematic enters as its gm, gds and gmbs with its intrinsic capacitance matrix (charge
 derivatives, not reciprocal in saturation), its drain and source junctions and its gate overlaps, as ngspice
 reports them at the operating point.
-R1, R2 and R3 take the kit's resistance at the corner and C1 the kit's capacitance. VDD, VSS and Z (held by a
+Every resistor takes the kit's resistance at the corner and C1 the kit's capacitance. VDD, VSS and Z (held by a
 source in every bench) are AC ground, Y is the input and X carries the bench's load. The model answers the
-follower's -3 dB bandwidth from a frequency sweep and the 10 mV step from a trapezoidal integration, so that
-the compensation can be chosen before a transient is run.
+follower's -3 dB bandwidth from a frequency sweep and the 10 mV step from the loop's natural modes, checked by a
+trapezoidal integration, so that the compensation can be chosen before a transient is run.
 """
 
 import functools
