@@ -389,3 +389,8 @@ These come from our own runs while a primitive was built, not from a review of t
        with steps of at most 200 ns for the slow one.
      - ``benches/startup.sp`` in every ``signoff run`` (1.0000 at tt, ss and ff), and the planted fault
        ``cascode_bias_open`` for the other sense.
+   * - M6
+     - The CCII's cell table called five listed cells fit for groups whose counts or sources differ.
+     - escape
+     - Their State says how each differs.
+     - No test yet. The block's LVS will, under ``project:layout:ccii``.

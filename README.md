@@ -104,14 +104,8 @@ With the mirror gates on DR and the cascode gates on their own port, one cell se
 For a low-voltage cascode GC is driven from a bias line. For a self-biased cascode the reference current
 enters a resistor from GC to DR, and the resistor's drop sets the mirror devices' drain voltage.
 
-The CCII of the plan will use the mirrors as follows. The choice is confirmed by the CCII sizing.
-
-| CCII devices | Mirror | Why |
-|---|---|---|
-| M3/M4 (pair load) | `mirror_simple_pfet`, 1:1 | headroom, and its diode voltage is sized to match the gate-source voltage of M6 |
-| M8 to M9 and M12 (bias, X sink and tail) | `mirror_simple_nfet` | the tail's headroom at ss is only 0.11 V over VDSAT, and M9 sits at X, a low-impedance node |
-| M8 to M10 (Z sink) | `mirror_cascode_nfet`, low-voltage, GC on a bias line of its own | Rz, which the reference sizing leaves at 52 to 72 kohm against 500 kohm |
-| M6/M7 (X to Z) | the placement of `mirror_cascode_pfet` 1:1, low-voltage, GC on its own bias line | alpha0 and Rz |
+The CCII's device groups and the cells that are to draw them are listed in `doc/ccii.md`, section Cells for the
+layout, which also names the groups whose listed cells don't fit the schematic yet.
 
 M6's gate is driven by the pair output and not by a diode, so M6/M7 and M9/M10 take the common-gate pair
 (`common_gate_*`): the simple mirror's placement, doubling, dummies and ring with the diode strap left out, so
@@ -175,9 +169,9 @@ grid. The netlist has one kit capacitor per unit, top plate first, with no `m` o
 
 The bottom plate goes to the low-impedance node of the circuit and the top plate to the node that must stay
 clean, such as the trim switch. The met3 bottom plate lies over the field with most of the array's wiring on it,
-and its capacitance to the substrate is 19.3 fF in the 1:2 pair against 0.7 and 1.2 fF from the two top plates
-(extracted netlist of `make signoff`). At a driven node that load is harmless, and on a switched top plate a
-small parasitic keeps an open bit close to zero.
+and its capacitance to the substrate is 19.6 fF in the 1:2 pair against 1.0 and 1.4 fF from the two top plates
+(extracted netlist of `make signoff` on commit 66ff9fa, with the pins on met2 at the cell's edge). At a driven
+node that load is harmless, and on a switched top plate a small parasitic keeps an open bit close to zero.
 
 Every unit's top plate, dummies included, leaves through the same met4 stub straight down across the channel
 below its row and lands on one via3 on its trunk (met3), or on the BOT track for a dummy. The trunks of a
@@ -253,8 +247,9 @@ the path must be at least as long as the route is wide and must turn by 90 degre
 | A, B | the two ends of the signal, on its layer |
 | SH | the shield wires, planes and vias, on the signal's layer beside A |
 
-The cell holds no device, so sign-off refuses its LVS, and it refuses to extract a cell whose two ports are one
-net. Both are `tool:` rows in `signoff/pending`, and the route statements of the layout rule check stand in.
+The route's netlist holds no device and leaves A and B unconnected, so a netlist that places the route must join
+them itself. The cell holds no device, so sign-off refuses its LVS, and it refuses to extract a cell whose two
+ports are one net. Both are `tool:` rows in `signoff/pending`, and the route statements of the layout rule check stand in.
 Sign-off extracts two cells of our own in `tests/cases/shield/`, the straight met2 route with B unlabelled and
 an aggressor wire beside it, once with its shield and once without, and the project's stretch rows give the
 shielded coupling and total capacitance per um beside the bare ones (`doc/route_coupling.md`).

@@ -343,20 +343,22 @@ the drivers 1.7 to 2.4 times the area alpha0 needs.
 
 ### Cells for the layout
 
-Each device group of the schematic maps to one primitive cell, as the plan's group table asks. The library list
-of `signoff/drystac.toml` holds every transistor group's cell, so sign-off runs DRC, LVS and extraction on each
-and `make test` holds each to its layout rule check. The passives can't be drawn as sized yet.
+Each device group of the schematic is to map to one primitive cell, as the plan's group table asks. The library
+list of `signoff/drystac.toml` holds a cell for every transistor group, so sign-off runs DRC, LVS and extraction
+on each and `make test` holds each to its layout rule check. Six of these cells don't fit their group yet. We
+compared the schematic that `drystac.sizing.ccii` writes with each cell's netlist device by device, and the
+State column gives the result. No test makes that comparison. The passives can't be drawn as sized yet.
 
 | Group | Cell | State |
 |---|---|---|
 | M1/M2 | `diffpair_centroid_nfet_w10_l1p2_f4` | listed |
-| M3/M4 | `mirror_simple_nfet_w9_l1p5_r1to1` | listed |
-| M3C/M4C | `common_gate_pfet_w10_l0p35_r2to2` | listed |
+| M3/M4 | `mirror_simple_nfet_w9_l1p5_r1to1` | listed, but drawn 2:2, two 9/1.5 devices a side against one |
+| M3C/M4C | `common_gate_pfet_w10_l0p35_r2to2` | listed, but its one S port would join F1 and F2 |
 | M6/M7 | `common_gate_nfet_w9_l1_r4to4` | listed |
-| M6C/M7C | `common_gate_nfet_w9_l0p25_r2to2` | listed |
+| M6C/M7C | `common_gate_nfet_w9_l0p25_r2to2` | listed, but its one S port would join XN and ZN |
 | M9/M10 | `common_gate_pfet_w9_l2_r10to10_rows2` | listed |
-| M9C/M10C | `common_gate_pfet_w9_l0p35_r10to10_rows2` | listed |
-| M8, M12, M16 | `mirror_multi_nfet_w10_l2_r2to13to1_rows2` | listed |
+| M9C/M10C | `common_gate_pfet_w9_l0p35_r10to10_rows2` | listed, but its one S port would join XP and ZP |
+| M8, M12, M16 | `mirror_multi_nfet_w10_l2_r2to13to1_rows2` | listed, but drawn 4:26:2 against 2:13:1 |
 | M15, M13, M14 | `mirror_multi_pfet_w8_l4_r1to12to12` | listed, but the schematic's M13/M14 are 10 fingers of 9.6/4 and must become 12 of 8/4 |
 | M21, M23 | `mos_pfet_w1_l5_f1` | listed |
 | M22 | `mos_nfet_w1_l8_f1` | listed |
@@ -371,7 +373,8 @@ and `make test` holds each to its layout rule check. The passives can't be drawn
   from and judges against the targets, but does not pick from them (`project:sizing:ccii`).
 - The loads of the shielded routes (80 fF at X, 40 fF at Z) are in the compensation search but not in the
   schematic benches.
-- The passives and M13/M14 must be regrouped before the layout can place them (Cells for the layout).
+- The passives, M13/M14, M3/M4, the M8 group and the cascodes M3C/M4C, M6C/M7C and M9C/M10C must be regrouped
+  before the layout can place them (Cells for the layout).
 - The crossings are not run by a bench of the project yet (`project:crossings:ccii`). The two studies below ran
   some of them, and the follower misses 100 MHz at ss, -40 °C and Y = 0.7 V.
 

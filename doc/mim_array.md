@@ -53,7 +53,8 @@ The benches drive each capacitor's top plate alone with AC 1 V at 1 MHz and hold
 capacitor's value holds everything its top-plate net couples to. The ratio error of capacitor k is
 (C_k / n_k) / (C_1 / n_1) - 1 against the first capacitor. The figures below are from
 `python3 tests/cases/mim_usual/compare.py` on the extracted arrays, run after the commit that spreads the
-trunks over the tracks. The equal stubs are the generator's, and the usual stubs are the same arrays with each
+trunks over the tracks. They predate the met2 pins, which raise the bank's largest error to 5.00 % and the
+pair's to -2.22 % at tt (Pins, What the stubs cost). The equal stubs are the generator's, and the usual stubs are the same arrays with each
 stub stopped on its own track (`tests/cases/mim_usual/usual_routing.patch`), which is the shortest straight way
 from a unit to its trunk.
 
@@ -69,9 +70,10 @@ The equal stubs help the larger bits and cost the smaller ones, and the largest 
 them. A full-length stub crosses every trunk of its channel, and the coupling to a foreign trunk counts in the
 capacitor's value. In these arrays the smallest capacitor's track is the first in its channel, so its usual
 stub crosses no other trunk at all. Either way the stub is the smaller term. The larger one is the shared trunk and bus, which
-does not scale with the unit count. B0 has one unit at the centre and a trunk of half the array's width, and the
-extracted netlist of `make test` gives it 2.1 fF to B1, 5.3 fF to BOT and 1.8 fF to VSS against a 75.6 fF
-unit, and the 1:2 pair's C1 gets 2.9 fF to BOT and 1.7 fF to C4 against 37.8 fF. The errors are
+does not scale with the unit count. B0 has one unit at the centre and a trunk of half the array's width. With
+the met2 pins, the extracted netlist of `make signoff` on commit 66ff9fa gives it 2.23 fF to B1, 5.33 fF to BOT
+and 2.28 fF to VSS against a 75.6 fF unit, and the 1:2 pair's C1 gets 2.91 fF to BOT and 1.75 fF to C4 against
+37.8 fF. The errors are
 systematic and move little with the corner, so the filter's nominal and its trim steps must carry them, as the
 plan asks of the banks' own parasitics.
 

@@ -78,9 +78,10 @@ From `make signoff` on the commit that adds these benches, read from `build/sign
 | `mirror_cascode_pfet_w1_l0p5_r2to3_f2_rows2` | 18.3 uA | 1.447 V | 1.793e+04, 1.649e+04, 1.807e+04 | 1.429, 1.427, 1.425 | -0.035, -0.042, -0.031 |
 | `mirror_cascode_pfet_w5_l2_r1to1_f4_rows2` | 23 uA | 1.487 V | 7.711e+04, 6.245e+04, 9.336e+04 | 1.485, 1.482, 1.487 | -0.014, -0.018, -0.011 |
 
-The CCII's M3/M4 mirror, `mirror_simple_nfet_w9_l1p5_r1to1`, joined the list later. From `make test` on the commit
-that lists it: a 59 uA reference, Rout 296.9, 298.2 and 295.7 kohm, compliance 0.732, 0.731 and 0.732 V and ratio
-error 0.868, 0.763 and 0.975 % at tt, ss and ff.
+The cell listed for the CCII's M3/M4, `mirror_simple_nfet_w9_l1p5_r1to1`, joined the list later. It is drawn with
+two devices a side against one in the schematic (`doc/ccii.md`, Cells for the layout). From `make test` on the
+commit that lists it: a 59 uA reference, Rout 296.9, 298.2 and 295.7 kohm, compliance 0.732, 0.731 and 0.732 V and
+ratio error 0.868, 0.763 and 0.975 % at tt, ss and ff.
 
 The worst corner of each, picked by `mirror_output.worst` (the least Rout, and the compliance that leaves the
 least swing: the highest for an nfet mirror, the lowest for a pfet one):
