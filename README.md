@@ -249,10 +249,10 @@ the path must be at least as long as the route is wide and must turn by 90 degre
 
 The route's netlist holds no device and leaves A and B unconnected, so a netlist that places the route must join
 them itself. The cell holds no device, so sign-off refuses its LVS, and it refuses to extract a cell whose two
-ports are one net. Both are `tool:` rows in `signoff/pending`, and the route statements of the layout rule check stand in.
-Sign-off extracts two cells of our own in `tests/cases/shield/`, the straight met2 route with B unlabelled and
-an aggressor wire beside it, once with its shield and once without, and the project's stretch rows give the
-shielded coupling and total capacitance per um beside the bare ones (`doc/route_coupling.md`).
+ports are one net. Both are `tool:` rows in `signoff/pending`, and the route statements of the layout rule check
+stand in. Sign-off extracts two cells of our own in `tests/cases/shield/`, the straight met2 route with B
+unlabelled and an aggressor wire beside it, once with its shield and once without, and the project's stretch rows
+give the shielded coupling and total capacitance per um beside the bare ones (`doc/route_coupling.md`).
 
 ## The CCII
 

@@ -54,9 +54,9 @@ capacitor's value holds everything its top-plate net couples to. The ratio error
 (C_k / n_k) / (C_1 / n_1) - 1 against the first capacitor. The figures below are from
 `python3 tests/cases/mim_usual/compare.py` on the extracted arrays, run after the commit that spreads the
 trunks over the tracks. They predate the met2 pins, which raise the bank's largest error to 5.00 % and the
-pair's to -2.22 % at tt (Pins, What the stubs cost). The equal stubs are the generator's, and the usual stubs are the same arrays with each
-stub stopped on its own track (`tests/cases/mim_usual/usual_routing.patch`), which is the shortest straight way
-from a unit to its trunk.
+pair's to -2.22 % at tt (Pins, What the stubs cost). The equal stubs are the generator's, and the usual stubs are
+the same arrays with each stub stopped on its own track (`tests/cases/mim_usual/usual_routing.patch`), which is
+the shortest straight way from a unit to its trunk.
 
 | Array | Error | tt, equal stubs | tt, usual stubs | ss, equal | ss, usual | ff, equal | ff, usual |
 |---|---|---|---|---|---|---|---|
@@ -73,9 +73,10 @@ stub crosses no other trunk at all. Either way the stub is the smaller term. The
 does not scale with the unit count. B0 has one unit at the centre and a trunk of half the array's width. With
 the met2 pins, the extracted netlist of `make signoff` on commit 66ff9fa gives it 2.23 fF to B1, 5.33 fF to BOT
 and 2.28 fF to VSS against a 75.6 fF unit, and the 1:2 pair's C1 gets 2.91 fF to BOT and 1.75 fF to C4 against
-37.8 fF. The errors are
-systematic and move little with the corner, so the filter's nominal and its trim steps must carry them, as the
-plan asks of the banks' own parasitics.
+37.8 fF. The units are the kit's 2 fF/um2 over the drawn plate grown by 0.15 um at tt (6.15 um and 4.35 um a
+side), and each unit with its couplings gives the bench's figure (86.04 and 43.51 fF) within 0.01 fF. The
+errors are systematic and move little with the corner, so the filter's nominal and its trim steps must carry
+them, as the plan asks of the banks' own parasitics.
 
 ## Layout rule check
 
