@@ -1,9 +1,12 @@
+import re
+
 import klayout.db as kdb
 import pytest
 
 from drystac import cli, pdk
 from drystac.devices import ParameterError
 from drystac.primitives import shielded_route
+from conftest import listed_cells
 
 STRAIGHT = dict(layer="met2", w=0.3, s=0.3, points=[(0, 0), (50, 0)])
 BENT = dict(layer="met3", w=0.4, s=0.4, points=[(0, 0), (20, 0), (20, 10), (40, 10)])
@@ -158,3 +161,49 @@ def test_every_pin_lies_on_its_metal(spec):
     for net, pin in cell.record["pins"].items():
         box = kdb.Box(*(pdk.to_dbu(v) for v in pin["box"]))
         assert (kdb.Region(box) - metal).is_empty(), f"pin {net} leaves its metal"
+
+
+# THE KIT'S METAL RESISTOR FROM A TO B
+# The metal-resistor marker of each signal layer, as the kit's KLayout layer properties give it
+MARKERS = {"met2": (69, 13), "met3": (70, 13), "met4": (71, 13)}
+RESISTOR = re.compile(r"^(R\S*)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__res_generic_m\d)\s+[wW]=(\S+)\s+[lL]=(\S+)\s*$")
+
+
+def route_cells():
+    return [name for name in listed_cells() if name.startswith("shielded_route_")]
+
+
+def test_the_library_lists_three_routes():
+    assert len(route_cells()) == 3
+
+
+@pytest.mark.parametrize("name", route_cells())
+def test_route_netlist_holds_one_kit_resistor_from_a_to_b_as_drawn(name, tmp_path):
+    cell = cli.from_name(name)
+    cell.write(tmp_path)
+    layer = cell.record["params"]["layer"]
+    lines = [line for line in cell.spice.splitlines()[2:-1] if line.strip()]
+    assert len(lines) == 1, f"{name}: the netlist holds {len(lines)} lines between .subckt and .ends, not one"
+    found = RESISTOR.match(lines[0])
+    assert found, f"{name}: {lines[0]!r} is no kit metal resistor"
+    _, first, second, model, w, l = found.groups()
+    assert {first, second} == {"A", "B"}
+    assert model == f"sky130_fd_pr__res_generic_m{layer[-1]}"
+
+    # the marker: one box on the signal's layer, across the signal's whole width, w and l as the netlist says
+    layout = kdb.Layout()
+    layout.read(str(tmp_path / "gds" / f"{name}.gds"))
+    marker = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*MARKERS[layer]))).merged()
+    assert marker.count() == 1 and marker.is_box(), f"{name}: the marker is {marker.count()} shapes, not one box"
+    box = marker.bbox()
+    signal = shielded_route.path_region(cell.record["params"]["points"], cell.record["params"]["w_um"])
+    assert (marker - signal).is_empty(), f"{name}: the marker leaves the signal"
+    width = pdk.to_dbu(float(w))
+    assert width == pdk.to_dbu(cell.record["params"]["w_um"])
+    assert sorted((box.width(), box.height())) == sorted((width, pdk.to_dbu(float(l))))
+    # across the whole width: the signal is cut in two, each end on one side
+    pieces = (signal - marker).merged()
+    assert pieces.count() == 2, f"{name}: the marker leaves the signal in {pieces.count()} pieces, not two"
+    ends = [pdk.to_dbu(v) for v in cell.record["params"]["points"][0] + cell.record["params"]["points"][-1]]
+    for x, y in (ends[:2], ends[2:]):
+        assert pieces.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count() == 1
