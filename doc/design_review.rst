@@ -394,3 +394,8 @@ These come from our own runs while a primitive was built, not from a review of t
      - escape
      - Their State says how each differs.
      - No test yet. The block's LVS will, under ``project:layout:ccii``.
+   * - M7
+     - The routes joined A and B in one metal under an empty netlist, so their LVS and extraction failed.
+     - escape
+     - A metal-resistor marker makes one kit resistor from A to B.
+     - ``tests/test_shielded_route.py``; sign-off's lvs and pex.

@@ -42,6 +42,8 @@ LIMITS = [
     (dict(points=[(0, 0), (5, 0)]), dict(points=[(0, 0), ("5", 0)]), "path point"),
     (dict(points=[(0, 0), (5, 0)]), dict(points="e5"), "list of at least two points"),
     (dict(kit="sky130A"), dict(kit="nokit"), "kit 'nokit'"),
+    (dict(w=2, points=[(0, 0), (8, 0)]), dict(w=2, points=[(0, 0), (7.99, 0)]), "resistor marker"),
+    (dict(w=2, points=[(0, 0), (4, 0), (4, 8)]), dict(w=2, points=[(0, 0), (4, 0), (4, 7.99)]), "resistor marker"),
 ]
 
 
@@ -207,3 +209,17 @@ def test_route_netlist_holds_one_kit_resistor_from_a_to_b_as_drawn(name, tmp_pat
     ends = [pdk.to_dbu(v) for v in cell.record["params"]["points"][0] + cell.record["params"]["points"][-1]]
     for x, y in (ends[:2], ends[2:]):
         assert pieces.interacting(kdb.Region(kdb.Box(x - 1, y - 1, x + 1, y + 1))).count() == 1
+
+
+@pytest.mark.parametrize("points, leg", [
+    ([(0, 0), (10, 0), (10, 20)], 1),
+    ([(0, 0), (0, 20), (10, 20)], 0),
+    ([(0, 0), (10, 0), (10, 10)], 0),
+    ([(0, 0), (10, 0), (10, -10), (20, -10)], 0),
+])
+def test_marker_lies_mid_way_on_the_longest_step_the_first_of_equal_ones(points, leg):
+    box = kdb.Box(*shielded_route.marker_box(points, 0.3))
+    (x1, y1), (x2, y2) = points[leg], points[leg + 1]
+    middle = kdb.Point(pdk.to_dbu((x1 + x2) / 2), pdk.to_dbu((y1 + y2) / 2))
+    assert box.center() == middle
+    assert sorted((box.width(), box.height())) == [300, 600]

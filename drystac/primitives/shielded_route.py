@@ -1,4 +1,8 @@
-"""A signal wire along a Manhattan path between shield wires on its own layer and shield planes above and below."""
+"""A signal wire along a Manhattan path between shield wires on its own layer and shield planes above and below.
+
+The kit's metal-resistor marker lies across the signal for two squares mid-way along its longest step, so that
+the route's netlist holds one res_generic_m2 (m3, m4) from A to B, which Magic extracts and netgen matches.
+"""
 
 import re
 from dataclasses import dataclass
@@ -51,6 +55,8 @@ CUTS = {
 }
 STACK = ("met1", "met2", "met3", "met4", "met5")
 LAYERS = ("met2", "met3", "met4")  # a signal layer needs a metal layer on either side
+RESISTOR_SQUARES = 2  # the marker's length in signal widths
+CLEAR_SQUARES = 1  # signal widths kept unmarked between the marker and each end of its step (a pin or a corner)
 
 
 def neighbours(layer):
@@ -129,6 +135,12 @@ def check(layer, w, s, points, shield, pitch, kit):
         if first == second or first == -second:
             raise ParameterError("consecutive steps of a path must turn by 90 degrees: join straight steps and "
                                  "never turn back")
+    longest = max(abs(b[0] - a[0]) + abs(b[1] - a[1]) for a, b in zip(points, points[1:]))
+    least = round((RESISTOR_SQUARES + 2 * CLEAR_SQUARES) * w, 3)
+    if longest < least - 1e-9:
+        raise ParameterError(f"the longest step of the path is {longest:g} um, shorter than {least:g} um: the "
+                             f"resistor marker takes {RESISTOR_SQUARES} squares of the signal with "
+                             f"{CLEAR_SQUARES} clear at each end of its step")
 
 
 def moves(points):
@@ -228,6 +240,30 @@ def via_places(line, pitch, cut, margin):
     return places
 
 
+def marker_box(points, w):
+    """The resistor marker in dbu: the signal's width across, two squares along, mid-way on the longest step."""
+    dbu = [(pdk.to_dbu(x), pdk.to_dbu(y)) for x, y in points]
+    legs = [(abs(b[0] - a[0]) + abs(b[1] - a[1]), index) for index, (a, b) in enumerate(zip(dbu, dbu[1:]))]
+    length, index = max(legs, key=lambda leg: (leg[0], -leg[1]))
+    (x1, y1), (x2, y2) = dbu[index], dbu[index + 1]
+    ux, uy = (x2 > x1) - (x2 < x1), (y2 > y1) - (y2 < y1)
+    width, step = pdk.to_dbu(w), pdk.to_dbu(pdk.GRID_UM)
+    along = RESISTOR_SQUARES * width
+    start = (length - along) // 2 // step * step
+    ax, ay = x1 + ux * start, y1 + uy * start
+    bx, by = ax + ux * along, ay + uy * along
+    half = width // 2
+    if ux:
+        return min(ax, bx), y1 - half, max(ax, bx), y1 + half
+    return x1 - half, min(ay, by), x1 + half, max(ay, by)
+
+
+def resistor_line(layer, w):
+    model = f"sky130_fd_pr__res_generic_m{layer[-1]}"
+    return (f"R0 {SIGNAL[0]} {SIGNAL[1]} {model} W={number(w).replace('p', '.')} "
+            f"L={number(RESISTOR_SQUARES * w).replace('p', '.')}")
+
+
 # DRAWING
 def build(layer, w, s, points, shield=None, pitch=None, kit=pdk.KIT):
     pdk.check_kit(kit)
@@ -249,6 +285,7 @@ def build(layer, w, s, points, shield=None, pitch=None, kit=pdk.KIT):
     footprint = outer - caps
     for region, key in ((signal, layer), (shields, layer), (footprint, below), (footprint, above)):
         canvas.cell.shapes(canvas.layer(key)).insert(region)
+    canvas.box(f"{layer}.res", *marker_box(points, w))
 
     # vias along both shield wires, down to the plane below and up to the one above
     rows = {}
@@ -306,4 +343,4 @@ def build(layer, w, s, points, shield=None, pitch=None, kit=pdk.KIT):
                   "signal_um": w, "spacing_um": s, "shield_um": shield, "via_pitch_um": pitch,
                   "vias": {cut: len(places) for cut, places in rows.items()}},
     }
-    return Cell(name, canvas, subckt(name, list(SIGNAL) + [SHIELD], []), data)
+    return Cell(name, canvas, subckt(name, list(SIGNAL) + [SHIELD], [resistor_line(layer, w)]), data)

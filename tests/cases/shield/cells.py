@@ -1,4 +1,4 @@
-"""Draws the two test cells that sign-off extracts in place of the shielded route, which it can't extract."""
+"""Draws the two test cells that sign-off extracts for the shielded route's coupling: an aggressor beside it."""
 
 import argparse
 import copy
@@ -61,6 +61,14 @@ def drop_pin(canvas, net, box):
         raise DrawError(f"expected one pin box and one label of {net} on {LAYER}, removed {removed} shapes")
 
 
+def drop_marker(canvas):
+    """Take the resistor marker off the signal, so that the signal is one net of wire as in the bare case."""
+    shapes = canvas.cell.shapes(canvas.layer(f"{LAYER}.res"))
+    if shapes.size() != 1:
+        raise DrawError(f"expected one resistor marker on {LAYER}, found {shapes.size()}")
+    shapes.clear()
+
+
 def ring_box(canvas):
     box = kdb.Box()
     for key in DRAWN:
@@ -100,11 +108,12 @@ def build():
     aggressor = route.path_region(line, WIDTH)
     aggressor_pin = start_pin(line, WIDTH)
 
-    # shielded: the generator's drawing with B's pin taken off
+    # shielded: the generator's drawing with B's pin and the resistor marker taken off
     shielded = routed.canvas
     shielded.cell.name = SHIELDED
     shielded.name = SHIELDED
     drop_pin(shielded, "B", pins["B"])
+    drop_marker(shielded)
     shielded.cell.shapes(shielded.layer(LAYER)).insert(aggressor)
     shielded.pin(LAYER, AGGRESSOR, *aggressor_pin)
     inner = ring_box(shielded)

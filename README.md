@@ -240,19 +240,20 @@ both wires. All of them end flush with the signal's ends. Via rows tie each shie
 via at every corner and end and none farther apart than the pitch (1 um unless given, and at least the two via
 layers' size and spacing). The shield wire's least width is the one that encloses both vias on its own layer
 and on each plane, whose outer edge it shares: 0.37 um on met2, 0.38 um on met3 and 1.42 um on met4. A step of
-the path must be at least as long as the route is wide and must turn by 90 degrees.
+the path must be at least as long as the route is wide and must turn by 90 degrees, and the longest step must be
+at least four signal widths long, to keep a width clear at each end of the marker.
 
 | Port | Contents |
 |---|---|
 | A, B | the two ends of the signal, on its layer |
 | SH | the shield wires, planes and vias, on the signal's layer beside A |
 
-The route's netlist holds no device and leaves A and B unconnected, so a netlist that places the route must join
-them itself. The cell holds no device, so sign-off refuses its LVS, and it refuses to extract a cell whose two
-ports are one net. Both are `tool:` rows in `signoff/pending`, and the route statements of the layout rule check
-stand in. Sign-off extracts two cells of our own in `tests/cases/shield/`, the straight met2 route with B
-unlabelled and an aggressor wire beside it, once with its shield and once without, and the project's stretch rows
-give the shielded coupling and total capacitance per um beside the bare ones (`doc/route_coupling.md`).
+The signal carries the kit's metal-resistor marker over two squares mid-way along its longest step, so the
+route's netlist holds one `res_generic_m2` (met3: `_m3`, met4: `_m4`) from A to B, and the cell extracts and
+matches in LVS like the others. For the coupling, sign-off extracts two cells of our own in `tests/cases/shield/`,
+the straight met2 route with B unlabelled, its marker taken off and an aggressor wire beside it, once with its
+shield and once without, and the project's stretch rows give the shielded coupling and total capacitance per um
+beside the bare ones (`doc/route_coupling.md`).
 
 ## The CCII
 

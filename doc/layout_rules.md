@@ -292,7 +292,7 @@ The facts are taken from the GDS as follows.
 | Statement | Holds for a shielded route when |
 |---|---|
 | signal | A and B are labelled on the signal's layer inside their recorded pins and lie on one net, whose signal metal is one piece that holds both pins less one grid step, A's pin reaches the first point and B's the last, and the signal metal of A and B lies within one grid step (5 nm) of the expected path on every edge |
-| shield | SH is labelled on the signal's layer inside its recorded pin and names one net, which is neither A's nor B's, every metal and via shape other than the signal lies on it, no shield metal of the signal's layer overlaps the drawn signal grown by the spacing less one grid step, and the cell draws no layer but metals, vias and their pins and labels and no label but A, B and SH |
+| shield | SH is labelled on the signal's layer inside its recorded pin and names one net, which is neither A's nor B's, every metal and via shape other than the signal lies on it, no shield metal of the signal's layer overlaps the drawn signal grown by the spacing less one grid step, and the cell draws no layer but metals, vias and their pins, labels and resistor markers and no label but A, B and SH |
 | cover | the band from the spacing plus one grid step to the spacing plus the shield width less one grid step is drawn on the shield net along both sides, each plane covers the route's full width less one grid step, both stop no more than one grid step short of the signal's ends, and no shield metal lies more than one grid step outside the route's width or past its ends |
 | vias | on each wire, neither row has a gap over the recorded pitch between neighbouring vias or from an end of the centre line to its nearest via, and the GDS holds each via layer's recorded count |
 
@@ -319,6 +319,8 @@ Some faults are not covered.
 - The SH pin is held to contain its label and not to lie on the wire.
 - The cell name is not compared with the record's parameters, so a record that follows a drawing of another
   path passes.
+- The metal-resistor marker is not judged: its place and size are held by `tests/test_shielded_route.py`, and
+  LVS compares the resistor it makes with the netlist's.
 
 ## Not covered
 

@@ -5,8 +5,7 @@ on the same layer at spacing s, and shield planes cover it on the metal below an
 along both shield wires tie the wires and planes into one net. The generator is
 `drystac/primitives/shielded_route.py`, and its ports are A and B (the signal's ends) and SH (the shield).
 
-Sign-off can't extract a route cell, because its A and B are one net ("can't be extracted: the ports A and B
-are shorted"). We therefore measure the route on two test cells of our own, drawn by
+Coupling needs an aggressor beside the route, so we measure the route on two test cells of our own, drawn by
 `tests/cases/shield/cells.py`, which `make` runs before sign-off into `build/cases/gds`, `build/cases/spice` and
 `build/cases/records`.
 
@@ -16,7 +15,7 @@ Both cells hold the straight 50 um met2 route of `shielded_route_met2_w0p3_s0p3_
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `shield_case_shielded` | the route exactly as `shielded_route.build("met2", 0.3, 0.3, [(0, 0), (50, 0)])` draws it, without B's pin and label, and the aggressor | A SH AGG VSS |
+| `shield_case_shielded` | the route exactly as `shielded_route.build("met2", 0.3, 0.3, [(0, 0), (50, 0)])` draws it, without B's pin and label and without the resistor marker across the signal, and the aggressor | A SH AGG VSS |
 | `shield_case_bare` | the same signal and aggressor at the same places, without shield wires, planes or vias | A AGG VSS |
 
 | Part | Layer | Geometry |
