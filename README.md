@@ -250,10 +250,13 @@ at least four signal widths long, to keep a width clear at each end of the marke
 
 The signal carries the kit's metal-resistor marker over two squares mid-way along its longest step, so the
 route's netlist holds one `res_generic_m2` (met3: `_m3`, met4: `_m4`) from A to B, and the cell extracts and
-matches in LVS like the others. For the coupling, sign-off extracts two cells of our own in `tests/cases/shield/`,
-the straight met2 route with B unlabelled, its marker taken off and an aggressor wire beside it, once with its
-shield and once without, and the project's stretch rows give the shielded coupling and total capacitance per um
-beside the bare ones (`doc/route_coupling.md`).
+matches in LVS like the others. Magic puts the metal under the marker on a node of its own, tied to nothing, so
+the extracted signal lacks that part's capacitance in proportion to its length: 0.19 of 15.87 fF to SH on the
+50 um met2 route (the 15.87 fF that the shield case below gives A) and 0.08 of 0.47 fF on the 1.57 um one, in
+`.ci/run` on a clean clone of 130741c. For the coupling, sign-off extracts two cells of our own in
+`tests/cases/shield/`, the straight met2 route with B unlabelled, its marker taken off and an aggressor wire
+beside it, once with its shield and once without, and the project's stretch rows give the shielded coupling and
+total capacitance per um beside the bare ones (`doc/route_coupling.md`).
 
 ## The CCII
 

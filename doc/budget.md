@@ -11,7 +11,7 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Mirror cells (3 sizes of simple and cascode mirrors, nfet and pfet) | 12 | the same |
 | MIM arrays (a 1:2 pair, a bank of 20, 1, 2, 4 and 8, and the smallest) | 3 | the same |
 | Resistor arrays (the filter's R2, R3 and R5, a 1:4 pair, and the smallest) | 3 | the same, extracted with wire resistance |
-| Shielded routes (straight met2, met3 with two bends, the shortest) | 3 | KLayout and Magic DRC; LVS and extraction are refused (tool rows) |
+| Shielded routes (straight met2, met3 with two bends, the shortest) | 3 | KLayout DRC, Magic DRC, LVS and extraction each |
 | Route test cells (the straight route with an aggressor, with and without its shield) | 2 | KLayout and Magic DRC and extraction |
 | Common-gate pairs and multi-output mirrors | 6 | the same |
 | Single MOS cells | 3 | the same |
