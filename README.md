@@ -324,8 +324,7 @@ A resistor array is judged on channels, segments, centroid, dummies, straps, rin
 | dummies | the row ends in the cell's number of dummies on both sides, every recorded dummy is drawn, and all dummies are on the ring's net |
 | straps | every head's met1 strap is one rectangle of the record's length, all of one width and length within one grid step, each with one via1 onto met2 of its head's net |
 
-A shielded route is judged on channels, signal, shield, cover and vias, which stand in for the LVS that
-sign-off refuses.
+A shielded route is judged on channels, signal, shield, cover and vias.
 
 | Statement | Holds for a shielded route when |
 |---|---|

@@ -44,3 +44,4 @@ CI must finish within 60 minutes on a 2-core machine, and the whole of it, plant
 | Common-gate pairs, multi-output mirrors and their benches, gm/ID tables, mismatch and headroom | the same | 635 s | 874 s |
 | Pins on met2, mirror output benches, the CCII schematic with its benches and two faults | the same | 842 s | 1224 s |
 | Loop model and compensation choice, start-up, port and THD benches with our FFT, cascodes at Z, the CCII's transistor cells | the same | 934 s | 1386 s |
+| Resistor marker on the shielded routes, which then run LVS and extraction (dcfeb2d) | the same | 822 s | 1169 s |
