@@ -220,6 +220,18 @@ def test_cells_as_drawn(tmp_path):
     for key in ("met1", "met3", "via", "via2"):
         assert ((shielded.canvas.region(key) & inside) ^ route_cell.canvas.region(key)).is_empty(), key
     assert ((bare.canvas.region("met2") & signal) ^ signal).is_empty()
+    # the cases' signal is one net: neither carries the route's resistor marker
+    for cell in (shielded, bare):
+        assert cell.canvas.region("met2.res").is_empty(), cell.name
+    assert route_cell.canvas.region("met2.res").count() == 1
+
+
+def test_case_refuses_a_route_without_its_marker():
+    cells = bench_files.load_module("shield_cells", ROOT / "tests" / "cases" / "shield" / "cells.py")
+    routed = shielded_route.build(LAYER, WIDTH, SPACING, [(0, 0), (50, 0)])
+    cells.drop_marker(routed.canvas)
+    with pytest.raises(cells.DrawError, match="expected one resistor marker on met2, found 0"):
+        cells.drop_marker(routed.canvas)
 
 
 # BENCH DECKS

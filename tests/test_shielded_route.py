@@ -44,6 +44,7 @@ LIMITS = [
     (dict(kit="sky130A"), dict(kit="nokit"), "kit 'nokit'"),
     (dict(w=2, points=[(0, 0), (8, 0)]), dict(w=2, points=[(0, 0), (7.99, 0)]), "resistor marker"),
     (dict(w=2, points=[(0, 0), (4, 0), (4, 8)]), dict(w=2, points=[(0, 0), (4, 0), (4, 7.99)]), "resistor marker"),
+    (dict(w=2, points=[(0, 0), (8, 0), (8, 4)]), dict(w=2, points=[(0, 0), (7.99, 0), (7.99, 4)]), "resistor marker"),
 ]
 
 
