@@ -320,7 +320,7 @@ Some faults are not covered.
 - The cell name is not compared with the record's parameters, so a record that follows a drawing of another
   path passes.
 - The metal-resistor marker is not judged: its place and size are held by `tests/test_shielded_route.py`, and
-  LVS compares the resistor it makes with the netlist's.
+  LVS matches the resistor it makes from A to B with the netlist's, without comparing resistor sizes.
 
 ## Not covered
 
